@@ -1,0 +1,183 @@
+"""Tests of the step extraction on ramps with a known answer."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import step  # noqa: E402
+
+TOP = 0.56
+FLOOR = 0.016
+
+
+def ramp(zeta, vstar=0.0, top=TOP, floor=FLOOR):
+    """V(n) = V* + A zeta^n from the top of the range down to the threshold."""
+    values, n = [], 1
+    while True:
+        value = vstar + (top - vstar) * zeta ** n
+        if value < floor:
+            return np.array(values)
+        values.append(value)
+        n += 1
+
+
+def two_part_ramp(step_high, step_low, corner=0.120):
+    """A ramp whose step changes where it crosses corner volts."""
+    values, value = [], TOP
+    while value >= FLOOR:
+        percent = step_high if value >= corner else step_low
+        value = value / (1 + percent / 100)
+        if value >= FLOOR:
+            values.append(value)
+    return np.array(values)
+
+
+# Known base
+def test_nominal_base_gives_two_percent():
+    steps, vstar, zeta = step.extract(ramp(50 / 51))
+    for value in steps.values():
+        assert value == pytest.approx(2.0, abs=1e-3)
+    assert vstar == pytest.approx(0.0, abs=1e-6)
+    assert zeta == pytest.approx(50 / 51, abs=1e-6)
+
+
+def test_residue_is_recovered():
+    steps, vstar, _ = step.extract(ramp(50 / 51, vstar=0.5e-3))
+    assert vstar == pytest.approx(0.5e-3, abs=2e-6)
+    for value in steps.values():
+        assert value == pytest.approx(2.0, abs=2e-3)
+
+
+def test_negative_residue_is_recovered():
+    _, vstar, _ = step.extract(ramp(50 / 51, vstar=-0.3e-3))
+    assert vstar == pytest.approx(-0.3e-3, abs=2e-6)
+
+
+def test_base_wrong_by_two_is_seen():
+    # a dosing capacitor twice as large doubles the step: the row's 1.94 to 2.06 % must not hold
+    steps, _, _ = step.extract(ramp(50 / 52))
+    for value in steps.values():
+        assert value == pytest.approx(4.0, abs=2e-3)
+        assert not 1.94 <= value <= 2.06
+
+
+def test_half_base_is_seen():
+    steps, _, _ = step.extract(ramp(100 / 101))
+    for value in steps.values():
+        assert value == pytest.approx(1.0, abs=2e-3)
+
+
+def test_reversed_ramp_fails():
+    with pytest.raises(step.StepError):
+        step.extract(ramp(50 / 51)[::-1])
+
+
+# Unequal parts, both orders
+def test_larger_step_at_the_top():
+    steps, _, _ = step.extract(two_part_ramp(2.10, 1.90))
+    assert steps["high"] == pytest.approx(2.10, abs=0.02)
+    assert steps["low"] == pytest.approx(1.90, abs=0.02)
+
+
+def test_larger_step_at_the_bottom():
+    steps, _, _ = step.extract(two_part_ramp(1.90, 2.10))
+    assert steps["high"] == pytest.approx(1.90, abs=0.02)
+    assert steps["low"] == pytest.approx(2.10, abs=0.02)
+
+
+# Missing and broken inputs
+def test_empty_ramp_fails():
+    with pytest.raises(step.StepError):
+        step.extract(np.array([]))
+
+
+def test_ramp_cut_above_the_low_part_fails():
+    full = ramp(50 / 51)
+    with pytest.raises(step.StepError):
+        step.extract(full[full > 0.06])
+
+
+def test_not_a_number_fails():
+    values = ramp(50 / 51)
+    values[40] = np.nan
+    with pytest.raises(step.StepError):
+        step.extract(values)
+
+
+# Through the files a bench writes
+def write_bench(folder, values, start=2.0e-6, cycle=0.4e-6):
+    """A stepwise stor waveform: V(n) holds from 0.1 us after share n until the next share."""
+    lines, level = [], TOP
+    times = [0.0]
+    lines.append(f"0 {level}")
+    for n, value in enumerate(values):
+        edge = start + n * cycle + 0.1e-6
+        lines.append(f"{edge - 1e-9:.12e} {level:.9e}")
+        lines.append(f"{edge:.12e} {value:.9e}")
+        level = value
+        times.append(edge)
+    lines.append(f"{start + len(values) * cycle + 0.1e-6:.12e} {level:.9e}")
+    (folder / "step.dat").write_text("\n".join(lines) + "\n")
+    (folder / "step.timing").write_text(f"{start} {cycle}\n")
+
+
+def test_files_give_the_step(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    assert step.main(["step.dat"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    values = [float(line.split("=")[1]) for line in printed if line.startswith("step_pct =")]
+    assert len(values) == 3
+    for value in values:
+        assert value == pytest.approx(2.0, abs=1e-3)
+
+
+def test_shifted_timing_is_seen(tmp_path, capsys, monkeypatch):
+    # sampling before the share instead of after it: every sample is one share late at the top
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    (tmp_path / "step.timing").write_text("2.0e-6 0.8e-6\n")
+    assert step.main(["step.dat"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    values = [float(line.split("=")[1]) for line in printed if line.startswith("step_pct =")]
+    for value in values:
+        assert value == pytest.approx(4.04, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "step.timing").write_text("2.0e-6 0.4e-6\n")
+    assert step.main(["step.dat"]) == 1
+
+
+def test_empty_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "step.dat").write_text("")
+    (tmp_path / "step.timing").write_text("2.0e-6 0.4e-6\n")
+    assert step.main(["step.dat"]) == 1
+
+
+def test_garbled_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    with open(tmp_path / "step.dat", "a") as file:
+        file.write("1.0e-4 nan? x\n")
+    assert step.main(["step.dat"]) == 1
+
+
+def test_truncated_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    lines = (tmp_path / "step.dat").read_text().splitlines()
+    (tmp_path / "step.dat").write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    assert step.main(["step.dat"]) == 1
+
+
+def test_missing_timing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    (tmp_path / "step.timing").unlink()
+    assert step.main(["step.dat"]) == 1
