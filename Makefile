@@ -10,7 +10,7 @@ CONFIG := signoff/sasskinlog.toml
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist rtl symbols test unit signoff clean
+.PHONY: all netlist rtl symbols logic-test test unit signoff clean
 
 all: netlist rtl
 
@@ -31,12 +31,29 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/x
 symbols:
 	$(PYTHON) tools/symbol.py xschem
 
-# Control logic, compiled for d_cosim
-rtl: build/rtl/sas_ctrl.vvp
+# Top level alone, for benches that include it above the listed blocks
+ifneq ($(wildcard xschem/sasskinlog.sch),)
+netlist: build/spice/sasskinlog.top.spice
+endif
+build/spice/sasskinlog.top.spice: build/spice/sasskinlog.spice
+	awk '/^\.subckt sasskinlog /{keep=1} keep{print} keep&&/^\.ends/{exit}' $< > $@
+	@grep -q '^\.ends' $@ || { echo "no sasskinlog subckt in $<"; rm -f $@; exit 1; }
 
-build/rtl/sas_ctrl.vvp: rtl/sas_ctrl.sv
+# Control logic, compiled for d_cosim with as many channels as a bench runs
+COSIM_CHANNELS := 1 5 22
+rtl: $(COSIM_CHANNELS:%=build/rtl/sas_ctrl_x%) build/rtl/tb_sas_ctrl
+
+build/rtl/sas_ctrl_x%: rtl/sas_ctrl_cosim.sv rtl/sas_ctrl.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+	$(IVERILOG) -g2012 -Wall -P sas_ctrl_cosim.CHANNELS=$* -o $@ $^
+
+build/rtl/tb_sas_ctrl: tests/rtl/tb_sas_ctrl.sv rtl/sas_ctrl.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# Self-checking bench and reset test of the logic in Icarus
+logic-test: build/rtl/tb_sas_ctrl
+	vvp -n $<
 
 # One bench at one corner while designing: make sim-loop CORNER=ss_cold
 CORNER ?= tt

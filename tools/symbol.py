@@ -15,7 +15,7 @@ BLOCKS = {
     "sas_core": (["ph_in", "ph_in_b", "ph_out", "ph_out_b", "ph_ref", "ph_ref_b",
                   "ph_share", "ph_share_b", "ph_empty", "ph_empty_b", "strobe", "vth", "ibias"],
                  ["vdd", "vss", "vcm", "tia_in", "tia_out", "cmp"]),
-    "sas_tia": (["ibias", "vcm"], ["vdd", "vss", "inn", "out"]),
+    "sas_tia": (["ibias", "vcm"], ["vdd", "vss", "inn", "out", "ibias_core"]),
     "sasskinlog": (["ph_in", "ph_out", "ph_ref", "ph_share", "ph_empty", "strobe", "vcm", "vth", "ibias"],
                    ["vdd", "vss", "elec", "cmp"]),
 }
@@ -29,7 +29,7 @@ ORDER = {
     "sas_latch": "vdd vss strobe inp inm cmp",
     "sas_core": "vdd vss ibias vcm vth tia_in tia_out ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b "
                 "ph_share ph_share_b ph_empty ph_empty_b strobe cmp",
-    "sas_tia": "vdd vss ibias vcm inn out",
+    "sas_tia": "vdd vss ibias vcm inn out ibias_core",
     "sasskinlog": "vdd vss elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp",
 }
 

@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -70.0 -50.0 70.0 50.0 {}
-L 4 70.0 -30.0 90.0 -30.0 {}
-B 5 87.5 -32.5 92.5 -27.5 {name=vdd dir=inout}
-T {vdd} 66.0 -36.0 0 1 0.2 0.2 {}
-L 4 70.0 -10.0 90.0 -10.0 {}
-B 5 87.5 -12.5 92.5 -7.5 {name=vss dir=inout}
-T {vss} 66.0 -16.0 0 1 0.2 0.2 {}
-L 4 -90.0 -30.0 -70.0 -30.0 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=ibias dir=in}
-T {ibias} -66.0 -36.0 0 0 0.2 0.2 {}
-L 4 -90.0 -10.0 -70.0 -10.0 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=vcm dir=in}
-T {vcm} -66.0 -16.0 0 0 0.2 0.2 {}
-L 4 70.0 10.0 90.0 10.0 {}
-B 5 87.5 7.5 92.5 12.5 {name=inn dir=inout}
-T {inn} 66.0 4.0 0 1 0.2 0.2 {}
-L 4 70.0 30.0 90.0 30.0 {}
-B 5 87.5 27.5 92.5 32.5 {name=out dir=inout}
-T {out} 66.0 24.0 0 1 0.2 0.2 {}
-T {@symname} -70.0 -70.0 0 0 0.25 0.25 {}
-T {@name} -70.0 55.0 0 0 0.2 0.2 {}
+B 4 -70.0 -60.0 70.0 60.0 {}
+L 4 70.0 -40.0 90.0 -40.0 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=vdd dir=inout}
+T {vdd} 66.0 -46.0 0 1 0.2 0.2 {}
+L 4 70.0 -20.0 90.0 -20.0 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=vss dir=inout}
+T {vss} 66.0 -26.0 0 1 0.2 0.2 {}
+L 4 -90.0 -40.0 -70.0 -40.0 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=ibias dir=in}
+T {ibias} -66.0 -46.0 0 0 0.2 0.2 {}
+L 4 -90.0 -20.0 -70.0 -20.0 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=vcm dir=in}
+T {vcm} -66.0 -26.0 0 0 0.2 0.2 {}
+L 4 70.0 0.0 90.0 0.0 {}
+B 5 87.5 -2.5 92.5 2.5 {name=inn dir=inout}
+T {inn} 66.0 -6.0 0 1 0.2 0.2 {}
+L 4 70.0 20.0 90.0 20.0 {}
+B 5 87.5 17.5 92.5 22.5 {name=out dir=inout}
+T {out} 66.0 14.0 0 1 0.2 0.2 {}
+L 4 70.0 40.0 90.0 40.0 {}
+B 5 87.5 37.5 92.5 42.5 {name=ibias_core dir=inout}
+T {ibias_core} 66.0 34.0 0 1 0.2 0.2 {}
+T {@symname} -70.0 -80.0 0 0 0.25 0.25 {}
+T {@name} -70.0 65.0 0 0 0.2 0.2 {}
