@@ -10,7 +10,7 @@ CONFIG := signoff/sasskinlog.toml
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist rtl symbols logic-test test unit signoff clean
+.PHONY: all netlist rtl symbols decks logic-test test unit signoff clean
 
 all: netlist rtl
 
@@ -23,13 +23,16 @@ netlist: $(NETLISTS)
 .NOTPARALLEL: $(NETLISTS)
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $<
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -l $@.log \
+	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< || { grep -i 'error' $@.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "netlist $@ has unconnected pins"; rm -f $@; exit 1; }
 
 symbols:
 	$(PYTHON) tools/symbol.py xschem
+
+decks:
+	$(PYTHON) tools/channel_decks.py benches
 
 # Top level alone, for benches that include it above the listed blocks
 ifneq ($(wildcard xschem/sasskinlog.sch),)
@@ -40,7 +43,7 @@ build/spice/sasskinlog.top.spice: build/spice/sasskinlog.spice
 	@grep -q '^\.ends' $@ || { echo "no sasskinlog subckt in $<"; rm -f $@; exit 1; }
 
 # Control logic, compiled for d_cosim with as many channels as a bench runs
-COSIM_CHANNELS := 1 5 22
+COSIM_CHANNELS := 2 3 14
 rtl: $(COSIM_CHANNELS:%=build/rtl/sas_ctrl_x%) build/rtl/tb_sas_ctrl
 
 build/rtl/sas_ctrl_x%: rtl/sas_ctrl_cosim.sv rtl/sas_ctrl.sv
@@ -50,6 +53,14 @@ build/rtl/sas_ctrl_x%: rtl/sas_ctrl_cosim.sv rtl/sas_ctrl.sv
 build/rtl/tb_sas_ctrl: tests/rtl/tb_sas_ctrl.sv rtl/sas_ctrl.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Gate-level logic for the supply bench
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+rtl: build/synth/sas_ctrl_gates.spice
+build/synth/sas_ctrl_gates.spice: rtl/sas_ctrl.sv synth/sas_ctrl.tcl tools/gate_spice.py
+	@mkdir -p $(dir $@)
+	yosys -q -c synth/sas_ctrl.tcl
+	$(PYTHON) tools/gate_spice.py build/synth/sas_ctrl.json $(KIT_CELLS) --output $@
 
 # Self-checking bench and reset test of the logic in Icarus
 logic-test: build/rtl/tb_sas_ctrl

@@ -35,6 +35,9 @@ ORDER = {
 
 PITCH = 20
 
+# Output pins, as each schematic declares them; other pins on the right are inout
+OUTPUTS = {"sas_core": {"cmp"}, "sasskinlog": {"cmp"}}
+
 
 def symbol(name):
     left, right = BLOCKS[name]
@@ -58,7 +61,7 @@ def symbol(name):
     # pins are written in port order so that @pinlist matches the .subckt
     for pin in ORDER[name].split():
         x, y, side = position[pin]
-        direction = "in" if pin in left else "inout"
+        direction = "in" if pin in left else "out" if pin in OUTPUTS.get(name, ()) else "inout"
         inner = x + 20 if side == 0 else x - 20
         lines.append(f"L 4 {min(x, inner)} {y} {max(x, inner)} {y} {{}}")
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={direction}}}")

@@ -45,7 +45,7 @@ L 4 -90.0 20.0 -70.0 20.0 {}
 B 5 -92.5 17.5 -87.5 22.5 {name=strobe dir=in}
 T {strobe} -66.0 14.0 0 0 0.2 0.2 {}
 L 4 70.0 -20.0 90.0 -20.0 {}
-B 5 87.5 -22.5 92.5 -17.5 {name=cmp dir=inout}
+B 5 87.5 -22.5 92.5 -17.5 {name=cmp dir=out}
 T {cmp} 66.0 -26.0 0 1 0.2 0.2 {}
 T {@symname} -70.0 -120.0 0 0 0.25 0.25 {}
 T {@name} -70.0 105.0 0 0 0.2 0.2 {}

@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan of the channel was reviewed three times by reading and calculation before any design work. Each finding below names the case that failed, how the design answers it, and the bench, test or run that covers it now. A finding whose cover is not built yet says so, and the missing part is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With ``stor`` on the amplifier input during Sample, the parasitics on ``stor`` divide V0 at Transfer (gain 0.909 for 200 fF), so the typical codes miss by 5 and 2 uS falls below the threshold at ff_hot.
+     - serious
+     - The far electrode sits at vcm - 0.4 V and ``stor`` sits on the amplifier output during Sample, so every parasitic on it is charged to the sampled voltage.
+     - ``conversion`` bench: ``codes_typical`` at tt, ``code_span`` at ff_hot.
+   * - 2
+     - An NMOS pair on ``stor`` changes its input capacitance by about 90 fF as it switches and enters triode near 1.4 V, moving the step above 200 mV; a step bench started at 0.5 V never sees it.
+     - serious
+     - Input stage chosen by a C(V) run of ``stor`` over 0.85 to 1.41 V at each corner, within +-15 fF; ``stor`` to vdd under 2 fF. The step bench runs the whole range and prints the step of each part.
+     - ``stor_cv`` design bench; ``step`` bench (three parts of the range, every corner).
+   * - 3
+     - A strobe on the edge that closes ``empty`` sees a 1.3 to 2 mV kick on ``bot`` and ``stor`` near the threshold.
+     - serious
+     - The strobe rises on the falling edge of the pause after Share and the decision is registered before ``empty`` closes. vcm is decoupled in the core.
+     - ``tests/rtl/tb_sas_ctrl.sv`` asserts the strobe's place; ``offset`` and ``conversion`` benches.
+   * - 4
+     - At ss_cold the resistor is 11% high, so 50 uS needs the amplifier output at 1.41 V while sourcing 22 uA.
+     - serious
+     - The amplifier is sized for 1.41 V while sourcing 22 uA at 1.62 V and -20 C, with 60 dB of gain there.
+     - ``conversion`` bench: ``span_upper`` at ss_cold.
+   * - 5
+     - The ripple bench opened ``in`` on a 50 mV supply edge, where a Miller output follows vdd.
+     - serious
+     - Charge-freezing edges keep half a clock from the logic's and the ripple's edges; the amplifier's sampled error 50 ns after an edge is budgeted at 0.2 mV.
+     - ``ripple`` bench at every corner; ``tia_supply_step`` design bench.
+   * - 6
+     - A charge left on ``stor`` each cycle is multiplied by 51 (V* = 51 e), and a pure geometric fit cannot see it.
+     - serious
+     - V* under 0.2 mV at every corner; the step extraction fits V* + A zeta^n and reports V*.
+     - ``step`` bench prints ``vstar_mv``; ``tests/test_step.py``. The model's per-cycle term is not built yet.
+   * - 7
+     - The Cp_dose allowance was six times too loose: 1 fF on ``dose`` is 2.3% of the step, and the channel charge of ``share`` acts as extra dosing capacitance.
+     - serious
+     - Budget in femtofarads with both sensitivities, k_share within 0.2 fF, centring within 0.3%.
+     - ``model/error_budget.py`` and its tests; ``step`` bench at every corner.
+   * - 8
+     - Small lvt input devices, a follower's own mismatch and a small StrongARM behind a gain of 10 add up to more than the 1.5 mV row.
+     - serious
+     - Designed for 0.73 mV with large input devices and enough preamplifier gain.
+     - ``offset`` bench, 30 samples at tt.
+   * - 9
+     - ``empty`` opened on the edge that closed ``share``, and ``ref`` on the edge that closed ``out``.
+     - minor
+     - Break before make by at least half a clock on every node.
+     - ``tests/rtl/tb_sas_ctrl.sv`` asserts it.
+   * - 10
+     - ``stor`` floated in Idle and the first Sample pushed up to 1.7 pC through the electrode.
+     - minor
+     - Idle holds ``stor``, ``dose`` and ``bot`` at vcm.
+     - ``tests/rtl/tb_sas_ctrl.sv`` asserts the Idle state.
+   * - 11
+     - 255 needs V0 near 1.5 V, beyond the amplifier's swing, so the over-range path never runs on transistors.
+     - minor
+     - The datasheet states the usable ceiling; the logic bench runs the 224-cycle path.
+     - ``tests/rtl/tb_sas_ctrl.sv`` runs it against an ideal cell. The transistor run with vth below vcm and the datasheet are not built yet (pending).
+   * - 12
+     - Figures of the plan were off (conversion time at 50 uS, a V0 error sum, the MIM mismatch line).
+     - minor
+     - Corrected in the plan.
+     - None needed.
+   * - 13
+     - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
+     - serious
+     - Every start of the ripple period is simulated; the supply-step budget is 0.2 mV 50 ns after an edge.
+     - ``ripple`` bench: ten 2 uS conversions with the ripple delayed by 0 to 9 clocks, and 5 uS at every delay (a superset of the worst delay), each against the same conversion without ripple; ``tia_supply_step``.
+   * - 14
+     - The supply row left out the control logic, which draws nothing in d_cosim.
+     - serious
+     - The row reads its own bench with the synthesised logic as the kit's transistor-level cells.
+     - ``supply`` bench (``supply_current`` row), logic from ``synth/sas_ctrl.tcl`` and ``tools/gate_spice.py``.
+   * - 15
+     - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 42, while every row passed.
+     - serious
+     - Offset, systematic plus 3 sigma, under 2.7 mV at every corner; the conversion bench repeats 2 and 5 uS with vth raised by 2.7 mV.
+     - ``conversion`` bench prints ``span_2_5_offset`` at every corner. Its own row (43 or more) and the offset row on the mean plus and minus 3 sigma are not written yet (pending).
+   * - 16
+     - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
+     - serious
+     - Follower drains cascoded, cascode gates and deep n-wells on an RC-filtered copy of vdd.
+     - ``ripple`` bench; ``stor_cv``.
+   * - 17
+     - At 170 um2 a device the followers and the PMOS pair count in full and systematic plus 3 sigma reaches 3.0 mV.
+     - serious
+     - A per-stage offset budget to 0.73 mV.
+     - ``offset`` bench; the project's 3-sigma row is pending.
+   * - 18
+     - Back-to-back conversions in the ripple bench each take 44 fC from the skin capacitance, so the tenth reads 0.19 code low.
+     - serious
+     - Each conversion of the ripple bench is its own channel from its own operating point.
+     - ``ripple`` bench. The datasheet's statement of the repeated-conversion gain error is pending.
+   * - 19
+     - Starts 71 clocks apart cut a slow 2 uS conversion short.
+     - serious
+     - Gone with the fix of 18.
+     - ``ripple`` bench.
