@@ -10,7 +10,7 @@ CONFIG := signoff/sasskinlog.toml
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist rtl symbols decks logic-test test unit signoff clean
+.PHONY: all netlist rtl symbols logic-test test unit signoff clean
 
 all: netlist rtl
 
@@ -31,9 +31,6 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/x
 symbols:
 	$(PYTHON) tools/symbol.py xschem
 
-decks:
-	$(PYTHON) tools/channel_decks.py benches
-
 # Top level alone, for benches that include it above the listed blocks
 ifneq ($(wildcard xschem/sasskinlog.sch),)
 netlist: build/spice/sasskinlog.top.spice
@@ -43,7 +40,7 @@ build/spice/sasskinlog.top.spice: build/spice/sasskinlog.spice
 	@grep -q '^\.ends' $@ || { echo "no sasskinlog subckt in $<"; rm -f $@; exit 1; }
 
 # Control logic, compiled for d_cosim with as many channels as a bench runs
-COSIM_CHANNELS := 2 3 14
+COSIM_CHANNELS := 1
 rtl: $(COSIM_CHANNELS:%=build/rtl/sas_ctrl_x%) build/rtl/tb_sas_ctrl
 
 build/rtl/sas_ctrl_x%: rtl/sas_ctrl_cosim.sv rtl/sas_ctrl.sv

@@ -34,9 +34,13 @@ xdut vdd 0 elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp s
 xlogic clk rst_n start cmp ph_in ph_out ph_ref ph_share ph_empty strobe
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 eoc busy vdd 0 sas_ctrl_gates
 
-.control
-save vdd#branch vfar#branch start eoc code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
+* Gear, and the default trtol kept with the XSPICE bridges present: the average current needs no
+* finer steps
 .options method=gear
+
+.control
+set xtrtol=7
+save vdd#branch vfar#branch start eoc code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
 tran 20n 30u
 let half = vsupply/2
 meas tran t_start when v(start)=$&half fall=1

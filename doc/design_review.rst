@@ -75,18 +75,18 @@ The plan of the channel was reviewed three times by reading and calculation befo
    * - 13
      - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
      - serious
-     - Every start of the ripple period is simulated; the supply-step budget is 0.2 mV 50 ns after an edge.
-     - ``ripple`` bench: ten 2 uS conversions with the ripple delayed by 0 to 9 clocks, and 5 uS at every delay (a superset of the worst delay), each against the same conversion without ripple; ``tia_supply_step``.
+     - Every start of the ripple period is simulated; the amplifier's sampled error is budgeted at 0.2 mV 50 ns after a supply edge.
+     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench. The amplifier still misses its 0.2 mV (pending).
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
      - The row reads its own bench with the synthesised logic as the kit's transistor-level cells.
      - ``supply`` bench (``supply_current`` row), logic from ``synth/sas_ctrl.tcl`` and ``tools/gate_spice.py``.
    * - 15
-     - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 42, while every row passed.
+     - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 41, while every row passed.
      - serious
-     - Offset, systematic plus 3 sigma, under 2.7 mV at every corner; the conversion bench repeats 2 and 5 uS with vth raised by 2.7 mV.
-     - ``conversion`` bench prints ``span_2_5_offset`` at every corner. Its own row (43 or more) and the offset row on the mean plus and minus 3 sigma are not written yet (pending).
+     - Offset, systematic plus 3 sigma, under 2.5 mV at ff_hot; the span is also run with vth raised by 2.7 mV.
+     - ``span_offset`` bench and the project's own row ``code_span_offset`` (43 or more at every corner). The offset row on the mean plus 3 sigma at ff_hot is pending.
    * - 16
      - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
      - serious

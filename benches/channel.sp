@@ -1,0 +1,71 @@
+* sasskinlog channel: one conversion, with its electrode, references, logic and optional supply ripple
+* tools/channel_runs.py runs it once a conversion, with the kit and cells ahead of it and its own values of g, dvth,
+* ripple and delay.
+
+.param g=5e-6 dvth=0 ripple=0 delay=0
+.include $ROOT/build/spice/sasskinlog.top.spice
+
+* Supply, with a 50 mVpp 1 MHz square centred on vdd when ripple=1.
+* Its edges fall on rising clock edges; delay k clocks puts them at (k - 9) x 100 ns.
+vdd vdd 0 pulse({vdd - 25m*ripple} {vdd + 25m*ripple} {(delay - 9)*100n} 1n 1n 499n 1000n)
+.csparam vsupply = {vdd}
+
+* Electrode, far side at vcm - 0.4 V
+vfar far 0 dc 0.45
+rseries far skin 1k
+rskin skin elec {1/g - 1k}
+cskin skin elec 47n
+cpin elec 0 10p
+
+* References and bias through their source impedances
+vcm_src vcm_in 0 dc 0.85
+rvcm vcm_in vcm 1k
+vth_src vth_in 0 dc {0.866 + dvth}
+rvth vth_in vth 1k
+ibias_src vdd ibias dc 10u
+
+xdut vdd 0 elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp sasskinlog
+
+* Clock, reset and start on the quiet supply
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 450n 0 451n {vdd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0)
+rstart start_src start 50
+
+* Control logic in Icarus
+aadc [clk rst_n start cmp] [d_clk d_rst_n d_start d_cmp] logic_in
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+actrl [d_clk d_rst_n d_start d_cmp]
++ [d_in d_out d_ref d_share d_empty d_strobe c7 c6 c5 c4 c3 c2 c1 c0 d_eoc d_busy] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sas_ctrl_x1"]
+aphase [d_in d_out d_ref d_share d_empty d_strobe] [ph_in ph_out ph_ref ph_share ph_empty strobe] logic_out
+aread [c7 c6 c5 c4 c3 c2 c1 c0 d_eoc] [b7 b6 b5 b4 b3 b2 b1 b0 eoc] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+
+* eoc delayed by about 35 ns, so that the code bits have settled when the run stops
+reoc eoc eoc_late 1k
+ceoc eoc_late 0 50p
+
+* With the bridges present ngspice drops trtol to 1, which costs five times the steps.
+* trtol 7 with reltol 1e-4 samples V0 within 0.03 mV of a 2 ns, trtol 1 run.
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set xtrtol=7
+save b0 b1 b2 b3 b4 b5 b6 b7 eoc eoc_late
+stop when v(eoc_late) > 0.9
+tran 20n 100u
+let half = vsupply/2
+let last = length(time) - 1
+if v(eoc_late)[last] lt half
+  echo "error: the conversion did not end within 100 us"
+  quit 1
+end
+let code = floor((v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7))[last]/vsupply + 0.5)
+meas tran t_eoc when v(eoc)=$&half rise=1
+echo "code = $&code"
+.endc
+.end

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Whole-channel benches: one conversion a simulation of benches/channel.sp, then the figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DECK = "benches/channel.sp"
+
+# The sample is taken 50 ns after a supply edge at ripple delays 3 (falling edge) and 8 (rising edge).
+WORST_STARTS = (3, 8)
+
+RUNS = {
+    "conversion": {"2": {"g": 2e-6}, "5": {"g": 5e-6}, "50": {"g": 50e-6}},
+    "span_offset": {"2": {"g": 2e-6, "dvth": 2.7e-3}, "5": {"g": 5e-6, "dvth": 2.7e-3}},
+    "ripple": {
+        **{f"r2_{delay}": {"g": 2e-6, "ripple": 1, "delay": delay} for delay in range(10)},
+        "q2": {"g": 2e-6},
+        **{f"r5_{delay}": {"g": 5e-6, "ripple": 1, "delay": delay} for delay in WORST_STARTS},
+        "q5": {"g": 5e-6},
+    },
+}
+
+
+def ideal_code(conductance):
+    """N = floor(ln(V0 / 16 mV) / ln(51/50)), V0 = G x 0.4 V x 25 kOhm."""
+    return math.floor(math.log(conductance * 0.4 * 25e3 / 0.016) / math.log(51 / 50))
+
+
+def figures(bench, codes):
+    missing = [name for name in RUNS[bench] if name not in codes]
+    if missing:
+        raise ValueError(f"no code for {', '.join(missing)}")
+
+    if bench == "conversion":
+        errors = [abs(codes[name] - ideal_code(RUNS[bench][name]["g"])) for name in ("2", "5", "50")]
+        return {"span_2_5": codes["5"] - codes["2"], "span_5_50": codes["50"] - codes["5"],
+                "code_error": max(errors)}
+
+    if bench == "span_offset":
+        return {"span_2_5_offset": codes["5"] - codes["2"]}
+
+    shift_2 = max(abs(codes[f"r2_{delay}"] - codes["q2"]) for delay in range(10))
+    shift_5 = max(abs(codes[f"r5_{delay}"] - codes["q5"]) for delay in WORST_STARTS)
+    return {"code_shift_2": shift_2, "code_shift_5": shift_5, "code_shift": max(shift_2, shift_5)}
+
+
+def read_code(log):
+    values = re.findall(r"^code = (\S+)\s*$", log, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"expected one 'code = N' line, found {len(values)}")
+    value = float(values[0])
+    if value != int(value) or not 0 <= value <= 255:
+        raise ValueError(f"code {values[0]} is not a code")
+    return int(value)
+
+
+def deck(root, header, netlist, pdk, params):
+    """The deck with the kit and cells ahead of it and this run's values in its parameter line."""
+    body = Path(root, DECK).read_text().replace("$ROOT", str(root))
+    line = re.search(r"^\.param g=.*$", body, re.MULTILINE)
+    if not line:
+        raise ValueError(f"{DECK} has no '.param g=' line")
+    values = dict(word.split("=") for word in line.group(0).split()[1:])
+    unknown = set(params) - set(values)
+    if unknown:
+        raise ValueError(f"{DECK} has no parameter {', '.join(sorted(unknown))}")
+    values.update({name: str(value) for name, value in params.items()})
+    body = body.replace(line.group(0), ".param " + " ".join(f"{name}={value}" for name, value in values.items()))
+    title, rest = body.split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {Path(pdk, KIT_CELLS)}", rest])
+
+
+def main(bench):
+    root = Path.cwd()
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    codes = {}
+    for name, params in RUNS[bench].items():
+        path = Path(folder, f"{bench}_{name}.sp")
+        path.write_text(deck(root, header, netlist, os.environ["PDK_ROOT"], params))
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        Path(folder, f"{bench}_{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            print(f"error: ngspice failed on {path.name}", file=sys.stderr)
+            return 1
+        codes[name] = read_code(result.stdout)
+        print(f"code_{name} = {codes[name]}", flush=True)
+
+    for name, value in figures(bench, codes).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
