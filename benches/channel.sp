@@ -26,12 +26,13 @@ ibias_src vdd ibias dc 10u
 
 xdut vdd 0 elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp sasskinlog
 
-* Clock, reset and start on the quiet supply
+* Clock, reset and start on the quiet supply. start is high across the rising edge at 1.1 us only,
+* so no edge of it races a clock edge.
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 450n 0 451n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0)
+vstart start_src 0 pwl(0 0 1050n 0 1051n {vdd} 1150n {vdd} 1151n 0)
 rstart start_src start 50
 
 * Control logic in Icarus

@@ -27,7 +27,8 @@ rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_src 0 pwl(0 0 450n 0 451n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0)
+* start moves half a clock from the clock edges, since the gate-level flops see a real race
+vstart start_src 0 pwl(0 0 1050n 0 1051n {vdd} 1150n {vdd} 1151n 0)
 rstart start_src start 50
 
 xdut vdd 0 elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp sasskinlog

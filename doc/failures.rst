@@ -34,3 +34,8 @@ Amplifier oscillates with Rf alone at low current
 --------------------------------------------------
 
 A transient of the amplifier alone with the electrode at 2 uS, Rf alone in the feedback and a 1 uA kick on ``inn`` rings up to about 170 mV peak to peak and does not die out, with the skin capacitance and without it. At 50 uS it settles. The loop bench reads the loop gain at the ``vcm`` pin, which also drives the cascode gates of the output mirror, and reported 72 to 100 degrees of margin. In the channel this leaves the amplifier oscillating in Idle, so each Sample starts from a different state and the sampled V0 settles with a tail of about 420 ns. At tt V0 comes out 1.4 mV high at 2 uS and 10 mV low at 50 uS at the end of Sample. This is still open.
+
+Start racing the clock
+----------------------
+
+With the control logic as gate-level transistors the supply bench never ended its conversion. ``start`` rose and fell on rising clock edges, and the flops behind the clock buffer caught the falling edge, so the sequencer left Idle without entering Sample. The ``d_cosim`` benches had the same race, which the event order happened to settle. ``start`` now stays high across the rising edge at 1.1 us only, in every bench.

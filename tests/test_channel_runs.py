@@ -28,15 +28,15 @@ def test_span_is_five_minus_two_not_reversed():
     assert channel_runs.figures("span_offset", {"2": 3, "5": 47})["span_2_5_offset"] == 44
 
 
-def ripple_codes(shift_2=0, at_2=0, shift_5=0, at_5=3):
-    codes = {f"r2_{delay}": 11 for delay in range(10)} | {"q2": 11, "r5_3": 57, "r5_8": 57, "q5": 57}
+def ripple_codes(shift_2=0, at_2=0, shift_5=0, at_5=4):
+    codes = {f"r2_{delay}": 11 for delay in range(10)} | {"q2": 11, "r5_4": 57, "r5_9": 57, "q5": 57}
     codes[f"r2_{at_2}"] += shift_2
     codes[f"r5_{at_5}"] += shift_5
     return codes
 
 
 @pytest.mark.parametrize("shift_2, at_2, shift_5, at_5, worst",
-                         [(2, 4, -1, 3, 2), (1, 9, -3, 8, 3), (0, 0, 0, 3, 0), (-2, 0, 1, 8, 2)])
+                         [(2, 4, -1, 4, 2), (1, 9, -3, 9, 3), (0, 0, 0, 4, 0), (-2, 0, 1, 9, 2)])
 def test_ripple_shift_is_the_worst_of_both_sizes(shift_2, at_2, shift_5, at_5, worst):
     figures = channel_runs.figures("ripple", ripple_codes(shift_2, at_2, shift_5, at_5))
     assert figures["code_shift"] == worst

@@ -11,8 +11,8 @@ from pathlib import Path
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DECK = "benches/channel.sp"
 
-# The sample is taken 50 ns after a supply edge at ripple delays 3 (falling edge) and 8 (rising edge).
-WORST_STARTS = (3, 8)
+# in opens at 2.05 us, 50 ns after a supply edge at ripple delays 4 (falling edge) and 9 (rising edge)
+WORST_STARTS = (4, 9)
 
 RUNS = {
     "conversion": {"2": {"g": 2e-6}, "5": {"g": 5e-6}, "50": {"g": 50e-6}},
