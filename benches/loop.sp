@@ -57,7 +57,12 @@ print vout_v v0_v
 ac dec 40 10 1g
 let aol = v(xsample_skin.out)/(v(xsample_skin.vcm_tia) - v(xsample_skin.elec))
 let aol_db_all = db(aol)
+let aol_db = -1e9
 meas ac aol_db find aol_db_all at=10
+if aol_db < -1e8
+  echo "ERROR: aol_db not measured"
+  quit 1
+end
 
 let t_sample_skin = v(xsample_skin.elec)/(v(xsample_skin.vcm_tia) - v(xsample_skin.elec))
 let t_sample_bare = v(xsample_bare.elec)/(v(xsample_bare.vcm_tia) - v(xsample_bare.elec))
@@ -65,20 +70,42 @@ let t_feedback_skin = v(xfeedback_skin.elec)/(v(xfeedback_skin.vcm_tia) - v(xfee
 let t_feedback_bare = v(xfeedback_bare.elec)/(v(xfeedback_bare.vcm_tia) - v(xfeedback_bare.elec))
 let t_lifted = v(xlifted.elec)/(v(xlifted.vcm_tia) - v(xlifted.elec))
 
+* The margin is taken at every downward 0 dB crossing, not only the first: a
+* resonance of the output stage can lift the gain back above 0 dB tens of MHz up.
+let last = length(frequency) - 1
+let hz_a = real(frequency[0,$&last - 1])
+let hz_b = real(frequency[1,$&last])
 foreach case sample_skin sample_bare feedback_skin feedback_bare lifted
   let mag = db(t_{$case})
   let phase = 180/pi*cph(t_{$case})
-  meas ac ugf_hz when mag=0 fall=1
-  meas ac phase_ugf_deg find phase when mag=0 fall=1
-  let pm_{$case}_deg = 180 + phase_ugf_deg
-  let ugf_{$case}_mhz = ugf_hz/1e6
-  print pm_{$case}_deg ugf_{$case}_mhz
+  let mag_a = mag[0,$&last - 1]
+  let mag_b = mag[1,$&last]
+  let phase_a = phase[0,$&last - 1]
+  let phase_b = phase[1,$&last]
+  let down = (mag_a ge 0) and (mag_b lt 0)
+  if vecmax(down) < 1
+    echo "ERROR: no 0 dB crossing for $case"
+    quit 1
+  end
+  let fraction = mag_a*down/(mag_a - mag_b + 1e3*(1 - down))
+  let margin = 180 + phase_a + fraction*(phase_b - phase_a)
+  let crossing_hz = hz_a*(hz_b/hz_a)^fraction
+  let pm_{$case}_deg = vecmin(margin*down + 1e3*(1 - down))
+  let ugf_{$case}_mhz = vecmin(crossing_hz*down + 1e12*(1 - down))/1e6
+
+  * gain margin: the highest gain once the phase is past -180 deg
+  let past = phase le -180
+  let gm_{$case}_db = min(99, -vecmax(mag*past - 1e3*(1 - past)))
+  print pm_{$case}_deg ugf_{$case}_mhz gm_{$case}_db
 end
 
-let pm_deg = min(vecmin(pm_sample_skin_deg), vecmin(pm_sample_bare_deg))
-let pm_deg = min(pm_deg, vecmin(pm_feedback_skin_deg))
-let pm_deg = min(pm_deg, vecmin(pm_feedback_bare_deg))
+let pm_deg = min(pm_sample_skin_deg, pm_sample_bare_deg)
+let pm_deg = min(pm_deg, pm_feedback_skin_deg)
+let pm_deg = min(pm_deg, pm_feedback_bare_deg)
+let gm_db = min(gm_sample_skin_db, gm_sample_bare_db)
+let gm_db = min(gm_db, gm_feedback_skin_db)
+let gm_db = min(gm_db, gm_feedback_bare_db)
 let ugf_mhz = ugf_sample_skin_mhz
-print pm_deg ugf_mhz
+print pm_deg gm_db ugf_mhz
 .endc
 .end

@@ -47,6 +47,8 @@ tran 0.2n 1.4u 0 0.5n
 
 * error across the storage path, in mV
 let error_mv = 1000*((v(xstep.out) - v(xstep.elec)) - (v(xsteady.out) - v(xsteady.elec)))
+let err_50ns_mv = -1e9
+let err_450ns_mv = -1e9
 meas tran err_50ns_mv find error_mv at=350n
 meas tran err_150ns_mv find error_mv at=450n
 meas tran err_250ns_mv find error_mv at=550n
@@ -59,9 +61,22 @@ meas tran err_850ns_mv find error_mv at=1150n
 meas tran err_950ns_mv find error_mv at=1250n
 meas tran err_peak_mv max error_mv from=300n to=1.4u
 meas tran err_trough_mv min error_mv from=300n to=1.4u
+if err_50ns_mv < -1e8 or err_450ns_mv < -1e8
+  echo "ERROR: sampled error not measured"
+  quit 1
+end
 
 * settled point before the edge
 let v0 = 1000*(v(xsteady.out) - v(xsteady.elec))
 meas tran v0_mv find v0 at=290n
+
+* The steady front end must stay still: a loop that rings by itself would make
+* every figure above meaningless.
+let steady_out_mv = 1000*v(xsteady.out)
+meas tran steady_pp_mv pp steady_out_mv from=100n to=1.4u
+if steady_pp_mv > 0.01
+  echo "ERROR: the steady front end moves by itself"
+  quit 1
+end
 .endc
 .end

@@ -33,9 +33,26 @@ Stopping the run where ``eoc`` crossed half the supply read the code bits halfwa
 Amplifier oscillates with Rf alone at low current
 --------------------------------------------------
 
-A transient of the amplifier alone with the electrode at 2 uS, Rf alone in the feedback and a 1 uA kick on ``inn`` rings up to about 170 mV peak to peak and does not die out, with the skin capacitance and without it. At 50 uS it settles. The loop bench reads the loop gain at the ``vcm`` pin, which also drives the cascode gates of the output mirror, and reported 72 to 100 degrees of margin. In the channel this leaves the amplifier oscillating in Idle, so each Sample starts from a different state and the sampled V0 settles with a tail of about 420 ns. At tt V0 comes out 1.4 mV high at 2 uS and 10 mV low at 50 uS at the end of Sample. This is still open.
+A transient of the amplifier alone with the electrode at 2 uS, Rf alone in the feedback and a 1 uA kick on ``inn`` rang at about 37 MHz, 170 mV peak to peak at its output, and did not die out. At ss_cold the supply-step bench showed the same oscillation at about 58 MHz. The Miller capacitor went into the fold node, which closed a local loop through the fold mirror, ``gate_n`` and the output device, and lifted the loop gain back above unity at 50 to 70 MHz with the phase past -180 degrees. The loop bench passed it with 64 to 100 degrees because it measured only the first unity crossing. In the channel the amplifier oscillated in Idle, so each Sample started from a different state: V0 ended 1.4 mV high at 2 uS and 10 mV low at 50 uS, and the 2 uS code read 14 against 11.
 
-Start racing the clock
-----------------------
+The Miller capacitor now goes from ``out`` to ``gate_n`` through a 40 kOhm res_high_po, whose zero also adds phase near the crossover of the bare-electrode cases. The loop bench takes the margin at every unity crossing and prints the gain margin, and the supply-step bench fails when its unstepped copy moves by itself. The kick leaves 0.1 mV after 1 us, and the codes at tt are 10, 56 and 173.
 
-With the control logic as gate-level transistors the supply bench never ended its conversion. ``start`` rose and fell on rising clock edges, and the flops behind the clock buffer caught the falling edge, so the sequencer left Idle without entering Sample. The ``d_cosim`` benches had the same race, which the event order happened to settle. ``start`` now stays high across the rising edge at 1.1 us only, in every bench.
+Amplifier supply step
+---------------------
+
+After a 50 mV vdd edge the amplifier's sampled error was 0.36 mV at 50 ns and 0.17 mV at 450 ns at tt. The fold currents moved with vdd through the output conductance of the bias device and the fold sources, and the Miller capacitor on the fold node then had to be recharged by the input pair at the skin loop's time constant. With the capacitor on ``gate_n`` and the bias device cascoded, the error is 0.03 mV at 50 ns at tt and 0.15 mV at ss_cold, where the output device's length was doubled to bring it under 0.2 mV.
+
+Output stage starved at 50 uS
+-----------------------------
+
+At ss_cold and 50 uS the sensor current of 22 uA left the output driver about 9 uA, and the phase margin fell to 38 degrees. The output current source was widened to keep the driver's transconductance up.
+
+Offset bench too slow and too noisy
+-----------------------------------
+
+The first offset bench ramped ``stor`` over 26 us with a 0.5 ns step and took about 230 CPU seconds a sample. Its decisions within 0.3 mV of the threshold also changed with the time step at the default reltol, and it read ``stor`` and ``vth`` just after the latch's reset had kicked both by up to 1 mV. The bench now bisects for the threshold with single strobes, then ramps 0.6 mV around it with a strobe every 400 ns, at reltol 1e-4, and reads the offset as ``stor`` at the deciding strobe minus the ``vth`` source. It takes about 19 CPU seconds a sample.
+
+Offset at 3 sigma
+-----------------
+
+The mean plus 3 sigma of the comparator offset was 2.9 mV at tt, above the 2.5 mV that keeps the 2 uS code off 0 at ff_hot. A mismatch run of the preamplifier alone put most of it in the follower current sinks, which went from four W=8 L=2 devices in series to four W=24 L=6. A wider input pair lowered sigma further but left a memory of the previous decision over 400 ns and halved the preamplifier's bandwidth, so it was not kept.

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -75,21 +76,34 @@ def deck(root, header, netlist, pdk, params):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {Path(pdk, KIT_CELLS)}", rest])
 
 
+def simulate(folder, bench, name, text):
+    path = Path(folder, f"{bench}_{name}.sp")
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    Path(folder, f"{bench}_{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path.name}")
+    return read_code(result.stdout)
+
+
 def main(bench):
     root = Path.cwd()
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    codes = {}
-    for name, params in RUNS[bench].items():
-        path = Path(folder, f"{bench}_{name}.sp")
-        path.write_text(deck(root, header, netlist, os.environ["PDK_ROOT"], params))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        Path(folder, f"{bench}_{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            print(f"error: ngspice failed on {path.name}", file=sys.stderr)
-            return 1
-        codes[name] = read_code(result.stdout)
-        print(f"code_{name} = {codes[name]}", flush=True)
 
+    # Each run is one ngspice thread; a few run side by side to shorten the ripple bench
+    jobs = int(os.environ.get("CHANNEL_JOBS", "3"))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {name: pool.submit(simulate, folder, bench, name,
+                                  deck(root, header, netlist, os.environ["PDK_ROOT"], params))
+                for name, params in RUNS[bench].items()}
+        try:
+            codes = {name: run.result() for name, run in runs.items()}
+        except (RuntimeError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+
+    for name, code in codes.items():
+        print(f"code_{name} = {code}")
     for name, value in figures(bench, codes).items():
         print(f"{name} = {value}")
     return 0

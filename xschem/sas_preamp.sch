@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 1560 -700 0 0 {name=l19 lab=vdd_filt}
 C {devices/lab_pin.sym} 1600 -700 0 1 {name=l20 lab=drain_m}
 T {cascode, matched to M4 (deep n-well on vdd_filt)} 1640 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -700 0 0 {name=M6
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 1920 -730 0 1 {name=l21 lab=follow_p}
 C {devices/lab_pin.sym} 1920 -670 0 1 {name=l22 lab=sink_p1}
 C {devices/lab_pin.sym} 1880 -700 0 0 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 1920 -700 0 1 {name=l24 lab=vss}
-T {follower sink, 5 uA, four L=2 units in series keep the current mismatch under 0.5%} 1960 -760 0 0 0.18 0.18 {}
+T {follower sink, 5 uA, four W=24 L=6 units in series (576 um2) so its current mismatch refers below 0.2 mV} 1960 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M7
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l26 lab=sink_p2}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l27 lab=ibias}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=M8
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 640 -470 0 1 {name=l30 lab=sink_p3}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 640 -500 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -500 0 0 {name=M9
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,8 +153,8 @@ C {devices/lab_pin.sym} 960 -470 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 960 -500 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -500 0 0 {name=M10
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -167,10 +167,10 @@ C {devices/lab_pin.sym} 1280 -530 0 1 {name=l37 lab=follow_m}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l38 lab=sink_m1}
 C {devices/lab_pin.sym} 1240 -500 0 0 {name=l39 lab=ibias}
 C {devices/lab_pin.sym} 1280 -500 0 1 {name=l40 lab=vss}
-T {follower sink, 5 uA, four L=2 units in series keep the current mismatch under 0.5%} 1320 -560 0 0 0.18 0.18 {}
+T {follower sink, 5 uA, four W=24 L=6 units in series (576 um2) so its current mismatch refers below 0.2 mV} 1320 -560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -500 0 0 {name=M11
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 1600 -470 0 1 {name=l42 lab=sink_m2}
 C {devices/lab_pin.sym} 1560 -500 0 0 {name=l43 lab=ibias}
 C {devices/lab_pin.sym} 1600 -500 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -500 0 0 {name=M12
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,8 +199,8 @@ C {devices/lab_pin.sym} 1920 -470 0 1 {name=l46 lab=sink_m3}
 C {devices/lab_pin.sym} 1880 -500 0 0 {name=l47 lab=ibias}
 C {devices/lab_pin.sym} 1920 -500 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M13
-L=2
-W=8
+L=6
+W=24
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 1600 -330 0 1 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1600 -270 0 1 {name=l66 lab=outm}
 C {devices/lab_pin.sym} 1560 -300 0 0 {name=l67 lab=follow_p}
 C {devices/lab_pin.sym} 1600 -300 0 1 {name=l68 lab=tail}
-T {gain pair, 340 um2 for 0.45 mV pair sigma, weak inversion for gm} 1640 -360 0 0 0.18 0.18 {}
+T {gain pair, 340 um2 for 0.37 mV pair sigma, weak inversion for gm} 1640 -360 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M18
 L=4
 W=85

@@ -14,7 +14,7 @@ C {devices/iopin.sym} 40 -660 0 0 {name=p7 lab=ibias_core}
 T {Bias} 40 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M0
 L=2
-W=4
+W=12
 nf=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
@@ -26,10 +26,10 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l4 lab=vss}
-T {10 uA reference diode} 260 -620 0 0 0.2 0.2 {}
+T {10 uA reference diode, wide so M13 saturates under the cascode at 1.62 V} 260 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -380 0 0 {name=M13
 L=2
-W=2
+W=6
 nf=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
@@ -37,7 +37,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -410 0 1 {name=l5 lab=bias_p}
+C {devices/lab_pin.sym} 220 -410 0 1 {name=l5 lab=bias_cascode}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l7 lab=ibias}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l8 lab=vss}
@@ -79,7 +79,7 @@ T {holds bias_p on vdd through a supply edge} 240 260 0 0 0.2 0.2 {}
 T {Input stage, folded} 680 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=M5
 L=2
-W=3
+W=9
 nf=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 1740 -600 0 0 {name=l65 lab=gate_n}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l66 lab=vss}
 T {driver, gate on vss} 1820 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -380 0 0 {name=M12
-L=2
-W=28
+L=4
+W=68
 nf=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
@@ -272,11 +272,11 @@ C {devices/lab_pin.sym} 1780 -410 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1780 -350 0 1 {name=l68 lab=out}
 C {devices/lab_pin.sym} 1740 -380 0 0 {name=l69 lab=bias_p}
 C {devices/lab_pin.sym} 1780 -380 0 1 {name=l70 lab=vdd}
-T {31 uA source: 22 uA sensor current at 1.41 V, 1.62 V} 1820 -400 0 0 0.2 0.2 {}
+T {31 uA source, 28 uA at 1.41 V, 1.62 V, ss_cold. L=4 keeps its current still when vdd steps} 1820 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -160 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -190 0 1 {name=l71 lab=out}
-C {devices/lab_pin.sym} 1760 -130 0 1 {name=l72 lab=fold_p}
-T {Miller capacitor into the fold node, 0.8 pF} 1800 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 -130 0 1 {name=l72 lab=compensation}
+T {Miller capacitor, 0.8 pF: the driver gate sits on vss and carries no supply step} 1800 -180 0 0 0.2 0.2 {}
 T {Feedback} 2240 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2280 -600 0 0 {name=R1
 W=1
@@ -292,3 +292,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -380 0 0 {name=C2 model=cap_mim_m3_1 W=35
 C {devices/lab_pin.sym} 2280 -410 0 1 {name=l76 lab=out}
 C {devices/lab_pin.sym} 2280 -350 0 1 {name=l77 lab=inn}
 T {2.5 pF across R1 for a lifted electrode} 2320 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -820 0 0 {name=M18
+L=0.5
+W=8
+nf=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -850 0 1 {name=l78 lab=bias_p}
+C {devices/lab_pin.sym} 220 -790 0 1 {name=l79 lab=bias_cascode}
+C {devices/lab_pin.sym} 180 -820 0 0 {name=l80 lab=vcm}
+C {devices/lab_pin.sym} 220 -820 0 1 {name=l81 lab=vss}
+T {cascode on vcm: bias_p keeps its offset from vdd through a step; M13 keeps 50 mV above saturation at ss_cold} 260 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 60 0 0 {name=R2
+W=1
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1760 30 0 1 {name=l82 lab=compensation}
+C {devices/lab_pin.sym} 1760 90 0 1 {name=l83 lab=gate_n}
+C {devices/lab_pin.sym} 1740 60 0 0 {name=l84 lab=vss}
+T {about 40 kOhm: zero near crossover for the bare electrode} 1800 40 0 0 0.2 0.2 {}

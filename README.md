@@ -1,14 +1,76 @@
 # sasskinlog
 
-sasskinlog is the skin-conductance channel of a wearable electrodermal-activity chip, in SKY130 with 1.8 V devices. A transimpedance amplifier turns the skin current into a voltage, a storage capacitor samples it, and a serial passive switched-capacitor cell shares the stored charge with a dosing capacitor of 1/50 of the storage until the stored voltage falls below 16 mV. The number of shares is an 8-bit logarithmic code with a 2.00% step of conductance from 2 to 50 uS.
+sasskinlog is the skin-conductance channel of a wearable electrodermal-activity chip, in SKY130 with 1.8 V devices. A transimpedance amplifier turns the skin current into a voltage across its 25 kOhm feedback resistor, a 2.00 pF storage capacitor samples that voltage, and a serial passive switched-capacitor cell shares the stored charge with a 1/51 dosing capacitor until the stored voltage falls below 16 mV. The number of shares is an 8-bit logarithmic code, 2.00% of conductance a step from 2 to 50 uS:
 
-The channel is being built. `signoff/pending` lists every row of the specification and every part that is not met or not built yet, and CI prints it.
+    N = floor( ln(V0 / 16 mV) / ln(51/50) )      V0 = G x 0.4 V x 25 kOhm
 
-## Tools
+which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
-The project needs these tools on PATH: `xschem`, `ngspice` (with XSPICE d_cosim), `iverilog`/`vvp` and `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+```
+            far electrode (vcm - 0.4 V)
+                 |
+             1 kOhm + 1/G || 47 nF
+                 |
+   elec ---------+-----------------------------+
+                 |        sas_tia              |  bot      sas_cell                 sas_core
+                 +--[-]   Rf 25 kOhm   out ----+--in--+----||----+--out--+ stor
+   vcm ------------[+]  two-stage Miller  |           |  2.00 pF |       +--share--+ dose --empty-- vcm
+                                          +-----------|----------+-------+         |
+                                                      +--ref-- vcm            35 fF to vcm
+                                                                 stor --[sas_preamp]--[sas_latch]-- cmp
+                                                                 vth  --[          ]      ^ strobe
+   sas_ctrl (SystemVerilog) -- ph_in ph_out ph_ref ph_share ph_empty strobe --> sky130_fd_sc_hd buffers and
+                              inverters, one pair a switch            <-- cmp      code[7:0] eoc busy
+```
 
-## Commands
+| Block | Schematic | Contents |
+|---|---|---|
+| `sas_tia` | `xschem/sas_tia.sch` | two-stage Miller amplifier, NMOS input pair, 25 kOhm res_high_po feedback, bias diode for `ibias` |
+| `sas_tgate` | `xschem/sas_tgate.sch` | transmission gate with half-size dummies on their own inverters |
+| `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, five switches |
+| `sas_preamp` | `xschem/sas_preamp.sch` | nfet_01v8_lvt preamplifier with input followers on `stor` and `vth` |
+| `sas_latch` | `xschem/sas_latch.sch` | StrongARM latch and SR latch |
+| `sas_core` | `xschem/sas_core.sch` | cell, preamplifier, latch, local decoupling of vcm |
+| `sasskinlog` | `xschem/sasskinlog.sch` | amplifier, core and the kit's gate drivers |
+| `sas_ctrl` | `rtl/sas_ctrl.sv` | Idle, Sample (10 clocks), Transfer, four-phase cycles, count, end of conversion |
 
-    make test        # netlists, logic, unit tests, signoff run on every configuration, open items
-    .ci/run          # the same from a clean state, as CI runs it
+## Results
+
+Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout. Each names the command that produced it on this machine; the whole set is redone by `signoff run signoff/sasskinlog.toml`, whose report is `build/signoff/sasskinlog/report.json`. Rows that are not met at every corner are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| codes at 2, 5, 50 uS | ideal 11, 57, 173 | 14, 58, 172 | | | `signoff sim signoff/sasskinlog.toml conversion --corner tt` |
+| `codes_typical` (worst distance) | 3 codes or less | 3 | | | same run |
+| `code_span` (5 uS minus 2 uS) | 43 to 49 | 44 | | | same run |
+| `span_upper` (50 uS minus 5 uS) | 111 to 121 | 114 | | | same run |
+| `code_span_offset` (vth + 2.7 mV) | 43 or more | 43 | | | `... span_offset --corner tt` |
+| `step` | 1.94 to 2.06 % | 1.971 to 2.022 | 1.950 to 1.974 | 1.998 to 2.042 | `... step --corner CORNER` |
+| `comparator_offset` (sigma, 30 samples) | 1.5 mV or less | 0.863 | | | `... offset --corner tt --samples 30` |
+| `comparator_noise` (stretch) | 150 uV or less | 144.6 | | | `... noise --corner tt` |
+| `phase_margin` (loop bench) | 55 deg or more | 71.8 | 74.4 | 64.6 | `... loop --corner CORNER` |
+
+The step runs at ss_cold and ff_hot were made before the comparator was last resized. The loop bench reads the loop gain at the `vcm` pin and does not see an oscillation of the amplifier with Rf alone at 2 uS, which a transient shows (`doc/failures.rst`); that item is open.
+
+## Setting up and running
+
+The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, Python 3 with `pytest` and `numpy`, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+    make sim-conversion   # netlists and logic, then one conversion at 2, 5 and 50 uS at tt, printing the codes
+    make test             # netlists, logic, unit tests, signoff run on every configuration, open items
+
+`.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | schematics and symbols (symbols are written by `tools/symbol.py`) |
+| `rtl/` | control logic and the `d_cosim` wrapper |
+| `benches/` | ngspice decks; `channel.sp` is one whole conversion, run by `tools/channel_runs.py` |
+| `model/error_budget.py` | error budget of the cell from the chosen sizes |
+| `synth/` | synthesis of the control logic for the gate-level supply bench |
+| `tools/` | step extraction, channel runs, gate-level netlist writer, symbol writer |
+| `tests/` | unit tests, the logic bench, planted faults |
+| `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `doc/` | design review findings and design failures |
