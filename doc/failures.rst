@@ -56,3 +56,8 @@ Offset at 3 sigma
 -----------------
 
 The mean plus 3 sigma of the comparator offset was 2.9 mV at tt, above the 2.5 mV that keeps the 2 uS code off 0 at ff_hot. A mismatch run of the preamplifier alone put most of it in the follower current sinks, which went from four W=8 L=2 devices in series to four W=24 L=6. A wider input pair lowered sigma further but left a memory of the previous decision over 400 ns and halved the preamplifier's bandwidth, so it was not kept.
+
+Gate-level logic loses its state under a coarse step
+----------------------------------------------------
+
+The supply bench runs the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us take about 15 CPU minutes, so a whole conversion at 5 uS would take about two and a half CPU hours. The bench is kept in ``benches/supply.sp`` and left out of the configuration, and the row is pending.

@@ -7,20 +7,25 @@ sasskinlog is the skin-conductance channel of a wearable electrodermal-activity 
 which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ```
-            far electrode (vcm - 0.4 V)
-                 |
-             1 kOhm + 1/G || 47 nF
-                 |
-   elec ---------+-----------------------------+
-                 |        sas_tia              |  bot      sas_cell                 sas_core
-                 +--[-]   Rf 25 kOhm   out ----+--in--+----||----+--out--+ stor
-   vcm ------------[+]  two-stage Miller  |           |  2.00 pF |       +--share--+ dose --empty-- vcm
-                                          +-----------|----------+-------+         |
-                                                      +--ref-- vcm            35 fF to vcm
-                                                                 stor --[sas_preamp]--[sas_latch]-- cmp
-                                                                 vth  --[          ]      ^ strobe
-   sas_ctrl (SystemVerilog) -- ph_in ph_out ph_ref ph_share ph_empty strobe --> sky130_fd_sc_hd buffers and
-                              inverters, one pair a switch            <-- cmp      code[7:0] eoc busy
+  far electrode           +-------------- Rf 25 kOhm --------------+
+  vcm - 0.4 V             |                                        |
+      |                   |      sas_tia                           |
+  1 kOhm + 1/G || 47 nF   +----[-]                                 |
+      |                   |        >--------------------------------+---- out
+  elec +------------------+ vcm-[+]
+                          |
+                          in                                       out
+                          |                                         |
+                         bot ==== storage 2.00 pF (50 x 40 fF) ==== stor --share-- dose --empty-- vcm
+                          |                                         |           |
+                          ref -- vcm                                |       35 fF to vcm
+                                                                    |
+                                            vth --[ sas_preamp ]----+
+                                                  [ sas_latch  ]<-- strobe
+                                                        |
+                                                       cmp --> sas_ctrl --> code[7:0], eoc, busy
+                                                                   |
+                            in, out, ref, share, empty, strobe <---+  (sky130_fd_sc_hd buffer and inverter a switch)
 ```
 
 | Block | Schematic | Contents |
