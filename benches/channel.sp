@@ -57,11 +57,14 @@ ceoc eoc_late 0 50p
 set num_threads=1
 set xtrtol=7
 save b0 b1 b2 b3 b4 b5 b6 b7 eoc eoc_late
-stop when v(eoc_late) > 0.9
-tran 20n 100u
+
+* The bridges give eoc half the supply until the logic has run, so the stop level sits above that
 let half = vsupply/2
+let stop_level = 0.75*vsupply
+stop when v(eoc_late) > $&stop_level
+tran 20n 100u
 let last = length(time) - 1
-if v(eoc_late)[last] lt half
+if v(eoc_late)[last] lt stop_level
   echo "error: the conversion did not end within 100 us"
   quit 1
 end

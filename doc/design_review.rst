@@ -80,8 +80,8 @@ The plan of the channel was reviewed three times by reading and calculation befo
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
-     - The row reads its own bench with the synthesised logic as the kit's transistor-level cells.
-     - ``supply`` bench (``supply_current`` row), logic from ``synth/sas_ctrl.tcl`` and ``tools/gate_spice.py``.
+     - The row is to read its own bench with the synthesised logic as the kit's transistor-level cells.
+     - ``benches/supply.sp`` with ``synth/sas_ctrl.tcl`` and ``tools/gate_spice.py``. It is left out of the configuration because the gate-level flops lose their state under a usable time step (``doc/failures.rst``), so the ``supply_current`` row is pending.
    * - 15
      - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 41, while every row passed.
      - serious

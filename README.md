@@ -41,21 +41,25 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout. Each names the command that produced it on this machine; the whole set is redone by `signoff run signoff/sasskinlog.toml`, whose report is `build/signoff/sasskinlog/report.json`. Rows that are not met at every corner are listed in `signoff/pending`.
+Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by `signoff run signoff/sasskinlog.toml` on this machine, whose report is `build/signoff/sasskinlog/report.json`. The ff_hot figures of the three whole-channel benches come from `signoff sim signoff/sasskinlog.toml BENCH --corner ff_hot` after the stop level of `benches/channel.sp` was moved above half the supply. Rows not met at every corner are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| codes at 2, 5, 50 uS | ideal 11, 57, 173 | 14, 58, 172 | | | `signoff sim signoff/sasskinlog.toml conversion --corner tt` |
-| `codes_typical` (worst distance) | 3 codes or less | 3 | | | same run |
-| `code_span` (5 uS minus 2 uS) | 43 to 49 | 44 | | | same run |
-| `span_upper` (50 uS minus 5 uS) | 111 to 121 | 114 | | | same run |
-| `code_span_offset` (vth + 2.7 mV) | 43 or more | 43 | | | `... span_offset --corner tt` |
-| `step` | 1.94 to 2.06 % | 1.971 to 2.022 | 1.950 to 1.974 | 1.998 to 2.042 | `... step --corner CORNER` |
-| `comparator_offset` (sigma, 30 samples) | 1.5 mV or less | 0.863 | | | `... offset --corner tt --samples 30` |
-| `comparator_noise` (stretch) | 150 uV or less | 144.6 | | | `... noise --corner tt` |
-| `phase_margin` (loop bench) | 55 deg or more | 71.8 | 74.4 | 64.6 | `... loop --corner CORNER` |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 10, 56, 173 | 13, 58, 180 | 5, 51, 166 |
+| `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
+| `code_span`, 5 uS minus 2 uS | 43 to 49 | 46 | 45 | 46 |
+| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 117 | **122** | 115 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 47 | 45 | 43 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.973 to 2.022 | 1.949 to 1.983 | 2.000 to 2.045 |
+| V* of the cell (design budget 0.2 mV) | | 0.61 mV | 0.36 mV | 1.27 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.770 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -2.22 to 2.28 |
+| `comparator_noise` (stretch) | 150 uV or less | 144.9 | 121.6 | **169.2** |
+| `ripple`, code moved | 1 or less | 1 | **3** | |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.8 | 85.5 | 72.1 |
+| `supply_current` | 130 uA or less | not measured | | |
 
-The step runs at ss_cold and ff_hot were made before the comparator was last resized. The loop bench reads the loop gain at the `vcm` pin and does not see an oscillation of the amplifier with Rf alone at 2 uS, which a transient shows (`doc/failures.rst`); that item is open.
+The supply-current row is not measured: with the control logic as the kit's transistor-level cells the bench needs a 0.5 ns step to keep the sequencer's state, which puts a whole conversion at about two and a half CPU hours (`doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 ## Setting up and running
 
