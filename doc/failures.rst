@@ -61,3 +61,18 @@ Gate-level logic loses its state under a coarse step
 ----------------------------------------------------
 
 The supply bench runs the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us take about 15 CPU minutes, so a whole conversion at 5 uS would take about two and a half CPU hours. The bench is kept in ``benches/supply.sp`` and left out of the configuration, and the row is pending.
+
+Dummy switches driven from the main gate
+----------------------------------------
+
+With the half-size dummies of each transmission gate driven from the same gate nodes as the switch, the dummies turned on before the switch had turned off, and the ``empty`` switch left a pedestal of -4.2 mV on ``dose``. Each dummy now has its own inverter from the switch's gate, so it turns on only after the switch is off.
+
+Dead zone at mid-rail at ss_cold
+--------------------------------
+
+With nfet_01v8 devices in the transmission gates, at ss_cold and 1.62 V neither device of the ``share`` switch conducted well near 0.85 to 1.0 V, and the share did not settle in 100 ns in the middle of the range. The NMOS devices are now nfet_01v8_lvt, and the wide switches are repeated instances of one gate.
+
+Error budget against the step bench
+-----------------------------------
+
+``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
