@@ -41,7 +41,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by `signoff run signoff/sasskinlog.toml` on this machine, whose report is `build/signoff/sasskinlog/report.json`. The ff_hot figures of the three whole-channel benches come from `signoff sim signoff/sasskinlog.toml BENCH --corner ff_hot` after the stop level of `benches/channel.sp` was moved above half the supply. Rows not met at every corner are listed in `signoff/pending`.
+Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by the `signoff run signoff/sasskinlog.toml` of `.ci/run` on a clean clone, whose report is `build/signoff/sasskinlog/report.json`. CPU times are in `doc/cpu.rst`. Rows not met at every corner are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below is from the schematic (xschem netlists with estimated wire lo
 | `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.770 | | |
 | `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -2.22 to 2.28 |
 | `comparator_noise` (stretch) | 150 uV or less | 144.9 | 121.6 | **169.2** |
-| `ripple`, code moved | 1 or less | 1 | **3** | |
+| `ripple`, code moved | 1 or less | 1 | **3** | 1 |
 | `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.8 | 85.5 | 72.1 |
 | `supply_current` | 130 uA or less | not measured | | |
 
