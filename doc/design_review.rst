@@ -76,7 +76,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
      - serious
      - Every start of the ripple period is simulated; the amplifier's sampled error is budgeted at 0.2 mV 50 ns after a supply edge.
-     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench. The amplifier still misses its 0.2 mV (pending).
+     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.15 mV at ss_cold, the worst corner). The ripple row is met at tt and ff_hot and missed at ss_cold (3 codes, pending).
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
@@ -86,7 +86,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 41, while every row passed.
      - serious
      - Offset, systematic plus 3 sigma, under 2.5 mV at ff_hot; the span is also run with vth raised by 2.7 mV.
-     - ``span_offset`` bench and the project's own row ``code_span_offset`` (43 or more at every corner). The offset row on the mean plus 3 sigma at ff_hot is pending.
+     - ``span_offset`` bench and the project's own row ``code_span_offset`` (43 or more at every corner). The own row ``comparator_offset_3sigma`` holds the mean and 3 sigma of 30 samples within 2.5 mV at ff_hot (-2.22 to 2.28 mV).
    * - 16
      - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
      - serious
@@ -96,7 +96,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - At 170 um2 a device the followers and the PMOS pair count in full and systematic plus 3 sigma reaches 3.0 mV.
      - serious
      - A per-stage offset budget to 0.73 mV.
-     - ``offset`` bench; the project's 3-sigma row is pending.
+     - ``offset`` bench; the own row ``comparator_offset_3sigma`` (30 samples at ff_hot).
    * - 18
      - Back-to-back conversions in the ripple bench each take 44 fC from the skin capacitance, so the tenth reads 0.19 code low.
      - serious
