@@ -76,3 +76,5 @@ Error budget against the step bench
 -----------------------------------
 
 ``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
+
+The logic alone, with the same 0.5 ns step and two switch drivers as its load, keeps its state and draws 4.3 uA in Idle, 4.8 uA in Sample and 5.4 uA in the cycles at tt (3.4 us of simulation in about 7 CPU minutes, run by hand from ``build/synth/sas_ctrl_gates.spice``). Weighting these by the time the conversion spends in each phase, and adding them to the channel's current measured with the logic in ``d_cosim``, would give the row its figure at a cost of about 10 CPU minutes. That bench is not built yet.
