@@ -56,10 +56,9 @@ ceoc eoc_late 0 50p
 .control
 set num_threads=1
 set xtrtol=7
-save b0 b1 b2 b3 b4 b5 b6 b7 eoc eoc_late
+save b0 b1 b2 b3 b4 b5 b6 b7 eoc_late
 
 * The bridges give eoc half the supply until the logic has run, so the stop level sits above that
-let half = vsupply/2
 let stop_level = 0.75*vsupply
 stop when v(eoc_late) > $&stop_level
 tran 20n 100u
@@ -69,7 +68,6 @@ if v(eoc_late)[last] lt stop_level
   quit 1
 end
 let code = floor((v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7))[last]/vsupply + 0.5)
-meas tran t_eoc when v(eoc)=$&half rise=1
 echo "code = $&code"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design benches
 ==============
 
-These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. All figures are from the schematic.
+These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. The figures below are from such runs on the schematic of the design that the CI run judged. The AC run of ``stor`` to vdd at the end was run by hand while the comparator was sized.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +21,15 @@ These benches have no row of the specification. They are run while designing wit
    * - ``tia_supply_step``
      - sampled error 50 ns after a 50 mV, 1 ns vdd edge
      - 0.2 mV
-     - 0.029 mV
-     - 0.152 mV
-     - 0.028 mV
+     - 0.033 mV
+     - 0.125 mV
+     - 0.032 mV
    * - ``tia_supply_step``
      - the same 450 ns after the edge
      - 0.05 mV
      - -0.005 mV
-     - 0.0003 mV
-     - -0.007 mV
+     - 0.0004 mV
+     - -0.006 mV
    * - ``cmp_supply_step``
      - threshold error from a 50 mV vdd edge 50 ns before a strobe, rising and falling edge
      - 0.1 mV

@@ -76,7 +76,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
      - serious
      - Every start of the ripple period is simulated; the amplifier's sampled error is budgeted at 0.2 mV 50 ns after a supply edge.
-     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.15 mV at ss_cold, the worst corner). The ripple row is met at tt and ff_hot and missed at ss_cold (3 codes, pending).
+     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.12 mV at ss_cold, the worst corner). The ripple row is met at tt and ff_hot and missed at ss_cold (3 codes, pending).
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious

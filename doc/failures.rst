@@ -30,6 +30,16 @@ Code read on the edge of eoc
 
 Stopping the run where ``eoc`` crossed half the supply read the code bits halfway up their 1 ns edges, which gave 7 for a code of 14. The run now stops on a copy of ``eoc`` delayed by an RC of 50 ns.
 
+Start racing the clock
+----------------------
+
+With the control logic as gate-level transistors the supply bench never ended its conversion. ``start`` rose and fell on rising clock edges, and the flops behind the clock buffer caught the falling edge, so the sequencer left Idle without entering Sample. The ``d_cosim`` benches had the same race, which the event order happened to settle. ``start`` now stays high across the rising edge at 1.1 us only, in every bench.
+
+Stop on eoc at ff_hot
+---------------------
+
+At ff_hot every whole-channel run stopped at its first time point and then failed. The bridges hold ``eoc`` at half the supply until the logic has run, which is 0.99 V at 1.98 V and already above the fixed 0.9 V stop level. The stop level is now three quarters of the supply at every corner.
+
 Amplifier oscillates with Rf alone at low current
 --------------------------------------------------
 
@@ -40,7 +50,7 @@ The Miller capacitor now goes from ``out`` to ``gate_n`` through a 40 kOhm res_h
 Amplifier supply step
 ---------------------
 
-After a 50 mV vdd edge the amplifier's sampled error was 0.36 mV at 50 ns and 0.17 mV at 450 ns at tt. The fold currents moved with vdd through the output conductance of the bias device and the fold sources, and the Miller capacitor on the fold node then had to be recharged by the input pair at the skin loop's time constant. With the capacitor on ``gate_n`` and the bias device cascoded, the error is 0.03 mV at 50 ns at tt and 0.15 mV at ss_cold, where the output device's length was doubled to bring it under 0.2 mV.
+After a 50 mV vdd edge the amplifier's sampled error was 0.36 mV at 50 ns and 0.17 mV at 450 ns at tt. The fold currents moved with vdd through the output conductance of the bias device and the fold sources, and the Miller capacitor on the fold node then had to be recharged by the input pair at the skin loop's time constant. With the capacitor on ``gate_n`` and the bias device cascoded, the error is 0.03 mV at 50 ns at tt and 0.12 mV at ss_cold, where the output device's length was doubled to bring it under 0.2 mV.
 
 Output stage starved at 50 uS
 -----------------------------
@@ -62,6 +72,8 @@ Gate-level logic loses its state under a coarse step
 
 The supply bench runs the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us take about 15 CPU minutes, so a whole conversion at 5 uS would take about two and a half CPU hours. The bench is kept in ``benches/supply.sp`` and left out of the configuration, and the row is pending.
 
+The logic alone, with the same 0.5 ns step and two switch drivers as its load, keeps its state and draws 4.3 uA in Idle, 4.8 uA in Sample and 5.4 uA in the cycles at tt (3.4 us of simulation in about 7 CPU minutes, run by hand from ``build/synth/sas_ctrl_gates.spice``). Weighting these by the time the conversion spends in each phase, and adding them to the channel's current measured with the logic in ``d_cosim``, would give the row its figure at a cost of about 10 CPU minutes. That bench is not built yet.
+
 Dummy switches driven from the main gate
 ----------------------------------------
 
@@ -76,5 +88,3 @@ Error budget against the step bench
 -----------------------------------
 
 ``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
-
-The logic alone, with the same 0.5 ns step and two switch drivers as its load, keeps its state and draws 4.3 uA in Idle, 4.8 uA in Sample and 5.4 uA in the cycles at tt (3.4 us of simulation in about 7 CPU minutes, run by hand from ``build/synth/sas_ctrl_gates.spice``). Weighting these by the time the conversion spends in each phase, and adding them to the channel's current measured with the logic in ``d_cosim``, would give the row its figure at a cost of about 10 CPU minutes. That bench is not built yet.

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 220 -410 0 1 {name=l5 lab=bias_cascode}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l7 lab=ibias}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l8 lab=vss}
-T {5 uA into the PMOS diode} 260 -400 0 0 0.2 0.2 {}
+T {4.5 uA into the PMOS diode at tt} 260 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=M14
 L=2
 W=4
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 220 -190 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l10 lab=bias_p}
 C {devices/lab_pin.sym} 180 -160 0 0 {name=l11 lab=bias_p}
 C {devices/lab_pin.sym} 220 -160 0 1 {name=l12 lab=vdd}
-T {PMOS diode, 5 uA} 260 -180 0 0 0.2 0.2 {}
+T {PMOS diode, 4.5 uA at tt} 260 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 60 0 0 {name=M15
 L=2
 W=4
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 220 90 0 1 {name=l14 lab=ibias_core}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l15 lab=bias_p}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l16 lab=vdd}
-T {5 uA to the core} 260 40 0 0 0.2 0.2 {}
+T {4.5 uA to the core at tt} 260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 280 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 250 0 1 {name=l17 lab=bias_p}
 C {devices/lab_pin.sym} 200 310 0 1 {name=l18 lab=vdd}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 740 -630 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l21 lab=ibias}
 C {devices/lab_pin.sym} 740 -600 0 1 {name=l22 lab=vss}
-T {7.5 uA tail} 780 -620 0 0 0.2 0.2 {}
+T {7.1 uA tail at tt} 780 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -380 0 0 {name=M1
 L=4
 W=40
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 740 90 0 1 {name=l32 lab=fold_n}
 C {devices/lab_pin.sym} 700 60 0 0 {name=l33 lab=bias_p}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l34 lab=vdd}
-T {6.25 uA fold source} 780 40 0 0 0.2 0.2 {}
+T {5.4 uA fold source at tt} 780 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 280 0 0 {name=M4
 L=2
 W=5
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 740 250 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 740 310 0 1 {name=l36 lab=fold_p}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l37 lab=bias_p}
 C {devices/lab_pin.sym} 740 280 0 1 {name=l38 lab=vdd}
-T {6.25 uA fold source} 780 260 0 0 0.2 0.2 {}
+T {5.4 uA fold source at tt} 780 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -600 0 0 {name=M7
 L=0.5
 W=5
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 1780 -630 0 1 {name=l63 lab=out}
 C {devices/lab_pin.sym} 1780 -570 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1740 -600 0 0 {name=l65 lab=gate_n}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l66 lab=vss}
-T {driver, gate on vss} 1820 -620 0 0 0.2 0.2 {}
+T {driver, its gate referred to vss} 1820 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -380 0 0 {name=M12
 L=4
 W=68
@@ -276,7 +276,7 @@ T {31 uA source, 28 uA at 1.41 V, 1.62 V, ss_cold. L=4 keeps its current still w
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -160 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -190 0 1 {name=l71 lab=out}
 C {devices/lab_pin.sym} 1760 -130 0 1 {name=l72 lab=compensation}
-T {Miller capacitor, 0.8 pF: the driver gate sits on vss and carries no supply step} 1800 -180 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.8 pF: the driver gate is referred to vss and carries no supply step} 1800 -180 0 0 0.2 0.2 {}
 T {Feedback} 2240 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2280 -600 0 0 {name=R1
 W=1
