@@ -56,7 +56,7 @@ ceoc eoc_late 0 50p
 .control
 set num_threads=1
 set xtrtol=7
-save b0 b1 b2 b3 b4 b5 b6 b7 eoc_late
+save b0 b1 b2 b3 b4 b5 b6 b7 eoc_late start eoc vdd#branch vfar#branch
 
 * The bridges give eoc half the supply until the logic has run, so the stop level sits above that
 let stop_level = 0.75*vsupply
@@ -69,5 +69,18 @@ if v(eoc_late)[last] lt stop_level
 end
 let code = floor((v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7))[last]/vsupply + 0.5)
 echo "code = $&code"
+
+* Supply current from the start request to eoc. The sensor current leaves through the far electrode.
+let half = vsupply/2
+meas tran t_start when v(start)=$&half rise=1
+meas tran t_eoc when v(eoc)=$&stop_level rise=1
+meas tran q_vdd integ vdd#branch from=$&t_start to=$&t_eoc
+meas tran q_far integ vfar#branch from=$&t_start to=$&t_eoc
+let conversion_us = (t_eoc - t_start)*1e6
+let sensor_ua = q_far/(t_eoc - t_start)*1e6
+let idd_channel_ua = -q_vdd/(t_eoc - t_start)*1e6 - sensor_ua
+echo "conversion_us = $&conversion_us"
+echo "sensor_ua = $&sensor_ua"
+echo "idd_channel_ua = $&idd_channel_ua"
 .endc
 .end

@@ -26,6 +26,11 @@ Minutes of one ngspice thread for each bench and corner in the ``signoff run`` o
      - 20.1
      - 20.1
      - 16.6
+   * - ``supply``
+     - 1 conversion and 1 gate-level logic run
+     - 12.0
+     -
+     -
    * - ``step``
      - 1
      - 9.7
@@ -47,4 +52,4 @@ Minutes of one ngspice thread for each bench and corner in the ``signoff run`` o
      - under 0.1
      - under 0.1
 
-The whole-channel benches run up to three conversions side by side (``CHANNEL_JOBS``), so ``ripple`` takes about a third of its CPU time in wall time. The planted fault reruns ``step`` at the three corners (248 s of wall time). The gate-level ``supply`` bench is left out of the configuration: 3 us of it take about 15 CPU minutes with the 0.5 ns step that keeps the logic's state.
+The whole-channel benches run up to three conversions side by side (``CHANNEL_JOBS``), so ``ripple`` takes about a third of its CPU time in wall time. The planted fault reruns ``step`` at the three corners (248 s of wall time). The ``supply`` figure at tt is from ``signoff sim`` on this machine with two helpers' runs beside it (10.3 minutes of wall time, the gate-level logic run taking most of it), not from the CI run.

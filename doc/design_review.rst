@@ -81,7 +81,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
      - The row is to read its own bench with the synthesised logic as the kit's transistor-level cells.
-     - ``benches/supply.sp`` with ``synth/sas_ctrl.tcl`` and ``tools/gate_spice.py``. It is left out of the configuration because the gate-level flops lose their state under a usable time step (``doc/failures.rst``), so the ``supply_current`` row is pending.
+     - ``supply`` bench (``tools/channel_runs.py``): the conversion at 5 uS with the logic in ``d_cosim``, plus the logic synthesised by ``synth/sas_ctrl.tcl`` and written by ``tools/gate_spice.py``, run alone as the kit's transistor-level cells over sample, transfer and four cycles (``benches/supply_logic.sp``). The logic adds 5.6 uA to the channel's 83.6 uA at tt.
    * - 15
      - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 41, while every row passed.
      - serious

@@ -70,9 +70,9 @@ The mean plus 3 sigma of the comparator offset was 2.9 mV at tt, above the 2.5 m
 Gate-level logic loses its state under a coarse step
 ----------------------------------------------------
 
-The supply bench runs the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us take about 15 CPU minutes, so a whole conversion at 5 uS would take about two and a half CPU hours. The bench is kept in ``benches/supply.sp`` and left out of the configuration, and the row is pending.
+The first supply bench ran the whole channel with the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us took about 15 CPU minutes, so a whole conversion at 5 uS would have taken about two and a half CPU hours.
 
-The logic alone, with the same 0.5 ns step and two switch drivers as its load, keeps its state and draws 4.3 uA in Idle, 4.8 uA in Sample and 5.4 uA in the cycles at tt (3.4 us of simulation in about 7 CPU minutes, run by hand from ``build/synth/sas_ctrl_gates.spice``). Weighting these by the time the conversion spends in each phase, and adding them to the channel's current measured with the logic in ``d_cosim``, would give the row its figure at a cost of about 10 CPU minutes. That bench is not built yet.
+The ``supply`` bench now splits the conversion in two. ``benches/channel.sp`` runs the conversion at 5 uS with the logic in ``d_cosim`` and measures the current of the amplifier, the cell, the comparator and the switch drivers. ``benches/supply_logic.sp`` runs the gate-level logic alone for 4.8 us with the 0.5 ns step, the switch drivers as its load on their own supply, and a comparator that answers high four times. It gives the logic's charge over sample and transfer and over one cycle, and ``tools/channel_runs.py`` adds them up over the cycles of the 5 uS code. At tt a 1 ns step with reltol 1e-3 read the logic's charge 11 to 15% high against the 0.5 ns step with reltol 1e-4, and gear with a 1 ns step 2 to 4% low, so the 0.5 ns step was kept (518 CPU seconds).
 
 Dummy switches driven from the main gate
 ----------------------------------------

@@ -70,3 +70,62 @@ def test_deck_sets_the_run_values():
 def test_deck_refuses_an_unknown_parameter():
     with pytest.raises(ValueError, match="no parameter"):
         channel_runs.deck(ROOT, "HEADER", "NETLIST", "/kit", {"gain": 2})
+
+
+def channel_run(code=56, conversion_us=23.95, idd_channel_ua=60.0):
+    return {"code": code, "conversion_us": conversion_us, "sensor_ua": 2.0, "idd_channel_ua": idd_channel_ua}
+
+
+def logic_run(code=4, front=0.6, cycle=0.2):
+    return {"code": code, "charge_front_pc": front, "charge_cycle_pc": cycle}
+
+
+def test_supply_current_adds_the_logic_charge_over_the_conversion():
+    # 0.6 pC + 57 x 0.2 pC = 12 pC over 23.95 us
+    figures = channel_runs.supply_current(channel_run(), logic_run())
+    assert figures["idd_logic_ua"] == pytest.approx(12 / 23.95)
+    assert figures["idd_ua"] == pytest.approx(60 + 12 / 23.95)
+    assert figures["sensor_ua"] == 2.0
+
+
+def test_supply_current_counts_cycles_from_the_code():
+    # 0.5 + 13 + 4 x 20 + 2 clocks, and 21 cycles of charge
+    short = channel_runs.supply_current(channel_run(code=20, conversion_us=9.55), logic_run(front=0.0013, cycle=1.0))
+    assert short["idd_logic_ua"] == pytest.approx(21.0013 / 9.55)
+
+
+@pytest.mark.parametrize("conversion_us", [12.0, 47.9, 23.9 - 0.5, 23.95 + 0.4, 24.0 + 0.5])
+def test_conversion_time_against_the_code_fails(conversion_us):
+    # 0.5 + 13 + 4 x 56 + 2 clocks is 23.95 us
+    with pytest.raises(ValueError, match="conversion took"):
+        channel_runs.supply_current(channel_run(conversion_us=conversion_us), logic_run())
+
+
+def test_logic_that_lost_its_state_fails():
+    with pytest.raises(ValueError, match="gate-level logic returned code 0"):
+        channel_runs.supply_current(channel_run(), logic_run(code=0))
+
+
+@pytest.mark.parametrize("front, cycle", [(0.0, 0.2), (0.6, -0.2)])
+def test_logic_without_charge_fails(front, cycle):
+    with pytest.raises(ValueError, match="no charge"):
+        channel_runs.supply_current(channel_run(), logic_run(front=front, cycle=cycle))
+
+
+@pytest.mark.parametrize("log", ["code = 56\nconversion_us = 24.2\nsensor_ua = 2\n",
+                                 "code = 56\nconversion_us = 24.2\nsensor_ua = 2\nidd_channel_ua = nan\n",
+                                 "code = 56\nconversion_us = 24.2\nsensor_ua = 2\nidd_channel_ua = failed\n"])
+def test_missing_or_garbled_channel_current_fails(log):
+    with pytest.raises(ValueError, match="idd_channel_ua"):
+        channel_runs.channel_figures(log)
+
+
+def test_channel_current_is_read():
+    log = "code = 5.6e+01\nconversion_us = 2.42e+01\nsensor_ua = 1.98\nidd_channel_ua = 6.1e+01\n"
+    assert channel_runs.channel_figures(log) == {"code": 56, "conversion_us": 24.2, "sensor_ua": 1.98,
+                                                 "idd_channel_ua": 61.0}
+
+
+def test_logic_deck_has_the_gates_ahead_of_it():
+    text = channel_runs.logic_deck(ROOT, "HEADER", "/kit")
+    assert text.index(".include HEADER") < text.index("sas_ctrl_gates.spice") < text.index("xlogic")

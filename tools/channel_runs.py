@@ -11,6 +11,19 @@ from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DECK = "benches/channel.sp"
+LOGIC_DECK = "benches/supply_logic.sp"
+LOGIC_NETLIST = "build/synth/sas_ctrl_gates.spice"
+
+# Sequence of sas_ctrl: start is taken half a clock after it is asked for, then thirteen clocks of sample
+# and transfer, four a counted cycle, and eoc two clocks into the last cycle
+CLOCK_US = 0.1
+START_CLOCKS = 0.5
+FRONT_CLOCKS = 13
+CYCLE_CLOCKS = 4
+END_CLOCKS = 2
+
+# The logic deck's comparator stays high for four strobes
+LOGIC_CODE = 4
 
 # in opens at 2.05 us, 50 ns after a supply edge at ripple delays 4 (falling edge) and 9 (rising edge)
 WORST_STARTS = (4, 9)
@@ -24,6 +37,7 @@ RUNS = {
         **{f"r5_{delay}": {"g": 5e-6, "ripple": 1, "delay": delay} for delay in WORST_STARTS},
         "q5": {"g": 5e-6},
     },
+    "supply": {"5": {"g": 5e-6}},
 }
 
 
@@ -50,14 +64,47 @@ def figures(bench, codes):
     return {"code_shift_2": shift_2, "code_shift_5": shift_5, "code_shift": max(shift_2, shift_5)}
 
 
-def read_code(log):
-    values = re.findall(r"^code = (\S+)\s*$", log, re.MULTILINE)
+def read_value(log, name):
+    values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
     if len(values) != 1:
-        raise ValueError(f"expected one 'code = N' line, found {len(values)}")
-    value = float(values[0])
+        raise ValueError(f"expected one '{name} = ' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"{name} reads '{values[0]}'") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} reads '{values[0]}'")
+    return value
+
+
+def read_code(log):
+    value = read_value(log, "code")
     if value != int(value) or not 0 <= value <= 255:
-        raise ValueError(f"code {values[0]} is not a code")
+        raise ValueError(f"code {value:g} is not a code")
     return int(value)
+
+
+def supply_current(channel, logic):
+    """Average vdd current over the conversion at 5 uS, sensor excluded.
+
+    The channel run gives the amplifier, the cell and the switch drivers, and the gate-level
+    logic run gives the logic's charge over sample and transfer and a cycle's charge. The
+    logic's charge over the conversion is Q_front + (code + 1) Q_cycle, the last cycle counted whole.
+    """
+    cycles = channel["code"] + 1
+    expected_us = (START_CLOCKS + FRONT_CLOCKS + CYCLE_CLOCKS * channel["code"] + END_CLOCKS) * CLOCK_US
+    if abs(channel["conversion_us"] - expected_us) > CLOCK_US / 4:
+        raise ValueError(f"the conversion took {channel['conversion_us']:.3f} us, "
+                         f"not the {expected_us:.2f} us of code {channel['code']}")
+    if logic["code"] != LOGIC_CODE:
+        raise ValueError(f"the gate-level logic returned code {logic['code']}, not {LOGIC_CODE}")
+    if logic["charge_front_pc"] <= 0 or logic["charge_cycle_pc"] <= 0:
+        raise ValueError("the gate-level logic drew no charge")
+
+    logic_pc = logic["charge_front_pc"] + cycles * logic["charge_cycle_pc"]
+    logic_ua = logic_pc / channel["conversion_us"]
+    return {"idd_channel_ua": channel["idd_channel_ua"], "idd_logic_ua": logic_ua,
+            "idd_ua": channel["idd_channel_ua"] + logic_ua, "sensor_ua": channel["sensor_ua"]}
 
 
 def deck(root, header, netlist, pdk, params):
@@ -76,6 +123,13 @@ def deck(root, header, netlist, pdk, params):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {Path(pdk, KIT_CELLS)}", rest])
 
 
+def logic_deck(root, header, pdk):
+    """The gate-level logic deck with the kit, its cells and the synthesised netlist ahead of it."""
+    title, rest = Path(root, LOGIC_DECK).read_text().split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {Path(pdk, KIT_CELLS)}",
+                      f".include {Path(root, LOGIC_NETLIST)}", rest])
+
+
 def simulate(folder, bench, name, text):
     path = Path(folder, f"{bench}_{name}.sp")
     path.write_text(text)
@@ -83,7 +137,17 @@ def simulate(folder, bench, name, text):
     Path(folder, f"{bench}_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {path.name}")
-    return read_code(result.stdout)
+    return result.stdout
+
+
+def channel_figures(log):
+    return {"code": read_code(log), **{name: read_value(log, name)
+                                       for name in ("conversion_us", "sensor_ua", "idd_channel_ua")}}
+
+
+def logic_figures(log):
+    return {"code": read_code(log), **{name: read_value(log, name)
+                                       for name in ("charge_front_pc", "charge_cycle_pc")}}
 
 
 def main(bench):
@@ -92,20 +156,27 @@ def main(bench):
 
     # Each run is one ngspice thread; a few run side by side to shorten the ripple bench
     jobs = int(os.environ.get("CHANNEL_JOBS", "3"))
+    pdk = os.environ["PDK_ROOT"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {name: pool.submit(simulate, folder, bench, name,
-                                  deck(root, header, netlist, os.environ["PDK_ROOT"], params))
+        runs = {name: pool.submit(simulate, folder, bench, name, deck(root, header, netlist, pdk, params))
                 for name, params in RUNS[bench].items()}
+        if bench == "supply":
+            logic_run = pool.submit(simulate, folder, bench, "logic", logic_deck(root, header, pdk))
         try:
-            codes = {name: run.result() for name, run in runs.items()}
+            logs = {name: run.result() for name, run in runs.items()}
+            codes = {name: read_code(log) for name, log in logs.items()}
+            if bench == "supply":
+                results = supply_current(channel_figures(logs["5"]), logic_figures(logic_run.result()))
+            else:
+                results = figures(bench, codes)
         except (RuntimeError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
 
     for name, code in codes.items():
         print(f"code_{name} = {code}")
-    for name, value in figures(bench, codes).items():
-        print(f"{name} = {value}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -57,9 +57,9 @@ Every figure below is from the schematic (xschem netlists with estimated wire lo
 | `comparator_noise` (stretch) | 150 uV or less | 144.9 | 121.6 | **169.2** |
 | `ripple`, code moved | 1 or less | 1 | **3** | 1 |
 | `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.8 | 85.5 | 72.1 |
-| `supply_current` | 130 uA or less | not measured | | |
+| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 89.2 | | |
 
-The supply-current row is not measured: with the control logic as the kit's transistor-level cells the bench needs a 0.5 ns step to keep the sequencer's state, which puts a whole conversion at about two and a half CPU hours (`doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
+The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (83.6 and 5.6 uA at tt, `doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 ## Setting up and running
 
