@@ -88,3 +88,13 @@ Error budget against the step bench
 -----------------------------------
 
 ``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
+
+Storage capacitor short of the amplifier at ss_cold
+---------------------------------------------------
+
+The span from 5 to 50 uS read 122 at ss_cold. Short runs of the amplifier and the cell (``sample_hold`` bench) showed ``stor`` still 3 mV short of the amplifier at 5 uS when Sample ended. Near 0.9 V at 1.62 V and -20 C both devices of a transmission gate barely conduct, and the two ``out`` gates came to about 218 kOhm each, a time constant of 300 to 400 ns on the 2 pF. At 50 uS the p device conducts well and the loss was 0.3%, so the span widened by 3 codes. ``out`` now has six gates, and the dosing unit is drawn 4.02 um square to balance the extra gates on ``stor``. The span is 119 at ss_cold.
+
+Channel charge of the out gates on stor
+---------------------------------------
+
+With six ``out`` gates, V0 at 2 and 5 uS came out 0.3 mV low at ff_hot and 0.22 mV low at tt. The gates leave their net channel charge on ``stor`` and ``bot`` as they open, and the preamplifier's bootstrapped input keeps part of it once ``ref`` closes, so the floating ``bot`` does not make it harmless. A 500 fF capacitor on ``bot`` did not help. An nfet_01v8_lvt (W=0.42, L=0.15) with source and drain on ``stor`` and its gate on ``ph_out_b`` takes the charge back, and V0 is within 0.1% of the two-gate design at tt and ff_hot.

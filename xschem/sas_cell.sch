@@ -24,10 +24,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=4.3
 C {devices/lab_pin.sym} 300 -730 0 1 {name=l1 lab=stor}
 C {devices/lab_pin.sym} 300 -670 0 1 {name=l2 lab=bot}
 T {50 storage units of 40 fF, 2.00 pF, top plate on stor} 340 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=4.01 L=4.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=4.02 L=4.02 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l3 lab=dose}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l4 lab=vcm}
-T {dosing unit, drawn smaller than 40 fF by the switch parasitics on dose} 340 -510 0 0 0.2 0.2 {}
+T {dosing unit, drawn smaller than 40 fF by the switch parasitics on dose, 4.02 um to match the six out gates on stor} 340 -510 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 -330 0 1 {name=l5 lab=stor}
 C {devices/lab_pin.sym} 300 -270 0 1 {name=l6 lab=vss}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 810 20 0 0 {name=l31 lab=ph_out}
 C {devices/lab_pin.sym} 810 40 0 0 {name=l32 lab=ph_out_b}
 C {devices/lab_pin.sym} 990 60 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 990 80 0 1 {name=l34 lab=vss}
-T {joins stor to the TIA output, two gates for the 2 pF} 830 -50 0 0 0.2 0.2 {}
+T {joins stor to the TIA output, six gates, since near 0.9 V at 1.62 V and -20 C both devices barely conduct and two gates left stor 3 mV short of the TIA at 5 uS} 830 -50 0 0 0.2 0.2 {}
 C {sas_tgate.sym} 900 300 0 0 {name=xout2}
 C {devices/lab_pin.sym} 990 270 0 1 {name=l35 lab=stor}
 C {devices/lab_pin.sym} 990 290 0 1 {name=l36 lab=tia_out}
@@ -120,3 +120,50 @@ C {devices/lab_pin.sym} 1310 290 0 0 {name=l68 lab=ph_empty_b}
 C {devices/lab_pin.sym} 1490 310 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1490 330 0 1 {name=l70 lab=vss}
 T {empties the dosing unit to vcm} 1330 200 0 0 0.2 0.2 {}
+C {sas_tgate.sym} 900 550 0 0 {name=xout3}
+C {devices/lab_pin.sym} 990 520 0 1 {name=l71 lab=stor}
+C {devices/lab_pin.sym} 990 540 0 1 {name=l72 lab=tia_out}
+C {devices/lab_pin.sym} 810 520 0 0 {name=l73 lab=ph_out}
+C {devices/lab_pin.sym} 810 540 0 0 {name=l74 lab=ph_out_b}
+C {devices/lab_pin.sym} 990 560 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 990 580 0 1 {name=l76 lab=vss}
+T {third of out} 830 450 0 0 0.2 0.2 {}
+C {sas_tgate.sym} 900 800 0 0 {name=xout4}
+C {devices/lab_pin.sym} 990 770 0 1 {name=l77 lab=stor}
+C {devices/lab_pin.sym} 990 790 0 1 {name=l78 lab=tia_out}
+C {devices/lab_pin.sym} 810 770 0 0 {name=l79 lab=ph_out}
+C {devices/lab_pin.sym} 810 790 0 0 {name=l80 lab=ph_out_b}
+C {devices/lab_pin.sym} 990 810 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 990 830 0 1 {name=l82 lab=vss}
+T {fourth of out} 830 700 0 0 0.2 0.2 {}
+C {sas_tgate.sym} 900 1050 0 0 {name=xout5}
+C {devices/lab_pin.sym} 990 1020 0 1 {name=l83 lab=stor}
+C {devices/lab_pin.sym} 990 1040 0 1 {name=l84 lab=tia_out}
+C {devices/lab_pin.sym} 810 1020 0 0 {name=l85 lab=ph_out}
+C {devices/lab_pin.sym} 810 1040 0 0 {name=l86 lab=ph_out_b}
+C {devices/lab_pin.sym} 990 1060 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 990 1080 0 1 {name=l88 lab=vss}
+T {fifth of out} 830 950 0 0 0.2 0.2 {}
+C {sas_tgate.sym} 900 1300 0 0 {name=xout6}
+C {devices/lab_pin.sym} 990 1270 0 1 {name=l89 lab=stor}
+C {devices/lab_pin.sym} 990 1290 0 1 {name=l90 lab=tia_out}
+C {devices/lab_pin.sym} 810 1270 0 0 {name=l91 lab=ph_out}
+C {devices/lab_pin.sym} 810 1290 0 0 {name=l92 lab=ph_out_b}
+C {devices/lab_pin.sym} 990 1310 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 990 1330 0 1 {name=l94 lab=vss}
+T {sixth of out} 830 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M1
+L=0.15
+W=0.42
+nf=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l95 lab=stor}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l96 lab=stor}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l97 lab=ph_out_b}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l98 lab=vss}
+T {takes back the n-channel charge that the six out gates leave on stor as they open. The preamplifier input keeps part of it once ref closes, 0.3 mV at 5 uS and ff_hot without this device.} 1460 580 0 0 0.2 0.2 {}
