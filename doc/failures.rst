@@ -98,3 +98,8 @@ Channel charge of the out gates on stor
 ---------------------------------------
 
 With six ``out`` gates, V0 at 2 and 5 uS came out 0.3 mV low at ff_hot and 0.22 mV low at tt. The gates leave their net channel charge on ``stor`` and ``bot`` as they open, and the preamplifier's bootstrapped input keeps part of it once ``ref`` closes, so the floating ``bot`` does not make it harmless. A 500 fF capacitor on ``bot`` did not help. An nfet_01v8_lvt (W=0.42, L=0.15) with source and drain on ``stor`` and its gate on ``ph_out_b`` takes the charge back, and V0 is within 0.1% of the two-gate design at tt and ff_hot.
+
+Logic not found under a path with capitals
+------------------------------------------
+
+A copy of the project under ``/tmp/sA`` failed every whole-channel run with "Unable to open input file" for ``/tmp/sa/build/rtl/sas_ctrl_x1``: ngspice lowercases the path in ``d_cosim``'s ``sim_args``, quoted or not. ``tools/channel_runs.py`` now puts a link named ``project`` to the project in each run folder and the deck reaches the logic through it.

@@ -67,6 +67,14 @@ def test_deck_sets_the_run_values():
     assert "$ROOT" not in text
 
 
+def test_deck_reaches_the_project_through_a_lowercase_link():
+    # ngspice lowercases d_cosim's path, so a project under /tmp/Work would not be found
+    text = channel_runs.deck(ROOT, "HEADER", "NETLIST", "/kit", {})
+    sim_args = [line for line in text.splitlines() if "sim_args" in line]
+    assert sim_args and all(f'"{channel_runs.LINK}/' in line for line in sim_args)
+    assert channel_runs.LINK == channel_runs.LINK.lower()
+
+
 def test_deck_refuses_an_unknown_parameter():
     with pytest.raises(ValueError, match="no parameter"):
         channel_runs.deck(ROOT, "HEADER", "NETLIST", "/kit", {"gain": 2})

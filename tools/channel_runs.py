@@ -14,6 +14,10 @@ DECK = "benches/channel.sp"
 LOGIC_DECK = "benches/supply_logic.sp"
 LOGIC_NETLIST = "build/synth/sas_ctrl_gates.spice"
 
+# ngspice lowercases the path in d_cosim's sim_args, so the deck reaches the project through a
+# lowercase link in its run folder
+LINK = "project"
+
 # Sequence of sas_ctrl: start is taken half a clock after it is asked for, then thirteen clocks of sample
 # and transfer, four a counted cycle, and eoc two clocks into the last cycle
 CLOCK_US = 0.1
@@ -109,7 +113,7 @@ def supply_current(channel, logic):
 
 def deck(root, header, netlist, pdk, params):
     """The deck with the kit and cells ahead of it and this run's values in its parameter line."""
-    body = Path(root, DECK).read_text().replace("$ROOT", str(root))
+    body = Path(root, DECK).read_text().replace("$ROOT", LINK)
     line = re.search(r"^\.param g=.*$", body, re.MULTILINE)
     if not line:
         raise ValueError(f"{DECK} has no '.param g=' line")
@@ -153,6 +157,9 @@ def logic_figures(log):
 def main(bench):
     root = Path.cwd()
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    link = Path(folder, LINK)
+    if not link.is_symlink():
+        link.symlink_to(root.resolve())
 
     # Each run is one ngspice thread; a few run side by side to shorten the ripple bench
     jobs = int(os.environ.get("CHANNEL_JOBS", "3"))
