@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 960 -700 0 1 {name=l12 lab=follow_m}
 T {reference follower, matched to M2 (deep n-well assumed)} 1000 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -700 0 0 {name=M4
 L=0.5
-W=60
+W=240
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 1280 -730 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1280 -670 0 1 {name=l14 lab=drain_p}
 C {devices/lab_pin.sym} 1240 -700 0 0 {name=l15 lab=vdd_filt}
 C {devices/lab_pin.sym} 1280 -700 0 1 {name=l16 lab=drain_p}
-T {cascode keeps vdd off the follower drain; body on source (deep n-well on vdd_filt)} 1320 -760 0 0 0.18 0.18 {}
+T {cascode keeps vdd off the follower drain; wide for a low Vgs, which leaves the follower more drain voltage at 1.41 V (body on source, deep n-well on vdd_filt)} 1320 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -700 0 0 {name=M5
 L=0.5
-W=60
+W=240
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 640 -300 0 1 {name=l56 lab=vss}
 T {2.5 uA into the PMOS diode} 680 -360 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -300 0 0 {name=M15
 L=2
-W=8
+W=64
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,10 +244,10 @@ C {devices/lab_pin.sym} 960 -330 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 960 -270 0 1 {name=l58 lab=pbias}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l59 lab=pbias}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l60 lab=vdd}
-T {PMOS bias diode} 1000 -360 0 0 0.18 0.18 {}
+T {PMOS bias diode, a sixth of the tail} 1000 -360 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=M16
 L=2
-W=48
+W=384
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1280 -330 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1280 -270 0 1 {name=l62 lab=tail}
 C {devices/lab_pin.sym} 1240 -300 0 0 {name=l63 lab=pbias}
 C {devices/lab_pin.sym} 1280 -300 0 1 {name=l64 lab=vdd}
-T {gain stage tail, 12 uA, wide for headroom at 1.62 V} 1320 -360 0 0 0.18 0.18 {}
+T {gain stage tail, 12 uA; W/L 192 for deep weak inversion, so it stays saturated on the 0.18 V left at ss_cold and its current holds through a vdd edge} 1320 -360 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -300 0 0 {name=M17
 L=4
 W=85
