@@ -110,3 +110,8 @@ Comparator supply step at ss_cold
 The comparator's error from a 50 mV vdd edge 50 ns before a strobe was 0.90 mV at ss_cold against 0.15 mV at tt. The gain stage's tail source had 0.185 V across it at ss_cold, since the PMOS pair needs 1.18 V of gate drive there, so it sat near triode and its current followed the supply. The pair's gate capacitance carried the tail's jump onto the follower outputs, and the storage side, a floating island of ``stor`` and ``bot``, moved with its follower and had not settled 50 ns later. Moving the tail source and bias diode onto a quiet supply, or replacing the tail with an ideal source, halved the error; the follower cascodes, the latch and the input pair's bulk were not the path. The tail source and its diode are now eight times wider at the same current, so the tail stays saturated, and the follower cascodes are four times wider, which leaves the followers more drain voltage and lowers ``stor``'s capacitance at 1.41 V.
 
 Several other fixes were tried first. A native cascode on the follower flattened ``stor``'s capacitance but sat in deep triode and passed vdd straight onto the follower drains. A shorter, wider gain pair of the same area cut the error to 0.33 mV but dropped the step to 1.85% at tt, from latch kickback through its gate-drain overlap. A 2 pF capacitor from the tail to vss, and a narrower or a longer tail source, each made the error worse. A 2 pF MIM capacitor from the PMOS bias to vdd brought the error at ss_cold down to 0.40 mV, but the comparator's offset at ff_hot grew to 3.20 mV and -2.62 mV at 3 sigma over two seeds of 30 samples (2.23 and -2.27 mV without it), so it was left out.
+
+Planted fault out of date
+-------------------------
+
+The dosing unit was redrawn at 4.02 um, and the planted fault, a patch of the old 4.01 um line, no longer applied. The patch is now made against the current line. A planted fault that does not apply fails the sign-off run, so this shows up at once.
