@@ -114,4 +114,4 @@ Several other fixes were tried first. A native cascode on the follower flattened
 Planted fault out of date
 -------------------------
 
-The dosing unit was redrawn at 4.02 um, and the planted fault, a patch of the old 4.01 um line, no longer applied. The patch is now made against the current line. A planted fault that does not apply fails the sign-off run, so this shows up at once.
+The dosing unit was redrawn at 4.02 um, and the planted fault, a patch of the old 4.01 um line, no longer applied. The patch is now made against the current line. A dry run of the patch (``patch --dry-run``) found it before the sign-off run.
