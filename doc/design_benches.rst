@@ -1,7 +1,7 @@
 Design benches
 ==============
 
-These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. The figures below are from such runs on the schematic of the design that the CI run judged. The AC run of ``stor`` to vdd at the end was run by hand while the comparator was sized.
+These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. The figures below are from such runs on the schematic of commit 65a1531, the design that the CI run judged. The AC runs of ``stor`` to vdd at the end were run by hand while the comparator and the cell were sized.
 
 .. list-table::
    :header-rows: 1
@@ -15,26 +15,38 @@ These benches have no row of the specification. They are run while designing wit
    * - ``stor_cv``
      - capacitance of ``stor`` from 0.85 to 1.41 V, preamplifier loaded by the latch
      - within +-15 fF
-     - 18.1 to 27.4 fF
-     - 19.3 to 44.2 fF
-     - 17.4 to 22.7 fF
+     - 17.8 to 27.2 fF
+     - 18.9 to 39.1 fF
+     - 17.2 to 22.6 fF
    * - ``tia_supply_step``
      - sampled error 50 ns after a 50 mV, 1 ns vdd edge
      - 0.2 mV
-     - 0.033 mV
-     - 0.125 mV
-     - 0.032 mV
+     - 0.034 mV
+     - 0.137 mV
+     - 0.048 mV
    * - ``tia_supply_step``
      - the same 450 ns after the edge
      - 0.05 mV
-     - -0.005 mV
-     - 0.0004 mV
      - -0.006 mV
+     - 0.0005 mV
+     - -0.007 mV
    * - ``cmp_supply_step``
      - threshold error from a 50 mV vdd edge 50 ns before a strobe, rising and falling edge
      - 0.1 mV
-     - -0.148, +0.152 mV
-     - -0.258, +0.902 mV
-     - -0.160, +0.156 mV
+     - -0.227, +0.211 mV
+     - -0.082, +0.621 mV
+     - -0.242, +0.238 mV
+   * - ``sample_hold``
+     - V0 held on ``stor`` before the first share against G x 0.4 V x Rf, at 2, 5 and 50 uS
+     -
+     - -0.67, -1.00, -1.21 %
+     - -2.98, -3.67, -2.48 %
+     - -0.01, -0.47, -0.73 %
+   * - ``sample_hold``
+     - span from 5 to 50 uS moved by sampling alone
+     -
+     - -0.11 codes
+     - 0.62 codes
+     - -0.13 codes
 
-Over all corners ``stor`` spans 17.4 to 44.2 fF, which is +-13.4 fF about its centre. At ss_cold the capacitance climbs from 20 fF at 1.15 V to 44 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. An AC run at 300 kHz gives 4.2 fF from ``stor`` to vdd through the cell's switches and 1.8 fF through the preamplifier, against 2 fF.
+Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. An AC run at 300 kHz with two ``out`` gates gave 4.2 fF from ``stor`` to vdd through the cell's switches and 1.8 fF through the preamplifier, and 12.1 fF in all with six, against 2 fF.
