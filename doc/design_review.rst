@@ -76,7 +76,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
      - serious
      - Every start of the ripple period is simulated; the amplifier's sampled error is budgeted at 0.2 mV 50 ns after a supply edge.
-     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.12 mV at ss_cold, the worst corner). The ripple row is met at tt and ff_hot and missed at ss_cold (3 codes, pending).
+     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.14 mV at ss_cold, the worst corner). The ripple row is missed at ss_cold (2 codes, pending).
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
@@ -91,7 +91,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
      - serious
      - Follower drains cascoded, cascode gates and deep n-wells on an RC-filtered copy of vdd.
-     - ``ripple`` bench; ``stor_cv``.
+     - ``ripple`` bench; ``stor_cv``; ``cmp_supply_step`` design bench (0.62 mV at ss_cold against 0.1 mV, pending), whose remaining error comes from the cell's switches rather than the follower.
    * - 17
      - At 170 um2 a device the followers and the PMOS pair count in full and systematic plus 3 sigma reaches 3.0 mV.
      - serious
