@@ -36,6 +36,12 @@ These benches have no row of the specification. They are run while designing wit
      - -0.227, +0.211 mV
      - -0.082, +0.621 mV
      - -0.242, +0.238 mV
+   * - ``stor_vdd``
+     - coupling from vdd to ``stor`` at 1 MHz in the Pause state, core and drivers
+     - 2 fF
+     - 9.5 fF
+     - 9.5 fF
+     - 9.3 fF
    * - ``sample_hold``
      - V0 held on ``stor`` before the first share against G x 0.4 V x Rf, at 2, 5 and 50 uS
      -
@@ -49,4 +55,4 @@ These benches have no row of the specification. They are run while designing wit
      - 0.62 codes
      - -0.13 codes
 
-Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. An AC run at 300 kHz with two ``out`` gates gave 4.2 fF from ``stor`` to vdd through the cell's switches and 1.8 fF through the preamplifier, and 12.1 fF in all with six, against 2 fF.
+Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. Of the 9.5 fF from ``stor`` to vdd, 8.6 fF comes through the core, nearly all of it the wells and dummy drives of the ``in``, ``out`` and ``ref`` gates, and 0.9 fF through the switch drivers; the preamplifier's own part is negative, about -1.8 fF.

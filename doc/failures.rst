@@ -115,3 +115,13 @@ Planted fault out of date
 -------------------------
 
 The dosing unit was redrawn at 4.02 um, and the planted fault, a patch of the old 4.01 um line, no longer applied. The patch is now made against the current line. A dry run of the patch (``patch --dry-run``) found it before the sign-off run.
+
+Filtered well supply sagging at ff_hot
+--------------------------------------
+
+A filtered copy of vdd for the wells and dummy drives of the cell's switches (ripple, attempt 3) dropped by 76 mV at ff_hot through its 1 MOhm resistor. The off current of the 24 dummy-drive devices at L=0.15 ran through it. At L=0.5 the drop was 0.16 mV. The filtered supply was not kept, because it left the ripple row where it was.
+
+Coupling bench reading zero
+---------------------------
+
+The first ``stor_vdd`` bench printed 0 fF, because its node ``stor`` was a new top-level node and not the core's internal ``stor``. The bench now holds ``xdut.stor`` through 1 Ohm and reads the current from the voltage across it.

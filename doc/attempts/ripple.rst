@@ -14,3 +14,12 @@ Attempt 2
 Design: the cell with six ``out`` gates (``span_upper.rst``, attempt 2), and the comparator's gain-stage tail source and its bias diode eight times wider at the same current, with follower cascodes four times wider (``doc/failures.rst``, comparator supply step at ss_cold). Runs: ``signoff sim signoff/sasskinlog.toml ripple --corner ss_cold`` and ``cmp_supply_step`` at each corner, on the schematic.
 
 The six ``out`` gates alone raised the comparator's supply-step error at ss_cold from 0.90 to 1.12 mV (0.25 mV at tt, 0.27 mV at ff_hot), since their p devices and wells add to the coupling of ``stor`` to vdd. With the wider tail source the error is 0.62 mV at ss_cold, 0.23 mV at tt and 0.24 mV at ff_hot, and the ripple row at ss_cold reads 2 codes (the 2 uS code moves from 12 to 15 about 14 on a quiet supply, the 5 uS code from 61 to 59 and 60). A 2 pF capacitor from the tail's bias to vdd brought the supply-step error down to 0.40 mV but left the ripple figure at 2 codes and broke the comparator's 3 sigma offset at ff_hot, so it was not kept. The row is still missed at ss_cold.
+
+Attempt 3
+---------
+
+Design: as attempt 2, with the wells and dummy drives of the ``in``, ``out`` and ``ref`` gates on ``vdd_quiet``, a copy of vdd filtered inside the cell by a res_high_po of about 1 MOhm and a 50 um square MIM capacitor (about 3 us). ``share`` and ``empty`` stay on vdd, since they switch every cycle. The dummy-drive inverters of every gate are drawn at L=0.5, because with L=0.15 their off current through the filter resistor dropped ``vdd_quiet`` by 76 mV at ff_hot (0.16 mV now). Runs: ``stor_vdd`` (a new AC design bench), ``cmp_supply_step`` and ``ripple`` at ss_cold, on the schematic.
+
+The coupling of ``stor`` to vdd at 1 MHz fell from 9.5 to 0.7 fF at ss_cold (1.6 and 1.7 fF at tt and ff_hot), and the comparator's supply-step error at ss_cold from 0.62 to 0.15 mV. The ripple row still reads 2 codes at ss_cold (the 2 uS code moves from 12 to 15 about 14, the 5 uS code from 59 to 62 about 61). Saved waveforms of a quiet run and of a run that read 2 low show ``stor`` minus vth within 0.1 to 0.26 mV at most strobes, but about 2 mV apart at the strobes where a supply edge falls about 50 ns before the strobe, just as ``share`` opens. There ``bot`` swings by 3 mV and is still 1.2 mV off at the strobe, because the three ``ref`` gates that hold it barely conduct near 0.85 V at ss_cold. Static coupling to ``stor`` is therefore not what sets the row, and the settling of ``bot`` after a supply edge is the next thing to fix. Putting the top's ``in``, ``out`` and ``ref`` drivers on a filtered supply too left the row at 2 codes, so that was not kept. The ripple bench starts every filtered node at the first level of the square rather than at its mean, which leaves ``vdd_quiet`` about 29 mV low at the first strobes; its effect on ``stor`` is small.
+
+The comparator's offset run at ff_hot on this design (30 samples) read -2.87 mV at 3 sigma against the own row's 2.5 mV, with the cell's new devices in the mismatch draw, and the change brought the ripple row nothing, so the design was not kept and the cell stays as in attempt 2. After three attempts the row stays on the pending list with its best figure, 2 codes at ss_cold. The settling of ``bot`` after a supply edge is not yet addressed.

@@ -1,0 +1,62 @@
+* Coupling from vdd onto stor, held in the Pause state
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* core and switch drivers on separate sources, so each part can be excited alone
+vsupply vdd 0 {vdd}
+vcore vdd_core vdd dc 0 ac 0
+vdrive vdd_drive vdd dc 0 ac 0
+ibias vdd_core ibias 5u
+vvcm vcm_src 0 0.850
+rvcm vcm_src vcm 1k
+vvth vth_src 0 0.866
+rvth vth_src vth 1k
+vtia tia_out 0 0.866
+rtia_in vcm tia_in 1k
+
+* stor, inside the core, held at the search level; its current gives the coupling
+vhold stor_hold 0 dc 0.866 ac 0
+rhold stor_hold xdut.stor 1
+
+* Pause phase: ref closed, in, out, share and empty open, strobe low
+vhigh high_in 0 {vdd}
+vlow low_in 0 0
+xbuf_out low_in 0 0 vdd_drive vdd_drive ph_out sky130_fd_sc_hd__buf_2
+xinv_out low_in 0 0 vdd_drive vdd_drive ph_out_b sky130_fd_sc_hd__inv_2
+xbuf_ref high_in 0 0 vdd_drive vdd_drive ph_ref sky130_fd_sc_hd__buf_2
+xinv_ref high_in 0 0 vdd_drive vdd_drive ph_ref_b sky130_fd_sc_hd__inv_2
+xbuf_in low_in 0 0 vdd_drive vdd_drive ph_in sky130_fd_sc_hd__buf_2
+xinv_in low_in 0 0 vdd_drive vdd_drive ph_in_b sky130_fd_sc_hd__inv_2
+xbuf_share low_in 0 0 vdd_drive vdd_drive ph_share sky130_fd_sc_hd__buf_2
+xinv_share low_in 0 0 vdd_drive vdd_drive ph_share_b sky130_fd_sc_hd__inv_2
+xbuf_empty low_in 0 0 vdd_drive vdd_drive ph_empty sky130_fd_sc_hd__buf_2
+xinv_empty low_in 0 0 vdd_drive vdd_drive ph_empty_b sky130_fd_sc_hd__inv_2
+xbuf_strobe low_in 0 0 vdd_drive vdd_drive strobe sky130_fd_sc_hd__buf_2
+
+xdut vdd_core 0 ibias vcm vth tia_in tia_out ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b ph_share ph_share_b
++ ph_empty ph_empty_b strobe cmp sas_core
+xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+
+* coupling at the ripple frequency, the core and the drivers alone, then together
+alter vcore ac = 1
+ac lin 1 1meg 1meg
+let coupling = imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+echo "coupling_core_ff = $&coupling"
+destroy
+
+alter vcore ac = 0
+alter vdrive ac = 1
+ac lin 1 1meg 1meg
+let coupling = imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+echo "coupling_drive_ff = $&coupling"
+destroy
+
+alter vcore ac = 1
+ac lin 1 1meg 1meg
+let coupling = imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+echo "coupling_ff = $&coupling"
+.endc
+.end
