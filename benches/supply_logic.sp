@@ -10,13 +10,13 @@ vload vload 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkbuf_4
-vrst rst_src 0 pwl(0 0 450n 0 451n {vdd})
+vrst rst_src 0 pwl(0 0 350n 0 351n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 1050n 0 1051n {vdd} 1150n {vdd} 1151n 0)
+vstart start_src 0 pwl(0 0 550n 0 551n {vdd} 650n {vdd} 651n 0)
 rstart start_src start 50
 
 * The comparator finds stor above the threshold at the first four strobes, so the code is 4
-vcmp cmp_src 0 pwl(0 {vdd} 3950n {vdd} 3951n 0)
+vcmp cmp_src 0 pwl(0 {vdd} 3450n {vdd} 3451n 0)
 rcmp cmp_src cmp 50
 
 xlogic clk rst_n start cmp ph_in ph_out ph_ref ph_share ph_empty strobe
@@ -41,11 +41,11 @@ xd11 strobe 0 0 vload vload strobe_d sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vlogic#branch eoc code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
-tran 0.1n 4.8u 0 0.5n
+tran 0.1n 3.8u 0 0.5n
 
-* Thirteen clocks of sample and transfer from 1.1 us, then four-clock cycles
-meas tran q_front integ vlogic#branch from=1.1u to=2.4u
-meas tran q_cycles integ vlogic#branch from=2.4u to=4.0u
+* Thirteen clocks of sample and transfer from 0.6 us, then four-clock cycles
+meas tran q_front integ vlogic#branch from=0.6u to=1.9u
+meas tran q_cycles integ vlogic#branch from=1.9u to=3.5u
 let charge_front_pc = -q_front*1e12
 let charge_cycle_pc = -q_cycles/4*1e12
 let half = vsupply/2

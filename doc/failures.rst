@@ -72,7 +72,7 @@ Gate-level logic loses its state under a coarse step
 
 The first supply bench ran the whole channel with the control logic as the kit's transistor-level cells, synthesised by ``synth/sas_ctrl.tcl``. Under ``method=gear`` with a 20 ns step the sequencer entered its first cycle and then lost its state: every bit of the one-hot state register went low and the conversion never ended. The same netlist, written out as Verilog and run in Icarus with the kit's functional cell models against the logic bench, converts. With the trapezoidal method, reltol 1e-4 and a 0.5 ns step the state holds in ngspice too, but 3 us took about 15 CPU minutes, so a whole conversion at 5 uS would have taken about two and a half CPU hours.
 
-The ``supply`` bench now splits the conversion in two. ``benches/channel.sp`` runs the conversion at 5 uS with the logic in ``d_cosim`` and measures the current of the amplifier, the cell, the comparator and the switch drivers. ``benches/supply_logic.sp`` runs the gate-level logic alone for 4.8 us with the 0.5 ns step, the switch drivers as its load on their own supply, and a comparator that answers high four times. It gives the logic's charge over sample and transfer and over one cycle, and ``tools/channel_runs.py`` adds them up over the cycles of the 5 uS code. At tt a 1 ns step with reltol 1e-3 read the logic's charge 11 to 15% high against the 0.5 ns step with reltol 1e-4, and gear with a 1 ns step 2 to 4% low, so the 0.5 ns step was kept (518 CPU seconds).
+The ``supply`` bench now splits the conversion in two. ``benches/channel.sp`` runs the conversion at 5 uS with the logic in ``d_cosim`` and measures the current of the amplifier, the cell, the comparator and the switch drivers. ``benches/supply_logic.sp`` runs the gate-level logic alone for 3.8 us with the 0.5 ns step, the switch drivers as its load on their own supply, and a comparator that answers high four times. It gives the logic's charge over sample and transfer and over one cycle, and ``tools/channel_runs.py`` adds them up over the cycles of the 5 uS code. At tt a 1 ns step with reltol 1e-3 read the logic's charge 11 to 15% high against the 0.5 ns step with reltol 1e-4, and gear with a 1 ns step 2 to 4% low, so the 0.5 ns step was kept (420 CPU seconds alone at tt).
 
 Dummy switches driven from the main gate
 ----------------------------------------
@@ -125,3 +125,8 @@ Coupling bench reading zero
 ---------------------------
 
 The first ``stor_vdd`` bench printed 0 fF, because its node ``stor`` was a new top-level node and not the core's internal ``stor``. The bench now holds ``xdut.stor`` through 1 Ohm and reads the current from the voltage across it.
+
+Supply bench past its time limit in CI
+--------------------------------------
+
+In the first CI run with the ``supply`` bench its gate-level logic run had not finished after 20 minutes, while alone it took 518 CPU seconds, since every other bench was running beside it. The logic run now starts its conversion half a microsecond earlier and ends at 3.8 us instead of 4.8 us, and the bench is allowed 30 minutes.
