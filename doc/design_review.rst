@@ -76,17 +76,17 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The ripple bench started every conversion on a ripple rising edge, the most favourable start; one clock later ``in`` opens 50 ns after a supply edge.
      - serious
      - Every start of the ripple period is simulated; the amplifier's sampled error is budgeted at 0.2 mV 50 ns after a supply edge.
-     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.14 mV at ss_cold, the worst corner). The ripple row is missed at ss_cold (2 codes, pending).
+     - ``ripple`` bench (``tools/channel_runs.py``): 2 uS from each of the ten starts, and 5 uS from the two starts where ``in`` opens 50 ns after a rising or a falling supply edge, each against the same conversion on a quiet supply; ``tia_supply_step`` design bench (0.14 mV at ss_cold, the worst corner). The ripple row is missed at ss_cold and ff_hot (2 codes, pending).
    * - 14
      - The supply row left out the control logic, which draws nothing in d_cosim.
      - serious
      - The row is to read its own bench with the synthesised logic as the kit's transistor-level cells.
-     - ``supply`` bench (``tools/channel_runs.py``): the conversion at 5 uS with the logic in ``d_cosim``, plus the logic synthesised by ``synth/sas_ctrl.tcl`` and written by ``tools/gate_spice.py``, run alone as the kit's transistor-level cells over sample, transfer and four cycles (``benches/supply_logic.sp``). The logic adds 5.6 uA to the channel's 83.6 uA at tt.
+     - ``supply`` bench (``tools/channel_runs.py``): the conversion at 5 uS with the logic in ``d_cosim``, plus the logic synthesised by ``synth/sas_ctrl.tcl`` and written by ``tools/gate_spice.py``, run alone as the kit's transistor-level cells over sample, transfer and four cycles (``benches/supply_logic.sp``). The logic adds 5.6 uA to the channel's 84.5 uA at tt.
    * - 15
      - A comparator offset of 3 mV at ff_hot clips the 2 uS code at 0 and the span falls to 41, while every row passed.
      - serious
      - Offset, systematic plus 3 sigma, under 2.5 mV at ff_hot; the span is also run with vth raised by 2.7 mV.
-     - ``span_offset`` bench and the project's own row ``code_span_offset`` (43 or more at every corner). The own row ``comparator_offset_3sigma`` holds the mean and 3 sigma of 30 samples within 2.5 mV at ff_hot (-2.22 to 2.28 mV).
+     - ``span_offset`` bench and the project's own row ``code_span_offset`` (43 or more at every corner). The own row ``comparator_offset_3sigma`` holds the mean and 3 sigma of 30 samples within 2.5 mV at ff_hot (-1.92 to 2.29 mV).
    * - 16
      - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
      - serious

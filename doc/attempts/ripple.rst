@@ -23,3 +23,5 @@ Design: as attempt 2, with the wells and dummy drives of the ``in``, ``out`` and
 The coupling of ``stor`` to vdd at 1 MHz fell from 9.5 to 0.7 fF at ss_cold (1.6 and 1.7 fF at tt and ff_hot), and the comparator's supply-step error at ss_cold from 0.62 to 0.15 mV. The ripple row still reads 2 codes at ss_cold (the 2 uS code moves from 12 to 15 about 14, the 5 uS code from 59 to 62 about 61). Saved waveforms of a quiet run and of a run that read 2 low show ``stor`` minus vth within 0.1 to 0.26 mV at most strobes, but about 2 mV apart at the strobes where a supply edge falls about 50 ns before the strobe, just as ``share`` opens. There ``bot`` swings by 3 mV and is still 1.2 mV off at the strobe, because the three ``ref`` gates that hold it barely conduct near 0.85 V at ss_cold. Static coupling to ``stor`` is therefore not what sets the row, and the settling of ``bot`` after a supply edge is the next thing to fix. Putting the top's ``in``, ``out`` and ``ref`` drivers on a filtered supply too left the row at 2 codes, so that was not kept. The ripple bench starts every filtered node at the first level of the square rather than at its mean, which leaves ``vdd_quiet`` about 29 mV low at the first strobes; its effect on ``stor`` is small.
 
 The comparator's offset run at ff_hot on this design (30 samples) read -2.87 mV at 3 sigma against the own row's 2.5 mV, with the cell's new devices in the mismatch draw, and the change brought the ripple row nothing, so the design was not kept and the cell stays as in attempt 2. After three attempts the row stays on the pending list with its best figure, 2 codes at ss_cold. The settling of ``bot`` after a supply edge is not yet addressed.
+
+The ``signoff run`` of ``.ci/run`` on the kept design (attempt 2) reads 1 code at tt and 2 codes at ss_cold and at ff_hot. The ff_hot figure was 1 before the six ``out`` gates and the wider tail source; what moved it there was not run apart.

@@ -32,7 +32,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 |---|---|---|
 | `sas_tia` | `xschem/sas_tia.sch` | two-stage Miller amplifier, NMOS input pair, 25 kOhm res_high_po feedback, bias diode for `ibias` |
 | `sas_tgate` | `xschem/sas_tgate.sch` | transmission gate with half-size dummies on their own inverters |
-| `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, five switches |
+| `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, five switches (`out` as six gates side by side) |
 | `sas_preamp` | `xschem/sas_preamp.sch` | nfet_01v8_lvt preamplifier with input followers on `stor` and `vth` |
 | `sas_latch` | `xschem/sas_latch.sch` | StrongARM latch and SR latch |
 | `sas_core` | `xschem/sas_core.sch` | cell, preamplifier, latch, local decoupling of vcm |
@@ -45,21 +45,21 @@ Every figure below is from the schematic (xschem netlists with estimated wire lo
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 10, 56, 173 | 13, 58, 180 | 5, 51, 166 |
+| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 10, 57, 173 | 14, 61, 180 | 5, 51, 166 |
 | `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
-| `code_span`, 5 uS minus 2 uS | 43 to 49 | 46 | 45 | 46 |
-| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 117 | **122** | 115 |
-| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 47 | 45 | 43 |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.973 to 2.022 | 1.949 to 1.983 | 2.000 to 2.045 |
-| V* of the cell (design budget 0.2 mV) | | 0.61 mV | 0.36 mV | 1.27 mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.770 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -2.22 to 2.28 |
-| `comparator_noise` (stretch) | 150 uV or less | 144.9 | 121.6 | **169.2** |
-| `ripple`, code moved | 1 or less | 1 | **3** | 1 |
-| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.8 | 85.5 | 72.1 |
-| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 89.2 | | |
+| `code_span`, 5 uS minus 2 uS | 43 to 49 | 47 | 47 | 46 |
+| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 116 | 119 | 115 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 47 | 43 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.965 to 2.017 | 1.946 to 1.981 | 1.985 to 2.041 |
+| V* of the cell (design budget 0.2 mV) | | 0.60 mV | 0.44 mV | 1.25 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.684 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.92 to 2.29 |
+| `comparator_noise` (stretch) | 150 uV or less | 141.7 | 118.7 | **165.2** |
+| `ripple`, code moved | 1 or less | 1 | **2** | **2** |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.7 | 85.7 | 72.1 |
+| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 90.1 | | |
 
-The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (83.6 and 5.6 uA at tt, `doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
+The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (84.5 and 5.6 uA at tt, `doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 ## Setting up and running
 
