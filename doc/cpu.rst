@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-Minutes of one ngspice thread for each bench and corner in the ``signoff run`` of ``.ci/run`` on a clean clone of commit 95346f7 on this machine (8 cores, 12007 CPU seconds and 1814 seconds of wall time for the whole run). They are the run times of the single-thread runs, from the time each deck was written to the time its log was, summed for benches of several runs. Every core was busy, so a run on an idle machine is shorter: ``conversion`` took 8.4 CPU minutes at tt, 6.8 at ss_cold and 8.2 at ff_hot with two runs side by side, and the gate-level logic run of ``supply`` 7.0 CPU minutes alone.
+Minutes of one ngspice thread for each bench and corner in the ``signoff run`` of ``.ci/run`` on a clean clone of commit 95346f7 on this machine (8 cores, 12007 CPU seconds and 1814 seconds of wall time for the whole run). They are the run times of the single-thread runs, from the time each deck was written to the time its log was, summed for benches of several runs. Every core was busy, so a run on an idle machine is shorter: ``conversion`` took 8.4 CPU minutes at tt, 6.8 at ss_cold and 8.2 at ff_hot with two runs side by side (on this cell with the comparator before its tail source was widened), and the gate-level logic run of ``supply`` 7.0 CPU minutes alone.
 
 .. list-table::
    :header-rows: 1

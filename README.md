@@ -41,7 +41,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by the `signoff run signoff/sasskinlog.toml` of `.ci/run` on a clean clone, whose report is `build/signoff/sasskinlog/report.json`. CPU times are in `doc/cpu.rst`. Rows not met at every corner are listed in `signoff/pending`.
+Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by the `signoff run signoff/sasskinlog.toml` of `.ci/run` on a clean clone of commit 95346f7, whose report is `build/signoff/sasskinlog/report.json`. CPU times are in `doc/cpu.rst`. Rows not met at every corner are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
