@@ -55,4 +55,4 @@ These benches have no row of the specification. They are run while designing wit
      - 0.62 codes
      - -0.13 codes
 
-Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. Of the 9.5 fF from ``stor`` to vdd, 8.6 fF comes through the core, nearly all of it the wells and dummy drives of the ``in``, ``out`` and ``ref`` gates, and 0.9 fF through the switch drivers; the preamplifier's own part is negative, about -1.8 fF.
+Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. Of the 9.5 fF from ``stor`` to vdd at tt, 8.6 fF comes through the core and 0.9 fF through the switch drivers. Hand runs at ss_cold with each part on its own supply put about 8.9 fF in the wells and dummy drives of the ``in``, ``out`` and ``ref`` gates, 1.3 fF in ``share`` and about -1.8 fF in the preamplifier.

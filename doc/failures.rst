@@ -87,7 +87,7 @@ With nfet_01v8 devices in the transmission gates, at ss_cold and 1.62 V neither 
 Error budget against the step bench
 -----------------------------------
 
-``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
+``model/error_budget.py`` put the dosing unit at 40 fF less its parasitics. The first step run with a 40 fF dosing unit gave 2.26 to 2.32%, because the switch overlaps and the channel charge of ``share`` add more capacitance to ``dose`` than the budget had estimated. The dosing unit is drawn at 4.01 x 4.01 um (34.8 fF), which centres the step at 1.97 to 2.02% at tt. With the six ``out`` gates it is drawn at 4.02 um, and the budget carries both sizes. The budget's V* from the ``empty`` pedestal was also low: the step bench fits 0.6 mV at tt and 1.3 mV at ff_hot against 0.2 mV, which stays on the pending list.
 
 Storage capacitor short of the amplifier at ss_cold
 ---------------------------------------------------

@@ -24,11 +24,11 @@ OXIDE_CAPACITANCE = 8.3e-3  # F/m2, nfet_01v8 with toxe 4.15 nm
 # Drawn sizes
 UNIT_SIDE = 4.31          # um, storage unit
 STORAGE_UNITS = 50
-DOSE_SIDE = 4.01          # um, dosing unit, smaller by the switch parasitics on dose
+DOSE_SIDE = 4.02          # um, dosing unit, smaller by the switch parasitics on dose
 SWITCH_WIDTH = 0.84       # um, n and p of every transmission gate
 SWITCH_LENGTH = 0.15
 DUMMY_WIDTH = SWITCH_WIDTH / 2
-OUT_GATES = 2             # parallel gates of out (in and ref have three)
+OUT_GATES = 6             # parallel gates of out (in and ref have three)
 WIRE_STOR = 8.0           # fF, wire estimates on stor in the cell and the core
 WIRE_DOSE = 0.3           # fF
 PREAMP_INPUT = 40.0       # fF, follower input seen from stor, an estimate checked by the step bench
