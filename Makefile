@@ -10,9 +10,9 @@ CONFIG := signoff/sasskinlog.toml
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist rtl symbols logic-test test unit signoff clean
+.PHONY: all netlist rtl layout layout-png symbols logic-test test unit signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -27,6 +27,19 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/x
 	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< || { grep -i 'error' $@.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "netlist $@ has unconnected pins"; rm -f $@; exit 1; }
+
+# Layout of the core in Magic, written into build/layout only. The part scripts are sourced by
+# layout/sas_core.tcl; the folder is emptied first, because Magic loads a .mag left by an earlier run.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/sas_core.gds
+build/layout/sas_core.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/sas_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@"; exit 1; }
+
+# PNG of the drawn core for the datasheet, written from the GDS by KLayout
+layout-png: build/layout/sas_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/sas_core_layout.png
 
 symbols:
 	$(PYTHON) tools/symbol.py xschem
@@ -67,6 +80,22 @@ logic-test: build/rtl/tb_sas_ctrl
 CORNER ?= tt
 sim-%: netlist rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Mismatch runs outside CI, 30 fixed seeds at tt; their figures are recorded in doc/mismatch.rst
+MISMATCH_BENCHES := step_short tia_offset
+.PHONY: mismatch $(MISMATCH_BENCHES:%=mismatch-%)
+mismatch: $(MISMATCH_BENCHES:%=mismatch-%)
+$(MISMATCH_BENCHES:%=mismatch-%): mismatch-%: netlist rtl
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) $* --corner tt --samples 30 | tee build/mismatch/$*.txt
+
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI;
+# the figures are recorded in doc/crossings.rst
+CROSSING_BENCHES := loop tia_supply_step step_short offset cmp_supply_step switch_ron
+.PHONY: crossings
+crossings: netlist rtl
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --out build/crossings/runs | tee build/crossings/summary.txt
 
 # Tests, then every configuration in signoff/, then the open items
 test: all unit signoff

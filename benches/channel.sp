@@ -1,38 +1,43 @@
 * sasskinlog channel: one conversion, with its electrode, references, logic and optional supply ripple
 * tools/channel_runs.py runs it once a conversion, with the kit and cells ahead of it and its own values of g, dvth,
-* ripple and delay.
+* ripple, delay, powerup, start_delay and cskin.
 
-.param g=5e-6 dvth=0 ripple=0 delay=0
+.param g=5e-6 dvth=0 ripple=0 delay=0 powerup=0 start_delay=20 cskin=47n
+* With powerup=1 the supply and references ramp from 0 V over 10 us, and start comes start_delay us after the ramp.
+* The skin capacitance would take about a millisecond to charge through the amplifier after power-up
+* (benches/powerup_tia.sp), so the power-up runs leave it out to show the channel's own start-up.
+.param ramp=10u t_start={1050n + powerup*(ramp + start_delay*1u)}
 .include $ROOT/build/spice/sasskinlog.top.spice
 
 * Supply, with a 50 mVpp 1 MHz square centred on vdd when ripple=1.
 * Its edges fall on rising clock edges; delay k clocks puts them at (k - 9) x 100 ns.
-vdd vdd 0 pulse({vdd - 25m*ripple} {vdd + 25m*ripple} {(delay - 9)*100n} 1n 1n 499n 1000n)
+vdd vdd vdd_ramp pulse({-25m*ripple} {25m*ripple} {(delay - 9)*100n} 1n 1n 499n 1000n)
+vramp vdd_ramp 0 pwl(0 {vdd*(1 - powerup)} {ramp} {vdd})
 .csparam vsupply = {vdd}
 
 * Electrode, far side at vcm - 0.4 V
-vfar far 0 dc 0.45
+vfar far 0 pwl(0 {0.45*(1 - powerup)} {ramp} 0.45)
 rseries far skin 1k
 rskin skin elec {1/g - 1k}
-cskin skin elec 47n
+cskin skin elec {cskin}
 cpin elec 0 10p
 
 * References and bias through their source impedances
-vcm_src vcm_in 0 dc 0.85
+vcm_src vcm_in 0 pwl(0 {0.85*(1 - powerup)} {ramp} 0.85)
 rvcm vcm_in vcm 1k
-vth_src vth_in 0 dc {0.866 + dvth}
+vth_src vth_in 0 pwl(0 {(0.866 + dvth)*(1 - powerup)} {ramp} {0.866 + dvth})
 rvth vth_in vth 1k
-ibias_src vdd ibias dc 10u
+ibias_src vdd ibias pwl(0 {10u*(1 - powerup)} {ramp} 10u)
 
 xdut vdd 0 elec vcm vth ibias ph_in ph_out ph_ref ph_share ph_empty strobe cmp sasskinlog
 
-* Clock, reset and start on the quiet supply. start is high across the rising edge at 1.1 us only,
+* Clock, reset and start on the quiet supply. start is high across one rising edge only (1.1 us),
 * so no edge of it races a clock edge.
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 450n 0 451n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 1050n 0 1051n {vdd} 1150n {vdd} 1151n 0)
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vdd} {t_start + 100n} {vdd} {t_start + 101n} 0)
 rstart start_src start 50
 
 * Control logic in Icarus

@@ -107,3 +107,23 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - serious
      - Gone with the fix of 18.
      - ``ripple`` bench.
+   * - 20
+     - A standard transmission gate passing 0.85 V is 88 kOhm at ss_cold, so ``bot`` and ``dose`` are held through tens of kOhm where the ripple row is missed.
+     - serious
+     - ``in``, ``ref`` and ``out`` are three low-threshold gates each (``sas_tgate_lvt``, nfet_01v8_lvt and pfet_01v8_lvt). ``share`` and ``empty`` keep the standard gate, whose worst 222 kOhm still settles 40 fF in 9 ns, because a larger gate adds charge and capacitance on ``dose``.
+     - ``switch_ron`` design bench at every corner and in ``make crossings`` (``ref`` 3.2 kOhm and ``out`` 3.5 kOhm at worst at ss_cold); ``cell_supply_step`` design bench (``bot`` within 0.12 mV at the strobe after a 50 mV edge at every phase); ``ripple`` bench, attempt 4 in ``doc/attempts/ripple.rst`` (2 uS within 1 code, 5 uS still 2 codes, pending).
+   * - 21
+     - The storage capacitor was one instance with ``m=50``, so a mismatch run gave all fifty units one draw.
+     - serious
+     - Fifty instances; the step's spread over capacitor mismatch is run and recorded.
+     - ``xschem/sas_cell.sch``; ``make mismatch-step_short`` (30 seeds at tt), recorded in ``doc/mismatch.rst``.
+   * - 22
+     - The preamplifier's resistive common-mode feedback is a loop whose margin was not shown, and no bench started the channel from a dead supply.
+     - serious
+     - The loop bench breaks the common-mode loop at the load gates and prints its margin. It read 40 degrees at tt, so a 0.2 pF lead capacitor now sits across each common-mode resistor. Power-up benches for the channel and for the amplifier with its electrode.
+     - ``loop`` bench, row ``preamp_cm_margin`` (67.4 to 68.6 degrees on the schematic); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst``.
+   * - 23
+     - Each whole-channel command started three ngspice runs inside one signoff worker, which oversubscribed the machine, and the 50 uS conversion passed its time limit.
+     - serious
+     - ``tools/channel_runs.py`` runs the simulations of a bench one after another.
+     - CI time of each bench in ``doc/cpu.rst``.

@@ -130,3 +130,15 @@ Supply bench past its time limit in CI
 --------------------------------------
 
 In the first CI run with the ``supply`` bench its gate-level logic run had not finished after 20 minutes, while alone it took 518 CPU seconds, since every other bench was running beside it. The logic run now starts its conversion half a microsecond earlier and ends at 3.8 us instead of 4.8 us, and the bench is allowed 30 minutes.
+
+Common-mode loop of the preamplifier at 40 degrees
+--------------------------------------------------
+
+Once the loop bench broke the preamplifier's common-mode loop at the gates of its load pair, it read 51 dB of loop gain, a crossover at 7.7 MHz and 40 degrees of margin at tt. The pole at ``out_cm`` (two 226 kOhm resistors against the gate capacitance of the L=12 loads) sits below a second pole at the outputs. A 0.2 pF MIM capacitor across each common-mode resistor adds a zero near the crossover, and the margin is now 67.4 to 68.6 degrees at every corner. For the differential signal each output sees 0.2 pF more, which slows the preamplifier to about 57 ns, still well inside the 150 ns between the start of ``share`` and the strobe.
+
+A first version of the bench combined the two injections with the current ratio's sign reversed, and read 217 degrees. A passive loop of known gain and pole (``build/scratch`` toy, not kept) showed the error, and the sign is now that of the return current over the forward current, both leaving the injection point.
+
+Power-up with the electrode attached
+------------------------------------
+
+The first power-up run ramped the supply, references and far electrode from 0 V and started a conversion 1, 3 and 20 us after the ramp. The codes came back as 201, and the run started 20 us late did not finish. The skin capacitance of the electrode model (47 nF) starts uncharged and must reach 0.4 V through the 1 kOhm series resistance, which asks 400 uA of the amplifier. Its output current limit then keeps V0 at the rail for about a millisecond. This is the electrode's settling, not the channel's, so ``powerup_tia`` now measures it on the amplifier alone (V0 within 0.1 % after 1.11 ms at ss_cold), and the whole-channel ``powerup`` bench leaves the skin capacitance out to show the channel's own start-up.

@@ -137,3 +137,19 @@ def test_channel_current_is_read():
 def test_logic_deck_has_the_gates_ahead_of_it():
     text = channel_runs.logic_deck(ROOT, "HEADER", "/kit")
     assert text.index(".include HEADER") < text.index("sas_ctrl_gates.spice") < text.index("xlogic")
+
+
+def test_over_range_reads_its_own_code():
+    assert channel_runs.figures("over_range", {"over": 255}) == {"code": 255}
+    assert channel_runs.figures("over_range", {"over": 190}) == {"code": 190}
+
+
+def test_powerup_shift_against_the_quiet_code():
+    codes = {"p5_1": 60, "p5_3": 56, "p5_20": 57, "q5": 57}
+    assert channel_runs.figures("powerup", codes) == {"powerup_shift_1": 3, "powerup_shift_3": 1,
+                                                      "powerup_shift_20": 0}
+
+
+def test_powerup_without_its_quiet_run_fails():
+    with pytest.raises(ValueError, match="no code for q5"):
+        channel_runs.figures("powerup", {"p5_1": 57, "p5_3": 57, "p5_20": 57})

@@ -181,3 +181,23 @@ def test_missing_timing_fails(tmp_path, monkeypatch):
     write_bench(tmp_path, ramp(50 / 51, floor=0.001))
     (tmp_path / "step.timing").unlink()
     assert step.main(["step.dat"]) == 1
+
+
+# The high part alone, as the short bench runs it
+
+
+def test_high_part_alone_gives_two_percent():
+    short = ramp(50 / 51, floor=0.19)
+    steps, _, _ = step.extract(short, ("high",))
+    assert list(steps) == ["high"]
+    assert steps["high"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_high_part_alone_sees_a_wrong_base():
+    steps, _, _ = step.extract(ramp(50 / 52, floor=0.19), ("high",))
+    assert steps["high"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_high_part_alone_fails_on_a_ramp_below_it():
+    with pytest.raises(step.StepError):
+        step.extract(ramp(50 / 51, top=0.19), ("high",))

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -32,6 +31,9 @@ LOGIC_CODE = 4
 # in opens at 2.05 us, 50 ns after a supply edge at ripple delays 4 (falling edge) and 9 (rising edge)
 WORST_STARTS = (4, 9)
 
+# Starts after the end of the 10 us supply ramp, in us
+POWERUP_DELAYS = (1, 3, 20)
+
 RUNS = {
     "conversion": {"2": {"g": 2e-6}, "5": {"g": 5e-6}, "50": {"g": 50e-6}},
     "span_offset": {"2": {"g": 2e-6, "dvth": 2.7e-3}, "5": {"g": 5e-6, "dvth": 2.7e-3}},
@@ -42,6 +44,12 @@ RUNS = {
         "q5": {"g": 5e-6},
     },
     "supply": {"5": {"g": 5e-6}},
+    "over_range": {"over": {"g": 5e-6, "dvth": -0.03}},
+    "powerup": {
+        **{f"p5_{delay}": {"g": 5e-6, "powerup": 1, "start_delay": delay, "cskin": 1e-15}
+           for delay in POWERUP_DELAYS},
+        "q5": {"g": 5e-6, "cskin": 1e-15},
+    },
 }
 
 
@@ -62,6 +70,12 @@ def figures(bench, codes):
 
     if bench == "span_offset":
         return {"span_2_5_offset": codes["5"] - codes["2"]}
+
+    if bench == "over_range":
+        return {"code": codes["over"]}
+
+    if bench == "powerup":
+        return {f"powerup_shift_{delay}": abs(codes[f"p5_{delay}"] - codes["q5"]) for delay in POWERUP_DELAYS}
 
     shift_2 = max(abs(codes[f"r2_{delay}"] - codes["q2"]) for delay in range(10))
     shift_5 = max(abs(codes[f"r5_{delay}"] - codes["q5"]) for delay in WORST_STARTS)
@@ -161,24 +175,20 @@ def main(bench):
     if not link.is_symlink():
         link.symlink_to(root.resolve())
 
-    # Each run is one ngspice thread; a few run side by side to shorten the ripple bench
-    jobs = int(os.environ.get("CHANNEL_JOBS", "3"))
+    # signoff already fills every core, so the runs of a bench go one after another
     pdk = os.environ["PDK_ROOT"]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {name: pool.submit(simulate, folder, bench, name, deck(root, header, netlist, pdk, params))
+    try:
+        logs = {name: simulate(folder, bench, name, deck(root, header, netlist, pdk, params))
                 for name, params in RUNS[bench].items()}
+        codes = {name: read_code(log) for name, log in logs.items()}
         if bench == "supply":
-            logic_run = pool.submit(simulate, folder, bench, "logic", logic_deck(root, header, pdk))
-        try:
-            logs = {name: run.result() for name, run in runs.items()}
-            codes = {name: read_code(log) for name, log in logs.items()}
-            if bench == "supply":
-                results = supply_current(channel_figures(logs["5"]), logic_figures(logic_run.result()))
-            else:
-                results = figures(bench, codes)
-        except (RuntimeError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+            logic_log = simulate(folder, bench, "logic", logic_deck(root, header, pdk))
+            results = supply_current(channel_figures(logs["5"]), logic_figures(logic_log))
+        else:
+            results = figures(bench, codes)
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     for name, code in codes.items():
         print(f"code_{name} = {code}")

@@ -79,10 +79,10 @@ def fit_recurrence(before, after):
     return zeta, intercept / (1 - zeta)
 
 
-def extract(ramp):
-    """Step in percent of each part of the range, V* and zeta of the whole ramp.
+def extract(ramp, parts=tuple(name for name, _, _ in PARTS)):
+    """Step in percent of each named part of the range, V* and zeta of the whole ramp.
 
-    Raises StepError on anything but a decaying ramp that crosses every part.
+    Raises StepError on anything but a decaying ramp that crosses every named part.
     """
     ramp = np.asarray(ramp, dtype=float)
     if len(ramp) < MIN_SHARES:
@@ -96,6 +96,8 @@ def extract(ramp):
 
     steps = {}
     for name, bottom, top in PARTS:
+        if name not in parts:
+            continue
         inside = (before >= bottom) & (before < top)
         if np.count_nonzero(inside) < MIN_PART_SAMPLES:
             raise StepError(f"the ramp has fewer than {MIN_PART_SAMPLES} shares in the {name} part "
@@ -113,6 +115,8 @@ def main(argv=None):
                         help="sampling instant after each cycle start, s (late in the last pause)")
     parser.add_argument("--floor", type=float, default=0.005,
                         help="samples below this voltage are left out, V")
+    parser.add_argument("--parts", nargs="+", choices=[name for name, _, _ in PARTS],
+                        default=[name for name, _, _ in PARTS], help="parts of the range that the ramp must cross")
     arguments = parser.parse_args(argv)
 
     # SIGNOFF_DIR is the run folder when signoff calls us
@@ -126,12 +130,12 @@ def main(argv=None):
         start, cycle = read_timing(timing)
         ramp = sample(times, values, start, cycle, arguments.offset)
         ramp = ramp[: np.argmax(ramp < arguments.floor)] if np.any(ramp < arguments.floor) else ramp
-        steps, vstar, zeta = extract(ramp)
+        steps, vstar, zeta = extract(ramp, arguments.parts)
     except StepError as error:
         print(f"step.py: {error}", file=sys.stderr)
         return 1
 
-    for name, _, _ in PARTS:
+    for name in steps:
         print(f"step_pct = {steps[name]:.4f}")
         print(f"step_{name}_pct = {steps[name]:.4f}")
     print(f"vstar_mv = {vstar * 1e3:.4f}")

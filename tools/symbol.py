@@ -7,6 +7,7 @@ from pathlib import Path
 # Pin lists, in .subckt order; the left column lists inputs, the right one the rest
 BLOCKS = {
     "sas_tgate": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
+    "sas_tgate_lvt": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
     "sas_cell": (["ph_in", "ph_in_b", "ph_out", "ph_out_b", "ph_ref", "ph_ref_b",
                   "ph_share", "ph_share_b", "ph_empty", "ph_empty_b"],
                  ["vdd", "vss", "vcm", "tia_in", "tia_out", "stor"]),
@@ -23,6 +24,7 @@ BLOCKS = {
 # Port order of each .subckt, which benches follow
 ORDER = {
     "sas_tgate": "a b on on_b vdd vss",
+    "sas_tgate_lvt": "a b on on_b vdd vss",
     "sas_cell": "vdd vss vcm tia_in tia_out stor ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b "
                 "ph_share ph_share_b ph_empty ph_empty_b",
     "sas_preamp": "vdd vss ibias inp inm outp outm",

@@ -62,11 +62,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=C1 model=cap_mim_m3_1 W=40 
 C {devices/lab_pin.sym} 900 -730 0 1 {name=l30 lab=vcm}
 C {devices/lab_pin.sym} 900 -670 0 1 {name=l31 lab=vss}
 T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 940 -710 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -500 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -530 0 1 {name=l32 lab=stor}
-C {devices/lab_pin.sym} 900 -470 0 1 {name=l33 lab=vss}
-T {wire estimate, cell to preamplifier} 940 -510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 -500 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -530 0 1 {name=l34 lab=vth}
-C {devices/lab_pin.sym} 1100 -470 0 1 {name=l35 lab=vss}
-T {wire estimate on vth, matches stor} 1140 -510 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 600 -700 0 0 {name=l7 lab=strobe}
 C {devices/lab_pin.sym} 640 -700 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -700 0 0 {name=M3
 L=0.35
-W=1
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,10 +56,10 @@ C {devices/lab_pin.sym} 960 -730 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 960 -670 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 920 -700 0 0 {name=l11 lab=strobe_b}
 C {devices/lab_pin.sym} 960 -700 0 1 {name=l12 lab=vdd}
-T {tail switch, on while strobe is high} 1000 -760 0 0 0.18 0.18 {}
+T {tail switch, on while strobe is high, sized for the larger input pair} 1000 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -700 0 0 {name=M4
-L=0.5
-W=8
+L=1
+W=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,10 +72,10 @@ C {devices/lab_pin.sym} 1280 -730 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1280 -670 0 1 {name=l14 lab=node_a}
 C {devices/lab_pin.sym} 1240 -700 0 0 {name=l15 lab=inp}
 C {devices/lab_pin.sym} 1280 -700 0 1 {name=l16 lab=vdd}
-T {low-threshold PMOS input, since the inputs sit near 0.7 V and vdd can be 1.62 V} 1320 -760 0 0 0.18 0.18 {}
+T {low-threshold PMOS input, since the inputs sit near 0.7 V and vdd can be 1.62 V. 16 um2 keeps its offset near 4 mV, which the preamplifier's gain of 20 divides to 0.2 mV} 1320 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -700 0 0 {name=M5
-L=0.5
-W=8
+L=1
+W=16
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1560 -700 0 0 {name=l19 lab=inm}
 C {devices/lab_pin.sym} 1600 -700 0 1 {name=l20 lab=vdd}
 T {input, matched to M4} 1640 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -700 0 0 {name=M6
-L=0.35
-W=2
+L=0.5
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,10 +104,10 @@ C {devices/lab_pin.sym} 1920 -730 0 1 {name=l21 lab=node_a}
 C {devices/lab_pin.sym} 1920 -670 0 1 {name=l22 lab=out_a}
 C {devices/lab_pin.sym} 1880 -700 0 0 {name=l23 lab=out_b}
 C {devices/lab_pin.sym} 1920 -700 0 1 {name=l24 lab=vdd}
-T {cross-coupled PMOS} 1960 -760 0 0 0.18 0.18 {}
+T {cross-coupled PMOS, 2 um2 for its share of the offset} 1960 -760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M7
-L=0.35
-W=2
+L=0.5
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l26 lab=out_b}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l27 lab=out_a}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=M8
-L=0.15
-W=1
+L=0.3
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,10 +135,10 @@ C {devices/lab_pin.sym} 640 -530 0 1 {name=l29 lab=out_a}
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l31 lab=out_b}
 C {devices/lab_pin.sym} 640 -500 0 1 {name=l32 lab=vss}
-T {cross-coupled NMOS} 680 -560 0 0 0.18 0.18 {}
+T {cross-coupled NMOS, 0.6 um2 for its share of the offset} 680 -560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -500 0 0 {name=M9
-L=0.15
-W=1
+L=0.3
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

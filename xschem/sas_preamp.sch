@@ -359,3 +359,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38
 C {devices/lab_pin.sym} 1900 -130 0 1 {name=l90 lab=vdd_filt}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l91 lab=vss}
 T {supply filter capacitor} 1960 -160 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 100 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 70 0 1 {name=l92 lab=outm}
+C {devices/lab_pin.sym} 940 130 0 1 {name=l93 lab=out_cm}
+T {lead across R1, 0.2 pF puts a zero near the common-mode crossover; 40 deg of margin without it} 980 80 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 100 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 70 0 1 {name=l94 lab=outp}
+C {devices/lab_pin.sym} 1240 130 0 1 {name=l95 lab=out_cm}
+T {lead across R2, matched to C2} 1280 80 0 0 0.18 0.18 {}

@@ -25,3 +25,46 @@ The coupling of ``stor`` to vdd at 1 MHz fell from 9.5 to 0.7 fF at ss_cold (1.6
 The comparator's offset run at ff_hot on this design (30 samples) read -2.87 mV at 3 sigma against the own row's 2.5 mV, with the cell's new devices in the mismatch draw, and the change brought the ripple row nothing, so the design was not kept and the cell stays as in attempt 2. After three attempts the row stays on the pending list with its best figure, 2 codes at ss_cold. The settling of ``bot`` after a supply edge is not yet addressed.
 
 The ``signoff run`` of ``.ci/run`` on the kept design (attempt 2) reads 1 code at tt and 2 codes at ss_cold and at ff_hot. The ff_hot figure was 1 before the six ``out`` gates and the wider tail source; what moved it there was not run apart.
+
+Attempt 4
+---------
+
+Design: the switches that hold ``bot`` and join ``stor`` to the amplifier are chosen for the voltage they pass. A single standard gate passing 0.85 V was 88 kOhm at ss_cold (``switch_ron``), because the n device sits 0.85 V above its body and the p device's Vsg is near its threshold when cold. ``in``, ``ref`` and ``out`` are now three ``sas_tgate_lvt`` each (nfet_01v8_lvt W=2 and pfet_01v8_lvt W=2 L=0.35, half-size dummies), in place of three, three and six standard gates. ``share`` and ``empty`` stay standard, since even 222 kOhm at ss_cold settles the 40 fF dosing unit in 9 ns. The storage capacitor is fifty instances. Runs: ``switch_ron``, ``cell_supply_step`` (a new design bench), ``stor_vdd`` and ``ripple`` at every corner, on the schematic, with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``ref`` (and ``in``), three gates at 0.85 V
+     - 0.37 kOhm
+     - 3.2 kOhm
+     - 0.20 kOhm
+   * - ``out``, three gates, worst from 0.85 to 1.41 V
+     - 1.27 kOhm
+     - 3.5 kOhm
+     - 0.82 kOhm
+   * - ``share``, worst from 0.85 to 1.41 V, and ``empty`` at 0.85 V
+     - 12.1, 3.3 kOhm
+     - 222, 88 kOhm
+     - 4.9, 1.5 kOhm
+   * - ``bot`` at the strobe after a 50 mV edge, worst phase
+     - 0.004 mV
+     - 0.117 mV
+     - 0.002 mV
+   * - ``stor`` at the strobe after a 50 mV edge, worst phase
+     - 0.37 mV
+     - 0.72 mV
+     - 0.47 mV
+   * - ``stor`` to vdd at 1 MHz
+     - 11.6 fF
+     - 9.9 fF
+     - 11.5 fF
+   * - ripple row, 2 uS and 5 uS
+     - 1, 1
+     - 1, 2
+     - 1, 2
+
+``bot`` is now held within 0.12 mV at every corner, against 1.2 mV at ss_cold in attempt 3, and the 2 uS codes move by 1 at most at every corner. The 5 uS code still moves by 2 at ss_cold (61 and 63 against 63) and at ff_hot (53 against 51). What is left is on ``stor`` itself, which moves by 0.3 to 0.5 mV at every phase and by 0.72 mV at ss_cold when the edge falls 50 ns before the strobe, close to the coupling of ``stor`` to vdd (11.6 fF is 0.29 mV for 50 mV on 2 pF). The larger p devices of ``out`` added about 2 fF of it. The row stays pending at 2 codes. The next step is the filtered well supply of attempt 3 for the ``out`` and ``share`` gates on top of these switches, whose offset at ff_hot must then be run again.

@@ -1,0 +1,27 @@
+Mismatch runs
+=============
+
+These runs are make targets outside CI (``make mismatch``), each 30 fixed mismatch seeds at tt on the schematic, with ``signoff sim signoff/sasskinlog.toml BENCH --corner tt --samples 30``. The comparator's own mismatch rows run in CI and are not repeated here.
+
+Amplifier offset through sampling
+---------------------------------
+
+``tia_offset`` runs the amplifier and the core through Sample and Transfer at 2 uS. It prints the amplifier's input offset while it holds the skin current, and the offset that reaches ``stor``, which is the held voltage less the voltage across Rf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range of 30 seeds
+     - Sigma
+   * - amplifier input offset
+     - -4.49 to 3.75 mV
+     - 1.68 mV
+   * - offset held on ``stor``
+     - -0.38 to 0.24 mV
+     - 0.13 mV
+   * - voltage across Rf (V0 = 20 mV)
+     - 19.70 to 20.14 mV
+     - 0.097 mV
+
+Sampling across the resistor takes out all but about one thirteenth of the amplifier's offset. What is left comes in through the parasitic capacitance of ``stor`` and ``bot``, as the architecture expects. The offset still moves the skin current by Vos/0.4 V, which is the 0.097 mV spread across Rf. The held offset at 3 sigma (0.39 mV) is above the 0.1 mV that the error budget allows it, because the amplifier's own offset is 5.0 mV at 3 sigma against the 1 mV the budget assumed. At 2 uS a code is 0.4 mV, so a 3-sigma part reads about one code off at the bottom of the range. This is listed in ``signoff/pending``.

@@ -1,0 +1,506 @@
+# sas_cell: storage array, dosing unit and switches of the serial passive converter
+
+set dose_size 4.02
+
+units microns
+drc off
+snap internal
+
+# Start from empty cells, since load would read back a previous run's files
+foreach file [glob -nocomplain sas_cell.mag cell_tgate*.mag cell_mim_*.mag cell_xm1.mag] {
+    file delete $file
+}
+
+proc grid {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Via landings; "v" extends the lower metal vertically, "h" horizontally
+proc via12 {x y {direction v}} {
+    if {$direction eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via23 {x y {direction h}} {
+    if {$direction eq "v"} { set dx 0.14; set dy 0.185 } else { set dx 0.185; set dy 0.14 }
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via13 {x y} {
+    via12 $x $y v
+    via23 $x $y v
+}
+
+proc via34 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via45 {x y} {
+    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Switch rows
+# Every switch shares one frame: vdd rail at the bottom, PMOS row with its gate
+# contacts on top, NMOS row with its gate contacts below, vss rail on top.
+set switch_height 9.52
+set pmos_top 3.36
+set nmos_bottom 6.16
+set gate_p [expr {$pmos_top + 0.32}]
+set gate_n [expr {$nmos_bottom - 0.275}]
+
+# A device is placed by the centre of its diffusion; the generator's cell
+# centre sits 0.155 um below (nfet) or 0.18 um above (pfet) that point.
+proc device {prefix name model w l x y} {
+    box 0 0 0 0
+    if {[string match *nfet* $model]} {
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 topc 0 botc 1 viagt 100
+        set centre [expr {$y - 0.155}]
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100
+        set centre [expr {$y + 0.18}]
+    }
+    cellname rename [instance list celldef $name] ${prefix}_$name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$centre - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# Guard ring's metal bar on the rail side, carried onto the rail
+proc ring_to_rail {x w kind} {
+    global pmos_top nmos_bottom switch_height
+    if {$kind eq "n"} {
+        rect metal1 [expr {$x - 0.25}] [expr {$nmos_bottom + $w + 0.475}] [expr {$x + 0.25}] [expr {$switch_height - 0.48}]
+    } else {
+        rect metal1 [expr {$x - 0.25}] 0.48 [expr {$x + 0.25}] [expr {$pmos_top - $w - 0.475}]
+    }
+}
+
+proc source_to_ring {x w kind} {
+    global pmos_top nmos_bottom
+    if {$kind eq "n"} {
+        rect metal1 [expr {$x - 0.115}] [expr {$nmos_bottom + $w - 0.1}] [expr {$x + 0.115}] [expr {$nmos_bottom + $w + 0.475}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$pmos_top - $w - 0.475}] [expr {$x + 0.115}] [expr {$pmos_top - $w + 0.1}]
+    }
+}
+
+# Transmission gate with half-size dummies on both sides and the two
+# inverters that drive the dummy gates
+proc draw_switch {cell nmodel pmodel wn wp lp wd} {
+    global switch_height pmos_top nmos_bottom gate_p gate_n switch_pins
+    load $cell
+    select top cell
+    edit
+
+    set half [expr {($lp + 0.29) / 2.0 + 0.655}]
+    set strip_n 0.22
+    set strip_p [expr {($lp + 0.29) / 2.0}]
+    set x1 1.075
+    set x2 [expr {$x1 + 1.275 + $half}]
+    set x3 [expr {$x2 + 2 * $half + 0.4}]
+    set x4 [expr {$x3 + 2 * $half + 0.4}]
+    set x5 [expr {$x4 + $half + 1.275}]
+    set width [expr {$x5 + 1.075}]
+
+    device $cell inverter_on_p pfet_01v8 0.84 0.15 $x1 [expr {$pmos_top - 0.42}]
+    device $cell inverter_on_n nfet_01v8 0.42 0.15 $x1 [expr {$nmos_bottom + 0.21}]
+    device $cell dummy_a_p $pmodel $wd $lp $x2 [expr {$pmos_top - $wd / 2.0}]
+    device $cell dummy_a_n $nmodel $wd 0.15 $x2 [expr {$nmos_bottom + $wd / 2.0}]
+    device $cell main_p $pmodel $wp $lp $x3 [expr {$pmos_top - $wp / 2.0}]
+    device $cell main_n $nmodel $wn 0.15 $x3 [expr {$nmos_bottom + $wn / 2.0}]
+    device $cell dummy_b_p $pmodel $wd $lp $x4 [expr {$pmos_top - $wd / 2.0}]
+    device $cell dummy_b_n $nmodel $wd 0.15 $x4 [expr {$nmos_bottom + $wd / 2.0}]
+    device $cell inverter_on_b_p pfet_01v8 0.84 0.15 $x5 [expr {$pmos_top - 0.42}]
+    device $cell inverter_on_b_n nfet_01v8 0.42 0.15 $x5 [expr {$nmos_bottom + 0.21}]
+
+    # Rails, well and bodies
+    rect metal1 0 0 $width 0.48
+    rect metal1 0 [expr {$switch_height - 0.48}] $width $switch_height
+    rect nwell 0 0 $width [expr {$pmos_top + 1.1}]
+    foreach x [list $x1 $x5] {
+        ring_to_rail $x 0.84 p
+        ring_to_rail $x 0.42 n
+    }
+    foreach x [list $x2 $x4] {
+        ring_to_rail $x $wd p
+        ring_to_rail $x $wd n
+    }
+    ring_to_rail $x3 $wp p
+    ring_to_rail $x3 $wn n
+    source_to_ring [expr {$x1 - 0.22}] 0.84 p
+    source_to_ring [expr {$x1 - 0.22}] 0.42 n
+    source_to_ring [expr {$x5 + 0.22}] 0.84 p
+    source_to_ring [expr {$x5 + 0.22}] 0.42 n
+
+    # Gates
+    foreach x [list $x1 $x5] {
+        rect metal1 [expr {$x - 0.13}] [expr {$gate_p - 0.115}] [expr {$x + 0.13}] [expr {$gate_n + 0.115}]
+    }
+    via12 $x1 $gate_n h
+    via12 $x5 $gate_p h
+    via12 $x3 $gate_p h
+    via12 $x3 $gate_n h
+    set dummy_p_y [expr {$gate_p + 0.5}]
+    set dummy_n_y [expr {$gate_n - 0.5}]
+    foreach x [list $x2 $x4] {
+        rect metal1 [expr {$x - 0.13}] [expr {$gate_p - 0.115}] [expr {$x + 0.13}] $dummy_p_y
+        via12 $x $dummy_p_y h
+        rect metal1 [expr {$x - 0.13}] $dummy_n_y [expr {$x + 0.13}] [expr {$gate_n + 0.115}]
+        via12 $x $dummy_n_y h
+    }
+
+    # on and on_b, down to the bottom edge on metal3
+    set on_x [expr {$x1 - 0.6}]
+    set on_b_x [expr {$x5 + 0.6}]
+    hwire metal2 $on_x $x3 $gate_n 0.2
+    via23 $on_x $gate_n
+    vwire metal3 $on_x 0 $gate_n 0.33
+    hwire metal2 $x3 $on_b_x $gate_p 0.2
+    via23 $on_b_x $gate_p
+    vwire metal3 $on_b_x 0 $gate_p 0.33
+
+    # Inverter outputs to the dummy gates
+    set out_x [expr {$x1 + 0.22}]
+    via13 $out_x [expr {$pmos_top - 0.42}]
+    via13 $out_x [expr {$nmos_bottom + 0.21}]
+    vwire metal3 $out_x [expr {$pmos_top - 0.42}] [expr {$nmos_bottom + 0.21}] 0.33
+    via23 $out_x $dummy_n_y
+    hwire metal2 $out_x $x4 $dummy_n_y 0.2
+    set out_x [expr {$x5 - 0.22}]
+    via13 $out_x [expr {$pmos_top - 0.42}]
+    via13 $out_x [expr {$nmos_bottom + 0.21}]
+    vwire metal3 $out_x [expr {$pmos_top - 0.42}] [expr {$nmos_bottom + 0.21}] 0.33
+    via23 $out_x $dummy_p_y
+    hwire metal2 $x2 $out_x $dummy_p_y 0.2
+
+    # Terminals a and b, up to the top edge on metal3
+    set row_p [expr {$pmos_top - $wd / 2.0}]
+    set row_n [expr {$nmos_bottom + $wd / 2.0}]
+    foreach {side x_dummy x_main sign} [list a $x2 $x3 -1 b $x4 $x3 1] {
+        foreach {y strip} [list $row_p $strip_p $row_n $strip_n] {
+            set main_strip [expr {$x_main + $sign * $strip}]
+            foreach x [list [expr {$x_dummy - $strip}] [expr {$x_dummy + $strip}] $main_strip] {
+                via12 $x $y v
+            }
+            hwire metal2 [expr {$x_dummy + $sign * $strip}] $main_strip $y 0.2
+            via23 [expr {$x_dummy - $sign * $strip}] $y v
+        }
+        set x [expr {$x_dummy - $sign * $strip_n}]
+        rect metal3 [expr {min($x, $x_dummy - $sign * $strip_p) - 0.165}] [expr {$row_p - 0.185}] \
+            [expr {max($x, $x_dummy - $sign * $strip_p) + 0.165}] [expr {$row_p + 0.185}]
+        vwire metal3 $x $row_p $switch_height 0.33
+        set local($side) $x
+    }
+
+    set switch_pins($cell) [list $width $local(a) $local(b) $on_x $on_b_x]
+    save $cell
+}
+
+draw_switch cell_tgate_lvt nfet_01v8_lvt pfet_01v8_lvt 2 2 0.35 1
+draw_switch cell_tgate nfet_01v8_lvt pfet_01v8 0.84 0.84 0.15 0.42
+
+load sas_cell
+select top cell
+edit
+
+# Floorplan
+# The switch row runs below the array so that dose drops straight down from
+# the centre unit; share and empty sit under the dosing unit.
+set pitch_x 8.57
+set pitch_y 5.95
+set array_x 3.285
+set array_y 20.5
+set switch_x 3.47
+set switch_y 3.2
+set on_bus 1.2
+set on_b_bus 2.2
+set switch_top [expr {$switch_y + $switch_height}]
+set dose_bus 13.3
+set tia_in_bus 14.0
+set vcm_bus 14.6
+set bot_bus 15.2
+set tia_out_bus 15.8
+set stor_bus 16.4
+
+proc column {c} { global array_x pitch_x; return [expr {$array_x + $c * $pitch_x}] }
+proc row {r} { global array_y pitch_y; return [expr {$array_y + $r * $pitch_y}] }
+
+# Switches
+set order {out1 out2 out3 xm1 share empty in1 in2 in3 ref1 ref2 ref3}
+set x $switch_x
+array set switch_at {}
+foreach name $order {
+    if {$name eq "xm1"} {
+        set xm1_x [expr {$x + 1.075}]
+        set x [expr {$x + 2.15}]
+        continue
+    }
+    set cell [expr {$name in {share empty} ? "cell_tgate" : "cell_tgate_lvt"}]
+    getcell $cell child 0 0 parent [grid $x] [grid $switch_y]
+    identify $name
+    select clear
+    lassign $switch_pins($cell) width a b on on_b
+    set switch_at($name) [list [expr {$x + $a}] [expr {$x + $b}] [expr {$x + $on}] [expr {$x + $on_b}]]
+    set x [expr {$x + $width}]
+}
+set right_edge [expr {$x + 0.2}]
+
+proc terminal {name index} {
+    global switch_at
+    return [lindex $switch_at($name) $index]
+}
+
+# Rails
+rect metal1 0 $switch_y $right_edge [expr {$switch_y + 0.48}]
+rect metal1 0 [expr {$switch_top - 0.48}] $right_edge $switch_top
+
+# Shorted stor device
+device cell xm1 nfet_01v8_lvt 0.42 0.15 $xm1_x [expr {$switch_y + $nmos_bottom + 0.21}]
+set y [expr {$switch_y + $nmos_bottom + 0.21}]
+rect metal1 [expr {$xm1_x - 0.25}] [expr {$y + 0.685}] [expr {$xm1_x + 0.25}] [expr {$switch_top - 0.48}]
+via12 [expr {$xm1_x - 0.22}] $y v
+via12 [expr {$xm1_x + 0.22}] $y v
+hwire metal2 [expr {$xm1_x - 0.22}] [expr {$xm1_x + 0.22}] $y 0.2
+via23 $xm1_x $y v
+vwire metal3 $xm1_x $y $stor_bus 0.33
+via23 $xm1_x $stor_bus
+set y [expr {$switch_y + $gate_n}]
+via12 $xm1_x $y h
+hwire metal2 [expr {$xm1_x - 0.6}] $xm1_x $y 0.2
+via23 [expr {$xm1_x - 0.6}] $y
+vwire metal3 [expr {$xm1_x - 0.6}] $on_b_bus $y 0.33
+via23 [expr {$xm1_x - 0.6}] $on_b_bus
+
+# Phase inputs
+foreach name $order {
+    if {$name eq "xm1"} { continue }
+    vwire metal3 [terminal $name 2] 0 [expr {$switch_y + 0.5}] 0.33
+    vwire metal3 [terminal $name 3] 0 [expr {$switch_y + 0.5}] 0.33
+}
+foreach group {out in ref} {
+    foreach index {2 3} bus [list $on_bus $on_b_bus] {
+        set xs {}
+        foreach k {1 2 3} {
+            via23 [terminal $group$k $index] $bus
+            lappend xs [terminal $group$k $index]
+        }
+        if {$group eq "out" && $index == 3} { lappend xs [expr {$xm1_x - 0.6}] }
+        hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus 0.3
+    }
+}
+
+# Switch terminals up to their buses
+proc riser {name index bus} {
+    set x [terminal $name $index]
+    global switch_top
+    vwire metal3 $x $switch_top $bus 0.33
+    via23 $x $bus
+}
+foreach k {1 2 3} {
+    riser out$k 0 $stor_bus
+    riser out$k 1 $tia_out_bus
+    riser in$k 0 $bot_bus
+    riser in$k 1 $tia_in_bus
+    riser ref$k 0 $bot_bus
+    riser ref$k 1 $vcm_bus
+}
+riser share 0 $stor_bus
+riser empty 1 $vcm_bus
+hwire metal2 0 [terminal out3 1] $tia_out_bus 0.3
+hwire metal2 [terminal out1 0] [terminal share 0] $stor_bus 0.3
+hwire metal2 0 [terminal in3 1] $tia_in_bus 0.3
+hwire metal2 [terminal in1 0] [terminal ref3 0] $bot_bus 0.3
+hwire metal2 [terminal empty 1] $right_edge $vcm_bus 0.3
+
+# dose junction under the dosing unit
+vwire metal3 [terminal share 1] $switch_top [expr {$dose_bus + 0.2}] 0.33
+vwire metal3 [terminal empty 0] $switch_top [expr {$dose_bus + 0.2}] 0.33
+hwire metal3 [expr {[terminal share 1] - 0.165}] [expr {[terminal empty 0] + 0.165}] $dose_bus 0.4
+
+# Capacitor units
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 4.31 l 4.31
+cellname rename [instance list celldef unit] cell_mim_unit
+select cell unit
+delete
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 dose w $dose_size l $dose_size
+cellname rename [instance list celldef dose] cell_mim_dose
+select cell dose
+delete
+
+# Positions: 5 x 11 core with its corners dummy and the dosing unit at the
+# centre, inside one ring of dummies; every unit on the same pitch
+array set kind {}
+for {set r 0} {$r <= 6} {incr r} {
+    for {set c 0} {$c <= 12} {incr c} {
+        if {$r == 0 || $r == 6 || $c == 0 || $c == 12} {
+            set kind($r,$c) dummy
+        } elseif {($r == 1 || $r == 5) && ($c == 1 || $c == 11)} {
+            set kind($r,$c) dummy
+        } elseif {$r == 3 && $c == 6} {
+            set kind($r,$c) dose
+        } else {
+            set kind($r,$c) stor
+        }
+        set cell [expr {$kind($r,$c) eq "dose" ? "cell_mim_dose" : "cell_mim_unit"}]
+        getcell $cell child 0 0 parent [grid [column $c]] [grid [row $r]]
+        identify c_${r}_$c
+        select clear
+    }
+}
+
+# Unit geometry about its origin, for w = l = 4.31
+set plate_centre -0.73
+set plate_half 1.96
+set bottom_half_x 3.085
+set bottom_half_y 2.355
+set strip_left 2.585
+set strip_right 3.065
+
+# Bottom plates: bot between storage units on metal3, vss between dummies
+set dose_channel 5
+for {set r 0} {$r <= 6} {incr r} {
+    for {set c 0} {$c <= 12} {incr c} {
+        set x [column $c]
+        set y [row $r]
+        if {$c < 12 && $kind($r,$c) eq $kind($r,[expr {$c + 1}]) && $kind($r,$c) ne "dose"} {
+            if {!($c == $dose_channel && $r <= 2)} {
+                rect metal3 [expr {$x + $bottom_half_x - 0.1}] [expr {$y - 0.5}] [expr {$x + $pitch_x - $bottom_half_x + 0.1}] [expr {$y + 0.5}]
+            }
+        }
+        if {$r < 6 && $kind($r,$c) eq $kind([expr {$r + 1}],$c) && $kind($r,$c) ne "dose"} {
+            rect metal3 [expr {$x - 0.5}] [expr {$y + $bottom_half_y - 0.1}] [expr {$x + 0.5}] [expr {$y + $pitch_y - $bottom_half_y + 0.1}]
+        }
+        if {$kind($r,$c) eq "dummy"} {
+            rect metal4 [expr {$x + 0.9}] [expr {$y - 0.5}] [expr {$x + $strip_right}] [expr {$y + 0.5}]
+        }
+    }
+}
+
+# Top plates: stor columns on metal4, rows 2 and 4 strapped on metal5
+for {set r 1} {$r <= 5} {incr r} {
+    for {set c 1} {$c <= 11} {incr c} {
+        set x [expr {[column $c] + $plate_centre}]
+        set y [row $r]
+        if {$kind($r,$c) ne "stor"} { continue }
+        if {$r < 5 && $kind([expr {$r + 1}],$c) eq "stor"} {
+            rect metal4 [expr {$x - 0.5}] [expr {$y + $plate_half - 0.1}] [expr {$x + 0.5}] [expr {$y + $pitch_y - $plate_half + 0.1}]
+        }
+        if {$r == 2 || $r == 4} { via45 $x $y }
+    }
+}
+set left_plate [expr {[column 1] + $plate_centre}]
+hwire metal5 [expr {$left_plate - 0.8}] [expr {[column 5] + $plate_centre + 0.8}] [row 2] 1.6
+hwire metal5 [expr {[column 6] + $plate_centre - 0.8}] [expr {[column 11] + $plate_centre + 0.8}] [row 2] 1.6
+set stor_exit [expr {$right_edge - 1.0}]
+hwire metal5 [expr {$left_plate - 0.8}] [expr {$right_edge - 0.2}] [row 4] 1.6
+via45 $stor_exit [row 4]
+via34 $stor_exit [row 4]
+hwire metal3 [expr {$stor_exit - 0.22}] $right_edge [row 4] 0.44
+
+# stor down to the out and share switches
+set channel [expr {[column 2] + $bottom_half_x}]
+set x [expr {$channel + 1.2}]
+rect metal4 [expr {$x - 0.2}] [expr {[row 1] - 0.5}] [expr {[column 3] + $plate_centre - $plate_half + 0.5}] [expr {[row 1] + 0.5}]
+vwire metal4 $x $stor_bus [expr {[row 1] + 0.5}] 0.4
+via34 $x $stor_bus
+via23 $x $stor_bus
+
+# bot down to the in and ref switches
+set channel [expr {[column 7] + $bottom_half_x}]
+set x [expr {$channel + 1.2}]
+rect metal4 [expr {[column 7] + $strip_left}] [expr {[row 1] - 0.5}] [expr {$x + 0.2}] [expr {[row 1] + 0.5}]
+vwire metal4 $x $bot_bus [expr {[row 1] + 0.5}] 0.4
+via34 $x $bot_bus
+via23 $x $bot_bus
+
+# dose, between vss shields, straight down to share and empty
+# The shields stop short of the dosing unit's own plate, and no metal3 runs
+# under the dose wire.
+set channel [expr {[column $dose_channel] + $bottom_half_x}]
+set dose_x [expr {$channel + 1.3}]
+set dose_plate_left [expr {[column 6] + $plate_centre - $dose_size / 2.0 + 0.195}]
+rect metal4 [expr {$dose_x - 0.15}] [expr {[row 3] - 0.3}] [expr {$dose_plate_left + 0.5}] [expr {[row 3] + 0.3}]
+vwire metal4 $dose_x $dose_bus [expr {[row 3] + 0.3}] 0.3
+via34 $dose_x $dose_bus
+rect metal4 [expr {$channel + 0.32}] [expr {$dose_bus - 0.3}] [expr {$channel + 0.76}] [expr {[row 3] + 1.5}]
+rect metal4 [expr {$channel + 1.84}] [expr {$dose_bus - 0.3}] [expr {$channel + 2.28}] [expr {[row 3] - 0.8}]
+rect metal3 [expr {$channel - 0.1}] [expr {[row 0] - 0.3}] [expr {$channel + 0.76}] [expr {[row 0] + 0.3}]
+via34 [expr {$channel + 0.54}] [row 0]
+rect metal3 [expr {$channel + 1.84}] [expr {[row 0] - 0.3}] [expr {$channel + 2.5}] [expr {[row 0] + 0.3}]
+via34 [expr {$channel + 2.06}] [row 0]
+
+# vcm from the dosing unit's bottom plate down the next channel
+set channel [expr {[column 6] + $bottom_half_x}]
+set x [expr {$channel + 0.7}]
+rect metal4 [expr {[column 6] + $dose_size / 2.0 + 0.43}] [expr {[row 3] - 0.5}] [expr {$x + 0.2}] [expr {[row 3] + 0.5}]
+vwire metal4 $x $vcm_bus [expr {[row 3] + 0.5}] 0.4
+via34 $x $vcm_bus
+via23 $x $vcm_bus
+
+# Dummy ring to vss
+set vss_top [expr {[row 6] + $bottom_half_y + 0.8}]
+rect metal2 0 [expr {$vss_top - 0.25}] $right_edge [expr {$vss_top + 0.25}]
+for {set c 0} {$c <= 12} {incr c} {
+    set x [column $c]
+    vwire metal3 $x [expr {[row 6] + $bottom_half_y - 0.3}] [expr {$vss_top + 0.25}] 1.0
+    via23 $x $vss_top
+}
+foreach c {0 12} {
+    set x [column $c]
+    set y [expr {$switch_top - 0.24}]
+    vwire metal3 $x $y [expr {[row 0] - $bottom_half_y + 0.3}] 0.8
+    via23 $x $y
+    via12 $x $y h
+}
+
+# Ports
+set top_edge [expr {$vss_top + 0.25}]
+pin vdd metal1 0 $switch_y 0.5 [expr {$switch_y + 0.48}] 1
+pin vss metal2 0 [expr {$vss_top - 0.25}] 0.5 $top_edge 2
+pin vcm metal2 [expr {$right_edge - 0.5}] [expr {$vcm_bus - 0.15}] $right_edge [expr {$vcm_bus + 0.15}] 3
+pin tia_in metal2 0 [expr {$tia_in_bus - 0.15}] 0.5 [expr {$tia_in_bus + 0.15}] 4
+pin tia_out metal2 0 [expr {$tia_out_bus - 0.15}] 0.5 [expr {$tia_out_bus + 0.15}] 5
+pin stor metal3 [expr {$right_edge - 0.5}] [expr {[row 4] - 0.22}] $right_edge [expr {[row 4] + 0.22}] 6
+set index 7
+foreach {name switch} {ph_in in1 ph_out out1 ph_ref ref1 ph_share share ph_empty empty} {
+    foreach suffix {"" _b} stub {2 3} {
+        set x [terminal $switch $stub]
+        pin $name$suffix metal3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] 0.5 $index
+        incr index
+    }
+}
+
+select top cell
+puts "sas_cell bbox [box values]"
+writeall force
+if {![info exists core_build]} { gds write sas_cell.gds ; quit -noprompt }

@@ -1,0 +1,172 @@
+# sas_core: serial cell, preamplifier and latch placed and wired, with the vcm decoupling
+
+set core_build 1
+set here [file dirname [file normalize [info script]]]
+foreach part {sas_cell sas_preamp sas_latch} {
+    source [file join $here $part.tcl]
+}
+
+units microns
+drc off
+snap internal
+load sas_core
+select top cell
+edit
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# Via stacks with their landings, from the lower metal named to the upper one
+proc via {x y from to} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    set cut_half {0.13 0.14 0.16 0.59}
+    set land_half {0.2 0.2 0.25 0.8 0.8}
+    set first [lsearch $layers $from]
+    set last [lsearch $layers $to]
+    for {set k $first} {$k <= $last} {incr k} {
+        set h [lindex $land_half $k]
+        if {$k == 3 && $last == 4} { set h 0.8 }
+        rect [lindex $layers $k] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    for {set k $first} {$k < $last} {incr k} {
+        set h [lindex $cut_half $k]
+        rect [lindex $cuts $k] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Parts, by their own origins
+getcell sas_cell child 0 0 parent 0um 0um
+identify xcell
+getcell sas_preamp child 0 0 parent 135um 0um
+identify xpre
+getcell sas_latch child 0 0 parent 286um 60um
+identify xlatch
+select clear
+
+# Decoupling of vcm, four 20 um units in parallel, bottom plates on vss
+set decap_origins {2 64 26 64 2 88 26 88}
+set index 0
+foreach {x y} $decap_origins {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 core_decap_$index w 20 l 20
+    incr index
+}
+select clear
+rect metal3 2 84.0 47.86 88.4
+rect metal3 23.5 64 26.5 108.4
+foreach x {2 26} {
+    rect metal4 [expr {$x + 2}] 83.6 [expr {$x + 18}] 88.8
+}
+
+# Rails
+rect metal1 -3.5 -3.5 324 -0.5
+rect metal1 135 -0.5 281.4 0
+rect metal1 -3.5 119.5 324 121
+
+# vss to the cell, the decoupling and the latch
+vwire metal2 -2.8 -2.0 74.0 0.4
+via -2.8 -2.0 metal1 metal2
+hwire metal2 -2.8 0.5 59.35 0.4
+rect metal3 0.6 73.6 2.5 74.4
+via 1.0 74.0 metal2 metal3
+hwire metal2 -2.8 1.0 74.0 0.4
+rect metal1 319.9 60.085 323.8 60.565
+vwire metal2 323.5 -2.0 60.325 0.4
+via 323.5 -2.0 metal1 metal2
+via 323.5 60.325 metal1 metal2
+
+# vdd to the cell and the latch
+rect metal1 -1.9 3.2 0.2 3.68
+via -1.5 3.44 metal1 metal3
+vwire metal3 -1.5 3.44 120.25 0.4
+via -1.5 120.25 metal1 metal3
+rect metal1 319.9 68.88 322.5 69.36
+via 322.2 69.12 metal1 metal3
+vwire metal3 322.2 69.12 120.25 0.4
+via 322.2 120.25 metal1 metal3
+
+# vcm from the cell up to the decoupling
+hwire metal2 129.2 130.8 14.6 0.3
+via 130.5 14.6 metal2 metal4
+vwire metal4 130.5 14.6 96.0 0.6
+via 130.5 96.0 metal4 metal5
+hwire metal5 10.0 131.3 96.0 1.6
+via 12.0 96.0 metal4 metal5
+via 36.0 96.0 metal4 metal5
+
+# stor and vth into the preamplifier, kept short and apart
+hwire metal3 129.0 133.165 44.3 0.44
+vwire metal3 133.0 44.3 48.36 0.33
+via 133.0 48.36 metal2 metal3
+hwire metal2 133.0 135.8 48.36 0.5
+vwire metal3 134.2 47.16 121.5 0.33
+via 134.2 47.16 metal2 metal3
+hwire metal2 134.2 135.8 47.16 0.5
+
+# ibias
+vwire metal3 132.0 -3.5 27.52 0.33
+via 132.0 27.52 metal2 metal3
+hwire metal2 132.0 136.0 27.52 0.5
+
+# Preamplifier outputs into the latch
+hwire metal2 281.0 283.0 79.365 0.5
+via 283.0 79.365 metal2 metal3
+vwire metal3 283.0 69.655 79.365 0.33
+hwire metal3 283.0 286.4 69.82 0.33
+hwire metal2 281.0 284.4 83.365 0.5
+via 284.4 83.365 metal2 metal3
+vwire metal3 284.4 70.355 83.365 0.33
+hwire metal3 284.4 286.4 70.52 0.33
+
+# strobe
+vwire metal3 284.0 -3.5 63.875 0.33
+via 284.0 63.875 metal2 metal3
+hwire metal2 284.0 286.4 63.875 0.14
+
+# Phase inputs down to the edge
+set phases {ph_out 3.945 ph_out_b 14.345 ph_share 40.145 ph_share_b 49.945 ph_empty 50.895 ph_empty_b 60.695
+    ph_in 61.645 ph_in_b 72.045 ph_ref 95.695 ph_ref_b 106.095}
+foreach {name x} $phases {
+    vwire metal3 $x -3.5 0.5 0.33
+}
+
+# Ports
+pin vdd metal1 -3.5 119.5 -3.0 121 1
+pin vss metal1 -3.5 -3.5 -3.0 -0.5 2
+pin ibias metal3 131.835 -3.5 132.165 -3.0 3
+pin vcm metal5 10.0 95.2 11.0 96.8 4
+pin vth metal3 134.035 121.0 134.365 121.5 5
+pin tia_in metal2 0 13.85 0.5 14.15 6
+pin tia_out metal2 0 15.65 0.5 15.95 7
+set index 8
+foreach {name x} $phases {
+    pin $name metal3 [expr {$x - 0.165}] -3.5 [expr {$x + 0.165}] -3.0 $index
+    incr index
+}
+pin strobe metal3 283.835 -3.5 284.165 -3.0 18
+pin cmp metal2 319.57 63.805 320.07 63.945 19
+
+select top cell
+puts "sas_core bbox [box values]"
+writeall force
+gds write sas_core.gds
+quit -noprompt
