@@ -87,7 +87,7 @@ MISMATCH_BENCHES := step_short tia_offset
 mismatch: $(MISMATCH_BENCHES:%=mismatch-%)
 $(MISMATCH_BENCHES:%=mismatch-%): mismatch-%: netlist rtl
 	@mkdir -p build/mismatch
-	signoff sim $(CONFIG) $* --corner tt --samples 30 | tee build/mismatch/$*.txt
+	signoff sim $(CONFIG) $* --corner tt --samples 30 -j 4 | tee build/mismatch/$*.txt
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI;
 # the figures are recorded in doc/crossings.rst
@@ -95,7 +95,7 @@ CROSSING_BENCHES := loop tia_supply_step step_short offset cmp_supply_step switc
 .PHONY: crossings
 crossings: netlist rtl
 	@mkdir -p build/crossings
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --out build/crossings/runs | tee build/crossings/summary.txt
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings/runs | tee build/crossings/summary.txt
 
 # Tests, then every configuration in signoff/, then the open items
 test: all unit signoff

@@ -1,7 +1,7 @@
 Design benches
 ==============
 
-These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. The figures below are from such runs on the schematic of commit 65a1531, the design that the CI run judged. The AC runs of ``stor`` to vdd at the end were run by hand while the comparator and the cell were sized.
+These benches have no row of the specification. They are run while designing with ``signoff sim signoff/sasskinlog.toml BENCH --corner CORNER``, and ``signoff run`` leaves them out. The figures below come from such runs on the schematic of commit a889cae, with the low-threshold ``in``, ``ref`` and ``out`` gates, the common-mode lead capacitors and the larger latch. The same benches at the crossings of the ranges are in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -12,47 +12,91 @@ These benches have no row of the specification. They are run while designing wit
      - tt
      - ss_cold
      - ff_hot
+   * - ``switch_ron``
+     - ``ref`` (and ``in``), three gates at 0.85 V
+     -
+     - 0.37 kOhm
+     - 3.2 kOhm
+     - 0.20 kOhm
+   * - ``switch_ron``
+     - ``out``, three gates, worst from 0.85 to 1.41 V
+     -
+     - 1.27 kOhm
+     - 3.5 kOhm
+     - 0.82 kOhm
+   * - ``switch_ron``
+     - ``share`` worst from 0.85 to 1.41 V, ``empty`` at 0.85 V
+     -
+     - 12.1, 3.3 kOhm
+     - 222, 88 kOhm
+     - 4.9, 1.5 kOhm
    * - ``stor_cv``
      - capacitance of ``stor`` from 0.85 to 1.41 V, preamplifier loaded by the latch
      - within +-15 fF
-     - 17.8 to 27.2 fF
-     - 18.9 to 39.1 fF
-     - 17.2 to 22.6 fF
+     - 17.8 to 27.6 fF
+     - 18.9 to 39.5 fF
+     - 17.2 to 22.9 fF
    * - ``tia_supply_step``
      - sampled error 50 ns after a 50 mV, 1 ns vdd edge
      - 0.2 mV
-     - 0.034 mV
-     - 0.137 mV
-     - 0.048 mV
+     - 0.003 mV
+     - -0.001 mV
+     - 0.0004 mV
    * - ``tia_supply_step``
      - the same 450 ns after the edge
      - 0.05 mV
-     - -0.006 mV
-     - 0.0005 mV
-     - -0.007 mV
+     - -0.018 mV
+     - -0.012 mV
+     - -0.018 mV
    * - ``cmp_supply_step``
      - threshold error from a 50 mV vdd edge 50 ns before a strobe, rising and falling edge
      - 0.1 mV
-     - -0.227, +0.211 mV
-     - -0.082, +0.621 mV
-     - -0.242, +0.238 mV
+     - -0.26, +0.25 mV
+     - -0.27, +0.25 mV
+     - -0.32, +0.32 mV
+   * - ``cell_supply_step``
+     - ``stor`` at the strobe after a 50 mV vdd edge, worst of the four phases
+     -
+     - 0.37 mV
+     - 0.72 mV
+     - 0.47 mV
+   * - ``cell_supply_step``
+     - ``bot`` at the strobe after a 50 mV vdd edge, worst of the four phases
+     -
+     - 0.004 mV
+     - 0.117 mV
+     - 0.002 mV
    * - ``stor_vdd``
      - coupling from vdd to ``stor`` at 1 MHz in the Pause state, core and drivers
      - 2 fF
-     - 9.5 fF
-     - 9.5 fF
-     - 9.3 fF
+     - 11.6 fF
+     - 9.9 fF
+     - 11.5 fF
    * - ``sample_hold``
      - V0 held on ``stor`` before the first share against G x 0.4 V x Rf, at 2, 5 and 50 uS
      -
-     - -0.67, -1.00, -1.21 %
-     - -2.98, -3.67, -2.48 %
-     - -0.01, -0.47, -0.73 %
+     - -0.15, -0.79, -1.06 %
+     - -1.22, -1.65, -1.75 %
+     - +0.60, -0.29, -0.54 %
    * - ``sample_hold``
      - span from 5 to 50 uS moved by sampling alone
      -
-     - -0.11 codes
-     - 0.62 codes
-     - -0.13 codes
+     - -0.14 codes
+     - -0.05 codes
+     - -0.12 codes
+   * - ``powerup``
+     - 5 uS code started 1, 3 and 20 us after a 10 us ramp from 0 V, against a quiet start
+     -
+     - 
+     - 0, 0, 0 codes (64)
+     - 0, 0, 0 codes (52)
+   * - ``powerup_tia``
+     - time from the start of a 10 us ramp until V0 is within 0.1 % at 5 uS, skin capacitance uncharged
+     -
+     - 
+     - 1.11 ms
+     - 1.01 ms
 
-Over all corners ``stor`` spans 17.2 to 39.1 fF, which is +-11 fF about its centre. At ss_cold the capacitance climbs to 39 fF at 1.41 V, as the follower nears triode at the top of the range. The comparator's supply-step error misses its budget at every corner and is on the pending list. Most of the sampled V0 error at ss_cold is the amplifier's settling, and it is nearly proportional to V0, so it moves the span by less than a code. Of the 9.5 fF from ``stor`` to vdd at tt, 8.6 fF comes through the core and 0.9 fF through the switch drivers. Hand runs at ss_cold with each part on its own supply put about 8.9 fF in the wells and dummy drives of the ``in``, ``out`` and ``ref`` gates, 1.3 fF in ``share`` and about -1.8 fF in the preamplifier.
+``stor`` spans 17.2 to 39.5 fF over all corners, which is +-11 fF about its centre. The climb to 39.5 fF at ss_cold comes at 1.41 V, where the follower nears triode. The comparator's supply-step error misses its budget at every corner and is on the pending list, as is the coupling of ``stor`` to vdd, which the larger p devices of the low-threshold ``out`` gates raised by about 2 fF. ``cell_supply_step`` puts a 50 mV edge at the start of ``share``, the pause, ``empty`` or the last pause of the second cycle and compares ``stor`` and ``bot`` at the next strobe with a run on a steady supply. With the low-threshold ``ref`` gates ``bot`` is held within 0.12 mV at every corner, and what is left is on ``stor``.
+
+The channel starts from a dead supply within the 10 us ramp. The 47 nF of the electrode model is a different matter: it starts uncharged and must reach 0.4 V through the amplifier, whose output current limits the charging, so V0 takes about a millisecond to settle. The whole-channel ``powerup`` runs therefore leave the skin capacitance out, and ``powerup_tia`` measures the electrode's settling on the amplifier alone.

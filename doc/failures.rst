@@ -142,3 +142,20 @@ Power-up with the electrode attached
 ------------------------------------
 
 The first power-up run ramped the supply, references and far electrode from 0 V and started a conversion 1, 3 and 20 us after the ramp. The codes came back as 201, and the run started 20 us late did not finish. The skin capacitance of the electrode model (47 nF) starts uncharged and must reach 0.4 V through the 1 kOhm series resistance, which asks 400 uA of the amplifier. Its output current limit then keeps V0 at the rail for about a millisecond. This is the electrode's settling, not the channel's, so ``powerup_tia`` now measures it on the amplifier alone (V0 within 0.1 % after 1.11 ms at ss_cold), and the whole-channel ``powerup`` bench leaves the skin capacitance out to show the channel's own start-up.
+
+Comparator offset at ff_hot after the switch change
+---------------------------------------------------
+
+With the low-threshold switches and the common-mode lead capacitors in the netlist, the project's own row on the comparator's offset read -2.90 to 2.85 mV at ff_hot (30 samples) against +-2.5 mV. Runs with the old cell, the new cell, and with and without the lead capacitors gave sigmas of 0.70 to 0.98 mV, because every added device shifts the mismatch draw of the rest, and showed that the design had had no margin. The preamplifier's gain is only about 20 (the 226 kOhm common-mode resistors load its outputs), so the StrongARM's own offset of about 10 mV counted for 0.5 mV. The latch's input pair is now 16 um2 (W=16, L=1), the cross-coupled pairs larger and the tail wider, and the schematic reads -2.46 to 2.32 mV. On the extracted core the mean moves by -0.22 mV and the row is missed again (pending).
+
+Dosing unit against the MIM corner
+----------------------------------
+
+The first drawing of the cell brought ``dose`` 25 um down to the switch row between vss shields, which put 13.5 fF of wiring on it against the schematic's 0.3 fF estimate, and the extracted step read 2.41 to 2.64 %. Shrinking the dosing unit to 3.30 um centred tt at 1.99 % but left 1.89 % at ss_cold and 2.11 % at ff_hot. The kit's cap corner moves the MIM units by 11.5 % and leaves the extracted wiring and the junctions alone, so the step follows the corner in proportion to how much more fixed capacitance the dosing unit carries than the storage does. ``share`` and ``empty`` now sit under the array beside the dosing unit, and ``dose`` rises through one via stack, which brought its wiring to 6.75 fF and the spread to 1.9414 to 2.0590 %.
+
+That via stack first failed DRC, since metal3 must keep 1.34 um from a MIM of another net and the channels between units looked too narrow. Both decks measure that rule from the capacitor layer rather than from the metal3 bottom plate, and counted that way a 0.5 um landing fits in a channel with room on both sides.
+
+Coupling of stor to vdd on the extracted core
+---------------------------------------------
+
+``stor_vdd`` reads 21.1 fF at tt on the extracted core against 11.6 fF on the schematic, and the ripple row went from 1, 2 and 2 codes to 3, 3 and 4. The extraction adds 3.2 fF of wiring from ``stor`` to vdd, 3.3 fF to the preamplifier's filtered supply and some through the drivers' nets. No fix is in place, and the row stays pending.

@@ -1,13 +1,13 @@
 # sas_cell: storage array, dosing unit and switches of the serial passive converter
 
-set dose_size 4.02
+set dose_size 3.74
 
 units microns
 drc off
 snap internal
 
 # Start from empty cells, since load would read back a previous run's files
-foreach file [glob -nocomplain sas_cell.mag cell_tgate*.mag cell_mim_*.mag cell_xm1.mag] {
+foreach file [glob -nocomplain sas_cell.mag cell_tgate*.mag cell_dose_pair*.mag cell_mim_*.mag cell_xm1.mag] {
     file delete $file
 }
 
@@ -224,16 +224,108 @@ proc draw_switch {cell nmodel pmodel wn wp lp wd} {
     save $cell
 }
 
+# share and empty with their dummies and dummy drivers, for the space under
+# the array: metal1 and metal2 only, rails on metal2, dose in the middle.
+# Columns: share drivers, share, empty, empty drivers.
+proc draw_pair {cell} {
+    global switch_height pmos_top nmos_bottom gate_p gate_n pair_pitch
+    load $cell
+    select top cell
+    edit
+
+    for {set k 0} {$k < 10} {incr k} { set x($k) [expr {1.075 + $k * $pair_pitch}] }
+    set width [expr {$x(9) + 1.075}]
+
+    foreach {k name} {0 share_on 1 share_on_b 8 empty_on_b 9 empty_on} {
+        device $cell ${name}_p pfet_01v8 0.84 0.15 $x($k) [expr {$pmos_top - 0.42}]
+        device $cell ${name}_n nfet_01v8 0.42 0.15 $x($k) [expr {$nmos_bottom + 0.21}]
+    }
+    foreach {k name} {2 share_dummy_a 4 share_dummy_b 5 empty_dummy_a 7 empty_dummy_b} {
+        device $cell ${name}_p pfet_01v8 0.42 0.15 $x($k) [expr {$pmos_top - 0.21}]
+        device $cell ${name}_n nfet_01v8_lvt 0.42 0.15 $x($k) [expr {$nmos_bottom + 0.21}]
+    }
+    foreach {k name} {3 share_main 6 empty_main} {
+        device $cell ${name}_p pfet_01v8 0.84 0.15 $x($k) [expr {$pmos_top - 0.42}]
+        device $cell ${name}_n nfet_01v8_lvt 0.84 0.15 $x($k) [expr {$nmos_bottom + 0.42}]
+    }
+
+    # Rails, well and bodies
+    rect metal2 0 0 $width 0.48
+    rect metal2 0 [expr {$switch_height - 0.48}] $width $switch_height
+    rect nwell 0 0 $width [expr {$pmos_top + 1.1}]
+    for {set k 0} {$k < 10} {incr k} {
+        set wp [expr {$k in {2 4 5 7} ? 0.42 : 0.84}]
+        set wn [expr {$k in {3 6} ? 0.84 : 0.42}]
+        ring_to_rail $x($k) $wp p
+        ring_to_rail $x($k) $wn n
+        rect metal1 [expr {$x($k) - 0.25}] 0 [expr {$x($k) + 0.25}] 0.48
+        rect metal1 [expr {$x($k) - 0.25}] [expr {$switch_height - 0.48}] [expr {$x($k) + 0.25}] $switch_height
+        via12 $x($k) 0.24 h
+        via12 $x($k) [expr {$switch_height - 0.24}] h
+    }
+
+    # Dummy drivers; the output jogs outward past the gate riser on metal1
+    foreach {k side input_y output_y} [list 0 1 $gate_n [expr {$gate_n - 0.5}] 1 1 $gate_p [expr {$gate_p + 0.5}] \
+            8 -1 $gate_p [expr {$gate_p + 0.5}] 9 -1 $gate_n [expr {$gate_n - 0.5}]] {
+        source_to_ring [expr {$x($k) - $side * 0.22}] 0.84 p
+        source_to_ring [expr {$x($k) - $side * 0.22}] 0.42 n
+        rect metal1 [expr {$x($k) - 0.13}] [expr {$gate_p - 0.115}] [expr {$x($k) + 0.13}] [expr {$gate_n + 0.115}]
+        via12 $x($k) $input_y h
+        set drain [expr {$x($k) + $side * 0.22}]
+        set out [expr {$x($k) + $side * 0.5}]
+        rect metal1 [expr {min($drain, $out) - 0.115}] [expr {$pmos_top - 0.84}] [expr {max($drain, $out) + 0.115}] $pmos_top
+        rect metal1 [expr {min($drain, $out) - 0.115}] $nmos_bottom [expr {max($drain, $out) + 0.115}] [expr {$nmos_bottom + 0.42}]
+        vwire metal1 $out [expr {$pmos_top - 0.84}] [expr {$nmos_bottom + 0.42}] 0.23
+        via12 $out $output_y h
+        set output($k) $out
+    }
+
+    # Gates
+    set dummy_p_y [expr {$gate_p + 0.5}]
+    set dummy_n_y [expr {$gate_n - 0.5}]
+    foreach k {3 6} {
+        via12 $x($k) $gate_p h
+        via12 $x($k) $gate_n h
+    }
+    foreach k {2 4 5 7} {
+        rect metal1 [expr {$x($k) - 0.13}] [expr {$gate_p - 0.115}] [expr {$x($k) + 0.13}] $dummy_p_y
+        via12 $x($k) $dummy_p_y h
+        rect metal1 [expr {$x($k) - 0.13}] $dummy_n_y [expr {$x($k) + 0.13}] [expr {$gate_n + 0.115}]
+        via12 $x($k) $dummy_n_y h
+    }
+    hwire metal2 $x(0) $x(3) $gate_n 0.2
+    hwire metal2 $x(1) $x(3) $gate_p 0.2
+    hwire metal2 $output(0) $x(4) $dummy_n_y 0.2
+    hwire metal2 $output(1) $x(4) $dummy_p_y 0.2
+    hwire metal2 $x(6) $x(9) $gate_n 0.2
+    hwire metal2 $x(6) $x(8) $gate_p 0.2
+    hwire metal2 $x(5) $output(9) $dummy_n_y 0.2
+    hwire metal2 $x(5) $output(8) $dummy_p_y 0.2
+
+    # Terminals: stor, dose and vcm collectors on both rows
+    foreach y [list [expr {$pmos_top - 0.21}] [expr {$nmos_bottom + 0.21}]] {
+        for {set k 2} {$k <= 7} {incr k} {
+            via12 [expr {$x($k) - 0.22}] $y v
+            via12 [expr {$x($k) + 0.22}] $y v
+        }
+        hwire metal2 [expr {$x(2) - 0.22}] [expr {$x(3) - 0.22}] $y 0.2
+        hwire metal2 [expr {$x(3) + 0.22}] [expr {$x(6) - 0.22}] $y 0.2
+        hwire metal2 [expr {$x(6) + 0.22}] [expr {$x(7) + 0.22}] $y 0.2
+    }
+    save $cell
+}
+
+set pair_pitch 2.15
 draw_switch cell_tgate_lvt nfet_01v8_lvt pfet_01v8_lvt 2 2 0.35 1
-draw_switch cell_tgate nfet_01v8_lvt pfet_01v8 0.84 0.84 0.15 0.42
+draw_pair cell_dose_pair
 
 load sas_cell
 select top cell
 edit
 
 # Floorplan
-# The switch row runs below the array so that dose drops straight down from
-# the centre unit; share and empty sit under the dosing unit.
+# The switch row runs below the array. share and empty sit under the array
+# beside the dosing unit, and their slots in the row carry only the phases.
 set pitch_x 8.57
 set pitch_y 5.95
 set array_x 3.285
@@ -243,7 +335,6 @@ set switch_y 3.2
 set on_bus 1.2
 set on_b_bus 2.2
 set switch_top [expr {$switch_y + $switch_height}]
-set dose_bus 13.3
 set tia_in_bus 14.0
 set vcm_bus 14.6
 set bot_bus 15.2
@@ -263,7 +354,12 @@ foreach name $order {
         set x [expr {$x + 2.15}]
         continue
     }
-    set cell [expr {$name in {share empty} ? "cell_tgate" : "cell_tgate_lvt"}]
+    if {$name in {share empty}} {
+        set switch_at($name) [list {} {} [expr {$x + 0.475}] [expr {$x + 10.275}]]
+        set x [expr {$x + 10.75}]
+        continue
+    }
+    set cell cell_tgate_lvt
     getcell $cell child 0 0 parent [grid $x] [grid $switch_y]
     identify $name
     select clear
@@ -301,7 +397,7 @@ via23 [expr {$xm1_x - 0.6}] $on_b_bus
 
 # Phase inputs
 foreach name $order {
-    if {$name eq "xm1"} { continue }
+    if {$name in {xm1 share empty}} { continue }
     vwire metal3 [terminal $name 2] 0 [expr {$switch_y + 0.5}] 0.33
     vwire metal3 [terminal $name 3] 0 [expr {$switch_y + 0.5}] 0.33
 }
@@ -332,18 +428,10 @@ foreach k {1 2 3} {
     riser ref$k 0 $bot_bus
     riser ref$k 1 $vcm_bus
 }
-riser share 0 $stor_bus
-riser empty 1 $vcm_bus
 hwire metal2 0 [terminal out3 1] $tia_out_bus 0.3
-hwire metal2 [terminal out1 0] [terminal share 0] $stor_bus 0.3
+hwire metal2 [terminal out1 0] $xm1_x $stor_bus 0.3
 hwire metal2 0 [terminal in3 1] $tia_in_bus 0.3
 hwire metal2 [terminal in1 0] [terminal ref3 0] $bot_bus 0.3
-hwire metal2 [terminal empty 1] $right_edge $vcm_bus 0.3
-
-# dose junction under the dosing unit
-vwire metal3 [terminal share 1] $switch_top [expr {$dose_bus + 0.2}] 0.33
-vwire metal3 [terminal empty 0] $switch_top [expr {$dose_bus + 0.2}] 0.33
-hwire metal3 [expr {[terminal share 1] - 0.165}] [expr {[terminal empty 0] + 0.165}] $dose_bus 0.4
 
 # Capacitor units
 box 0 0 0 0
@@ -387,15 +475,12 @@ set strip_left 2.585
 set strip_right 3.065
 
 # Bottom plates: bot between storage units on metal3, vss between dummies
-set dose_channel 5
 for {set r 0} {$r <= 6} {incr r} {
     for {set c 0} {$c <= 12} {incr c} {
         set x [column $c]
         set y [row $r]
         if {$c < 12 && $kind($r,$c) eq $kind($r,[expr {$c + 1}]) && $kind($r,$c) ne "dose"} {
-            if {!($c == $dose_channel && $r <= 2)} {
-                rect metal3 [expr {$x + $bottom_half_x - 0.1}] [expr {$y - 0.5}] [expr {$x + $pitch_x - $bottom_half_x + 0.1}] [expr {$y + 0.5}]
-            }
+            rect metal3 [expr {$x + $bottom_half_x - 0.1}] [expr {$y - 0.5}] [expr {$x + $pitch_x - $bottom_half_x + 0.1}] [expr {$y + 0.5}]
         }
         if {$r < 6 && $kind($r,$c) eq $kind([expr {$r + 1}],$c) && $kind($r,$c) ne "dose"} {
             rect metal3 [expr {$x - 0.5}] [expr {$y + $bottom_half_y - 0.1}] [expr {$x + 0.5}] [expr {$y + $pitch_y - $bottom_half_y + 0.1}]
@@ -443,29 +528,88 @@ vwire metal4 $x $bot_bus [expr {[row 1] + 0.5}] 0.4
 via34 $x $bot_bus
 via23 $x $bot_bus
 
-# dose, between vss shields, straight down to share and empty
-# The shields stop short of the dosing unit's own plate, and no metal3 runs
-# under the dose wire.
-set channel [expr {[column $dose_channel] + $bottom_half_x}]
-set dose_x [expr {$channel + 1.3}]
+# share and empty under the array
+# The pair is placed so that its dose collectors meet in the channel left of
+# the dosing unit, where one via stack rises to the plate. stor and vcm rise
+# in the channels on either side. Every metal3 landing keeps 1.34 um from the
+# capacitors on both sides (the decks measure from the capacitor layer, not
+# from the bottom plate) and 0.4 um from the bottom plates.
+set dose_x [expr {[column 5] + $bottom_half_x + 0.965}]
+set pair_x [expr {$dose_x - 1.075 - 4.5 * $pair_pitch}]
+set pair_y [expr {[row 3] - 4.78}]
+getcell cell_dose_pair child 0 0 parent [grid $pair_x] [grid $pair_y]
+identify pair
+select clear
+proc pair_column {k} { global pair_x pair_pitch; return [expr {$pair_x + 1.075 + $k * $pair_pitch}] }
+set pair_p [expr {$pair_y + $pmos_top - 0.21}]
+set pair_n [expr {$pair_y + $nmos_bottom + 0.21}]
+
+# dose up to its plate
 set dose_plate_left [expr {[column 6] + $plate_centre - $dose_size / 2.0 + 0.195}]
-rect metal4 [expr {$dose_x - 0.15}] [expr {[row 3] - 0.3}] [expr {$dose_plate_left + 0.5}] [expr {[row 3] + 0.3}]
-vwire metal4 $dose_x $dose_bus [expr {[row 3] + 0.3}] 0.3
-via34 $dose_x $dose_bus
-rect metal4 [expr {$channel + 0.32}] [expr {$dose_bus - 0.3}] [expr {$channel + 0.76}] [expr {[row 3] + 1.5}]
-rect metal4 [expr {$channel + 1.84}] [expr {$dose_bus - 0.3}] [expr {$channel + 2.28}] [expr {[row 3] - 0.8}]
-rect metal3 [expr {$channel - 0.1}] [expr {[row 0] - 0.3}] [expr {$channel + 0.76}] [expr {[row 0] + 0.3}]
-via34 [expr {$channel + 0.54}] [row 0]
-rect metal3 [expr {$channel + 1.84}] [expr {[row 0] - 0.3}] [expr {$channel + 2.5}] [expr {[row 0] + 0.3}]
-via34 [expr {$channel + 2.06}] [row 0]
+vwire metal2 $dose_x $pair_p $pair_n 0.2
+via23 $dose_x [row 3] v
+via34 $dose_x [row 3]
+# The tab is 0.75 um wide; its area trims the dosing unit between the 0.005 um steps of its size
+rect metal4 [expr {$dose_x - 0.15}] [expr {[row 3] - 0.375}] [expr {$dose_plate_left + 0.5}] [expr {[row 3] + 0.375}]
+
+# stor up the channel left of column 5 to its unit in row 3
+set stor_x [expr {[column 4] + $bottom_half_x + 0.83}]
+foreach y [list $pair_p $pair_n] {
+    hwire metal2 $stor_x [expr {[pair_column 2] - 0.22}] $y 0.2
+    via23 $stor_x $y v
+    via34 $stor_x $y
+}
+vwire metal4 $stor_x $pair_p $pair_n 0.44
+rect metal4 [expr {$stor_x - 0.22}] [expr {[row 3] - 0.5}] [expr {[column 5] + $plate_centre - $plate_half + 0.5}] [expr {[row 3] + 0.5}]
 
 # vcm from the dosing unit's bottom plate down the next channel
 set channel [expr {[column 6] + $bottom_half_x}]
-set x [expr {$channel + 0.7}]
-rect metal4 [expr {[column 6] + $dose_size / 2.0 + 0.43}] [expr {[row 3] - 0.5}] [expr {$x + 0.2}] [expr {[row 3] + 0.5}]
-vwire metal4 $x $vcm_bus [expr {[row 3] + 0.5}] 0.4
-via34 $x $vcm_bus
-via23 $x $vcm_bus
+set vcm_x [expr {$channel + 0.7}]
+rect metal4 [expr {[column 6] + $dose_size / 2.0 + 0.43}] [expr {[row 3] - 0.5}] [expr {$vcm_x + 0.2}] [expr {[row 3] + 0.5}]
+vwire metal4 $vcm_x $vcm_bus [expr {$pair_n + 0.25}] 0.4
+via34 $vcm_x $vcm_bus
+via23 $vcm_x $vcm_bus
+hwire metal2 $vcm_x $right_edge $vcm_bus 0.3
+foreach y [list $pair_p $pair_n] {
+    hwire metal2 [expr {[pair_column 7] + 0.22}] $vcm_x $y 0.2
+    via23 $vcm_x $y v
+    via34 $vcm_x $y
+}
+
+# Phases up to the pair, on metal3 below the array and metal1 under it
+# The empty phases turn lower, where the stor bus leaves room, so that their
+# landings stay clear of the capacitor above them in row 0.
+set entry_low 16.9
+set entry_high 17.4
+set left_entry [expr {[pair_column 0] - 1.25}]
+set right_entry [expr {[pair_column 9] + 1.25}]
+foreach {name index bus entry gate target} [list \
+        share 2 $entry_low $left_entry $gate_n 0 \
+        share 3 $entry_high [expr {$left_entry - 0.5}] $gate_p 1 \
+        empty 2 [expr {$entry_low - 0.6}] $right_entry $gate_n 9 \
+        empty 3 [expr {$entry_high - 0.6}] [expr {$right_entry + 0.5}] $gate_p 8] {
+    set x [terminal $name $index]
+    set y [expr {$pair_y + $gate}]
+    vwire metal3 $x 0 $bus 0.33
+    via23 $x $bus
+    hwire metal2 $x $entry $bus 0.2
+    via12 $entry $bus v
+    vwire metal1 $entry $bus $y 0.23
+    via12 $entry $y h
+    hwire metal2 $entry [pair_column $target] $y 0.2
+}
+
+# Pair rails from the switch row; vdd hops the row's vss rail on metal2
+set x [pair_column 1]
+vwire metal1 $x [expr {$switch_y + 0.24}] 11.8 0.23
+via12 $x 11.8 v
+vwire metal2 $x 11.8 13.05 0.26
+via12 $x 13.05 v
+vwire metal1 $x 13.05 [expr {$pair_y + 0.24}] 0.23
+set x [expr {$left_entry - 1.1}]
+vwire metal1 $x [expr {$switch_top - 0.24}] [expr {$pair_y + $switch_height - 0.24}] 0.23
+via12 $x [expr {$pair_y + $switch_height - 0.24}] h
+hwire metal2 $x $pair_x [expr {$pair_y + $switch_height - 0.24}] 0.48
 
 # Dummy ring to vss
 set vss_top [expr {[row 6] + $bottom_half_y + 0.8}]

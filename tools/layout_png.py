@@ -17,10 +17,11 @@ def main(gds, png, width=900):
     if properties.is_file():
         view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width()) if box.width() else width
-    view.save_image(png, width, max(height, 1))
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2, 2)
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
+    view.save_image(png, width, height)
     if not Path(png).is_file():
         print(f"layout_png.py: no {png} written", file=sys.stderr)
         return 1

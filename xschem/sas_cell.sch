@@ -171,10 +171,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -600 100 0 0 {name=CS50 model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} -600 70 0 1 {name=ls50a lab=stor}
 C {devices/lab_pin.sym} -600 130 0 1 {name=ls50b lab=bot}
 T {50 storage units of 40 fF, 2.00 pF, top plate on stor. Each unit is its own instance so that a mismatch run draws each one.} -2400 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=4.02 L=4.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l3 lab=dose}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l4 lab=vcm}
-T {dosing unit, drawn smaller than 40 fF by the switch parasitics on dose, 4.02 um to match the out gates on stor} 340 -510 0 0 0.2 0.2 {}
+T {dosing unit, drawn smaller than 40 fF by the extracted wiring and switch junctions on dose, 3.74 by 3.745 um, centred between ss_cold and ff_hot on the extracted core} 340 -510 0 0 0.2 0.2 {}
 C {sas_tgate_lvt.sym} 900 -700 0 0 {name=xin1}
 C {devices/lab_pin.sym} 990 -730 0 1 {name=l11 lab=bot}
 C {devices/lab_pin.sym} 990 -710 0 1 {name=l12 lab=tia_in}

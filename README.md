@@ -31,9 +31,10 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 | Block | Schematic | Contents |
 |---|---|---|
 | `sas_tia` | `xschem/sas_tia.sch` | two-stage Miller amplifier, NMOS input pair, 25 kOhm res_high_po feedback, bias diode for `ibias` |
-| `sas_tgate` | `xschem/sas_tgate.sch` | transmission gate with half-size dummies on their own inverters |
-| `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, five switches (`out` as six gates side by side) |
-| `sas_preamp` | `xschem/sas_preamp.sch` | nfet_01v8_lvt preamplifier with input followers on `stor` and `vth` |
+| `sas_tgate` | `xschem/sas_tgate.sch` | transmission gate with half-size dummies on their own inverters, for `share` and `empty` |
+| `sas_tgate_lvt` | `xschem/sas_tgate_lvt.sch` | the same with nfet_01v8_lvt and pfet_01v8_lvt devices, for `in`, `ref` and `out`, which pass vcm at 1.62 V and -20 C |
+| `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, each its own instance, and five switches (`in`, `out` and `ref` as three gates each) |
+| `sas_preamp` | `xschem/sas_preamp.sch` | preamplifier with nfet_01v8_lvt input followers on `stor` and `vth`, a PMOS gain pair and resistive common-mode feedback with lead capacitors |
 | `sas_latch` | `xschem/sas_latch.sch` | StrongARM latch and SR latch |
 | `sas_core` | `xschem/sas_core.sch` | cell, preamplifier, latch, local decoupling of vcm |
 | `sasskinlog` | `xschem/sasskinlog.sch` | amplifier, core and the kit's gate drivers |
@@ -41,32 +42,45 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads), not from a layout, and was made by the `signoff run signoff/sasskinlog.toml` of `.ci/run` on a clean clone of commit 95346f7, whose report is `build/signoff/sasskinlog/report.json`. CPU times are in `doc/cpu.rst`. Rows not met at every corner are listed in `signoff/pending`.
+The figures below were made by `signoff run signoff/sasskinlog.toml` and `signoff run signoff/sas_core.toml` on the working tree that became the commit after a889cae, with `sas_core` simulated from its extracted layout (capacitance only) and the amplifier, the gate drivers and the logic from their schematics and netlists. The reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json` of a run. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 10, 57, 173 | 14, 61, 180 | 5, 51, 166 |
-| `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
-| `code_span`, 5 uS minus 2 uS | 43 to 49 | 47 | 47 | 46 |
-| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 116 | 119 | 115 |
-| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 47 | 43 |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.965 to 2.017 | 1.946 to 1.981 | 1.985 to 2.041 |
-| V* of the cell (design budget 0.2 mV) | | 0.60 mV | 0.44 mV | 1.25 mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.684 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.92 to 2.29 |
-| `comparator_noise` (stretch) | 150 uV or less | 141.7 | 118.7 | **165.2** |
-| `ripple`, code moved | 1 or less | 1 | **2** | **2** |
-| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.7 | 85.7 | 72.1 |
-| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 90.1 | | |
+| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 11, 56, 171 | 16, 62, 181 | 7, 50, 163 |
+| `codes_typical`, worst distance | 3 codes or less, tt | 2 | | |
+| `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 46 | 43 |
+| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 119 | 113 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 44 | 46 | **42** |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.991 to 2.017 | 1.940 to 1.950 | 2.023 to 2.059 |
+| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.996 | 1.941 | 2.059 |
+| V* of the cell (design budget 0.2 mV) | | -0.80 mV | -0.63 mV | -0.38 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.790 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | **-2.57** to 2.13 |
+| `comparator_noise` (stretch, `.noise` estimate) | 150 uV or less | 80.0 | 64.5 | 96.5 |
+| `ripple`, code moved | 1 or less | **3** | **3** | **4** |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.5 | 88.7 | 71.8 |
+| `preamp_cm_margin` | 55 deg or more | 69.1 | 70.5 | 67.7 |
+| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.0 | | |
+| `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
 
-The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (84.5 and 5.6 uA at tt, `doc/failures.rst`). Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, and the review findings with their covering runs in `doc/design_review.rst`.
+The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.4 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout fault is caught. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
+
+## Layout
+
+`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. The decoupling of vcm is four 20 um MIM units above the cell. `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
+
+![sas_core layout](doc/sas_core_layout.png)
 
 ## Setting up and running
 
-The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, Python 3 with `pytest` and `numpy`, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, `magic`, `netgen` and `klayout`, Python 3 with `pytest` and `numpy`, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
     make sim-conversion   # netlists and logic, then one conversion at 2, 5 and 50 uS at tt, printing the codes
-    make test             # netlists, logic, unit tests, signoff run on every configuration, open items
+    make layout           # sas_core drawn in Magic from layout/sas_core.tcl into build/layout
+    make test             # netlists, logic, layout, unit tests, signoff run on every configuration, open items
+    make crossings        # design benches at the crossings of the ranges, outside CI (doc/crossings.rst)
+    make mismatch         # 30-seed runs of the step and the amplifier offset, outside CI (doc/mismatch.rst)
+    make layout-png       # doc/sas_core_layout.png from the drawn core
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
@@ -76,10 +90,12 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
 |---|---|
 | `xschem/` | schematics and symbols (symbols are written by `tools/symbol.py`) |
 | `rtl/` | control logic and the `d_cosim` wrapper |
+| `layout/` | Magic scripts of the core: the cell, preamplifier and latch, placed and wired by `sas_core.tcl` |
 | `benches/` | ngspice decks; `channel.sp` is one whole conversion, run by `tools/channel_runs.py` |
 | `model/error_budget.py` | error budget of the cell from the chosen sizes |
 | `synth/` | synthesis of the control logic for the gate-level supply bench |
-| `tools/` | step extraction, channel runs, gate-level netlist writer, symbol writer |
+| `tools/` | step extraction, channel and loop runs, gate-level netlist writer, symbol writer, layout picture |
+| `sweeps/` | configuration of the crossing runs, outside `signoff/` so that CI leaves it out |
 | `tests/` | unit tests, the logic bench, planted faults |
-| `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review findings and design failures |
+| `signoff/` | sign-off configurations (the channel, and the drawn core alone), the copied limits and the pending list |
+| `doc/` | design review findings, design failures, attempts, design benches, crossings, mismatch runs, CPU time |
