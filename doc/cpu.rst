@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-Minutes of one ngspice thread for each bench and corner in the ``signoff run`` of ``.ci/run`` on a clean clone of commit 95346f7 on this machine (8 cores, 12007 CPU seconds and 1814 seconds of wall time for the whole run). They are the run times of the single-thread runs, from the time each deck was written to the time its log was, summed for benches of several runs. Every core was busy, so a run on an idle machine is shorter: ``conversion`` took 8.4 CPU minutes at tt, 6.8 at ss_cold and 8.2 at ff_hot with two runs side by side (on this cell with the comparator before its tail source was widened), and the gate-level logic run of ``supply`` 7.0 CPU minutes alone.
+Minutes of one ngspice thread for each bench and corner in the ``.ci/run`` of a clean clone of commit cd4d2de on this machine, with an empty HOME (8 cores, 20.1 minutes of wall time and 99 minutes of user CPU for the whole run, rc 0). They are the run times of the single-thread simulations, from the time each deck was written to the time its log was, summed for benches of several runs. ``sas_core`` is simulated from its extracted layout. Every whole-channel command runs its simulations one after another, since signoff already runs benches and corners side by side on every core.
 
 .. list-table::
    :header-rows: 1
@@ -11,45 +11,66 @@ Minutes of one ngspice thread for each bench and corner in the ``signoff run`` o
      - tt
      - ss_cold
      - ff_hot
+     - Limit (``minutes``)
    * - ``conversion``
      - 3 conversions
-     - 17.7
-     - 18.1
-     - 16.9
+     - 5.1
+     - 5.3
+     - 4.8
+     - 15
    * - ``span_offset``
      - 2 conversions
-     - 6.4
-     - 7.0
-     - 5.5
+     - 1.2
+     - 1.3
+     - 1.0
+     - 15
    * - ``ripple``
      - 14 conversions
-     - 32.0
-     - 33.1
-     - 26.6
+     - 7.3
+     - 8.2
+     - 5.7
+     - 30
    * - ``supply``
      - 1 conversion and 1 gate-level logic run
-     - 24.2
+     - 5.0
      -
      -
+     - 30
+   * - ``over_range``
+     - 1 conversion of 224 cycles
+     - 4.8
+     -
+     -
+     - 30
    * - ``step``
      - 1
-     - 11.5
-     - 11.3
-     - 12.0
+     - 4.1
+     - 4.0
+     - 4.2
+     - 
    * - ``offset``
      - 30 samples
-     - 18.3
+     - 7.4
      -
-     - 23.4
+     - 7.6
+     - 
    * - ``loop``
-     - 2 (2 and 50 uS)
-     - 2.0
-     - 2.3
-     - 2.3
+     - 3 (amplifier at 2 and 50 uS and the common-mode loop)
+     - 1.1
+     - 1.2
+     - 0.9
+     - 10
    * - ``noise``
      - 1
      - under 0.1
      - under 0.1
      - under 0.1
+     - 
+   * - ``step_short`` (``sas_core.toml``)
+     - 1
+     - 1.2
+     - 1.2
+     - 1.2
+     - 
 
-The whole-channel benches run up to three conversions side by side (``CHANNEL_JOBS``), so ``ripple`` takes about a third of its time in wall time. The ``supply`` bench is the longest single pole: its gate-level logic run took about 23 minutes of wall time beside the other benches, and the ``spec`` group took 1402 s. The planted fault then reruns ``step`` at the three corners (406 s of wall time), so the whole run took 30.2 minutes, just over the 30 minutes that CI aims at. Under load the conversion bench stays within its 15 minutes a corner only when its runs are counted alone (8.4 CPU minutes at tt); summed under load it reads 17 to 18 minutes.
+Each command bench's limit is at least twice its time here. The planted faults rerun ``step`` (257 s of wall time) and ``step_short`` (82 s) at the three corners. The longest single pole is the ripple bench at ss_cold, so the whole run is set by the total CPU time spread over the cores rather than by one bench.

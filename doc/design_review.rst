@@ -66,7 +66,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - 255 needs V0 near 1.5 V, beyond the amplifier's swing, so the over-range path never runs on transistors.
      - minor
      - The datasheet states the usable ceiling; the logic bench runs the 224-cycle path.
-     - ``tests/rtl/tb_sas_ctrl.sv`` runs it against an ideal cell. The transistor run with vth below vcm and the datasheet are not built yet (pending).
+     - ``tests/rtl/tb_sas_ctrl.sv`` runs it against an ideal cell. The ``over_range`` bench runs the whole channel on transistors with vth 30 mV below vcm, and the project's own row ``over_range`` holds its code at exactly 255 at tt (met). The datasheet is not written yet (pending).
    * - 12
      - Figures of the plan were off (conversion time at 50 uS, a V0 error sum, the MIM mismatch line).
      - minor
@@ -111,19 +111,29 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A standard transmission gate passing 0.85 V is 88 kOhm at ss_cold, so ``bot`` and ``dose`` are held through tens of kOhm where the ripple row is missed.
      - serious
      - ``in``, ``ref`` and ``out`` are three low-threshold gates each (``sas_tgate_lvt``, nfet_01v8_lvt and pfet_01v8_lvt). ``share`` and ``empty`` keep the standard gate, whose worst 222 kOhm still settles 40 fF in 9 ns, because a larger gate adds charge and capacitance on ``dose``.
-     - ``switch_ron`` design bench at every corner and in ``make crossings`` (``ref`` 3.2 kOhm and ``out`` 3.5 kOhm at worst at ss_cold); ``cell_supply_step`` design bench (``bot`` within 0.12 mV at the strobe after a 50 mV edge at every phase); ``ripple`` bench, attempt 4 in ``doc/attempts/ripple.rst`` (2 uS within 1 code, 5 uS still 2 codes, pending).
+     - ``switch_ron`` design bench at every corner and in ``make crossings`` (``ref`` 3.2 kOhm and ``out`` 3.5 kOhm at worst at ss_cold); ``cell_supply_step`` design bench (``bot`` within 0.12 mV at the strobe after a 50 mV edge at every phase); ``ripple`` bench, attempt 4 in ``doc/attempts/ripple.rst`` (on the schematic 2 uS within 1 code and 5 uS 2 codes; on the extracted core 3, 3 and 4 codes, pending).
    * - 21
      - The storage capacitor was one instance with ``m=50``, so a mismatch run gave all fifty units one draw.
      - serious
      - Fifty instances; the step's spread over capacitor mismatch is run and recorded.
-     - ``xschem/sas_cell.sch``; ``make mismatch-step_short`` (30 seeds at tt), recorded in ``doc/mismatch.rst``.
+     - ``xschem/sas_cell.sch``; ``make mismatch-step_short`` (30 seeds at tt, 0.008 % at 3 sigma), recorded in ``doc/mismatch.rst``. The extracted step sits at 1.9414 and 2.0590 % at ss_cold and ff_hot, so a 3-sigma part is outside at those corners (pending).
    * - 22
      - The preamplifier's resistive common-mode feedback is a loop whose margin was not shown, and no bench started the channel from a dead supply.
      - serious
      - The loop bench breaks the common-mode loop at the load gates and prints its margin. It read 40 degrees at tt, so a 0.2 pF lead capacitor now sits across each common-mode resistor. Power-up benches for the channel and for the amplifier with its electrode.
-     - ``loop`` bench, row ``preamp_cm_margin`` (67.4 to 68.6 degrees on the schematic); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst``.
+     - ``loop`` bench, row ``preamp_cm_margin`` (67.7 to 70.5 degrees on the extracted core, 65.5 to 69.9 at the crossings); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst`` (the channel converts 1 us after a 10 us ramp; the electrode's 47 nF needs about 1.1 ms).
    * - 23
      - Each whole-channel command started three ngspice runs inside one signoff worker, which oversubscribed the machine, and the 50 uS conversion passed its time limit.
      - serious
      - ``tools/channel_runs.py`` runs the simulations of a bench one after another.
      - CI time of each bench in ``doc/cpu.rst``.
+   * - 24
+     - Exported from xschem, every schematic is a grid of devices joined only by net labels, with no wire, so a designer cannot read the circuit from it.
+     - minor
+     - Each block to be redrawn with signal flow, supplies and matched pairs placed as a designer draws them, netlist unchanged.
+     - Not done yet (pending, ``schematics``).
+   * - 25
+     - The amplifier's offset is said to cancel because ``stor`` samples the voltage across Rf, but no run showed how much of it still reaches ``stor``.
+     - minor
+     - None needed in the circuit; the cancellation is measured.
+     - ``make mismatch-tia_offset`` (30 seeds at tt, ``doc/mismatch.rst``): the amplifier's offset is 1.68 mV sigma and the offset held on ``stor`` 0.13 mV sigma. The held part is 0.39 mV at 3 sigma against the 0.1 mV of the budget (pending, ``tia_offset_budget``).

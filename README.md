@@ -42,7 +42,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by `signoff run signoff/sasskinlog.toml` and `signoff run signoff/sas_core.toml` on the working tree that became the commit after a889cae, with `sas_core` simulated from its extracted layout (capacitance only) and the amplifier, the gate drivers and the logic from their schematics and netlists. The reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json` of a run. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit cd4d2de with an empty HOME (rc 0, SIGNOFF PASS for the core, SIGNOFF OPEN for the channel), whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
