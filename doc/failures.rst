@@ -136,7 +136,7 @@ Common-mode loop of the preamplifier at 40 degrees
 
 Once the loop bench broke the preamplifier's common-mode loop at the gates of its load pair, it read 51 dB of loop gain, a crossover at 7.7 MHz and 40 degrees of margin at tt. The pole at ``out_cm`` (two 226 kOhm resistors against the gate capacitance of the L=12 loads) sits below a second pole at the outputs. A 0.2 pF MIM capacitor across each common-mode resistor adds a zero near the crossover, and the margin is now 67.4 to 68.6 degrees at every corner. For the differential signal each output sees 0.2 pF more, which slows the preamplifier to about 57 ns, still well inside the 150 ns between the start of ``share`` and the strobe.
 
-A first version of the bench combined the two injections with the current ratio's sign reversed, and read 217 degrees. A passive loop of known gain and pole (``build/scratch`` toy, not kept) showed the error, and the sign is now that of the return current over the forward current, both leaving the injection point.
+A first version of the bench combined the two injections with the current ratio's sign reversed, and read 217 degrees. A loop of known gain and poles showed the error, and the sign is now that of the return current over the forward current, both leaving the injection point. That loop is now a test (``tests/test_loop_runs.py`` with ``tests/cases/cm_loop_toy.cir``): the bench's own control block must give its 52.6 degrees within 1 degree, and the reversed sign gives 56.8.
 
 Power-up with the electrode attached
 ------------------------------------

@@ -13,20 +13,8 @@ load sas_core
 select top cell
 edit
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
+# The preamplifier's script defines procedures of the same names, so the shared ones come back here
+source [file join $here draw.tcl]
 
 # Via stacks with their landings, from the lower metal named to the upper one
 proc via {x y from to} {

@@ -9,31 +9,7 @@ edit
 
 proc um {value} { return [format %.3fum $value] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Via landings; "v" extends the metal vertically, "h" horizontally
-proc via12 {x y {direction v}} {
-    if {$direction eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via23 {x y {direction h}} {
-    if {$direction eq "v"} { set dx 0.14; set dy 0.185 } else { set dx 0.185; set dy 0.14 }
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Source or drain strip up to metal3
-proc via13 {x y} {
-    via12 $x $y v
-    via23 $x $y v
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc wire2 {x1 x2 y} { rect metal2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] }
 proc wire3 {x y1 y2} { rect metal3 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2 }

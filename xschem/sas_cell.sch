@@ -174,7 +174,7 @@ T {50 storage units of 40 fF, 2.00 pF, top plate on stor. Each unit is its own i
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l3 lab=dose}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l4 lab=vcm}
-T {dosing unit, drawn smaller than 40 fF by the extracted wiring and switch junctions on dose, 3.74 by 3.745 um, centred between ss_cold and ff_hot on the extracted core} 340 -510 0 0 0.2 0.2 {}
+T {dosing unit, drawn smaller than 40 fF by the extracted wiring and switch junctions on dose, 3.74 um; the width of its tab in the layout places the extracted step between ss_cold and ff_hot} 340 -510 0 0 0.2 0.2 {}
 C {sas_tgate_lvt.sym} 900 -700 0 0 {name=xin1}
 C {devices/lab_pin.sym} 990 -730 0 1 {name=l11 lab=bot}
 C {devices/lab_pin.sym} 990 -710 0 1 {name=l12 lab=tia_in}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 810 -730 0 0 {name=l13 lab=ph_in}
 C {devices/lab_pin.sym} 810 -710 0 0 {name=l14 lab=ph_in_b}
 C {devices/lab_pin.sym} 990 -690 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 990 -670 0 1 {name=l16 lab=vss}
-T {joins bot to the TIA input, three low-threshold gates, 3.8 kOhm together at vcm at ss_cold} 830 -800 0 0 0.2 0.2 {}
+T {joins bot to the TIA input, three low-threshold gates, 3.2 kOhm together at vcm at ss_cold} 830 -800 0 0 0.2 0.2 {}
 C {sas_tgate_lvt.sym} 900 -450 0 0 {name=xin2}
 C {devices/lab_pin.sym} 990 -480 0 1 {name=l17 lab=bot}
 C {devices/lab_pin.sym} 990 -460 0 1 {name=l18 lab=tia_in}
@@ -277,4 +277,4 @@ C {devices/lab_pin.sym} 1420 570 0 1 {name=l95 lab=stor}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l96 lab=stor}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l97 lab=ph_out_b}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l98 lab=vss}
-T {takes back the n-channel charge that the out gates leave on stor as they open. The preamplifier input keeps part of it once ref closes, 0.3 mV at 5 uS and ff_hot without this device.} 1460 580 0 0 0.2 0.2 {}
+T {takes back the n-channel charge that the out gates leave on stor as they open. The preamplifier input keeps part of it once ref closes, 0.3 mV at 5 uS and ff_hot without this device, a figure from the earlier six standard out gates.} 1460 580 0 0 0.2 0.2 {}

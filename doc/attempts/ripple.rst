@@ -67,4 +67,4 @@ Design: the switches that hold ``bot`` and join ``stor`` to the amplifier are ch
      - 1, 2
      - 1, 2
 
-``bot`` is now held within 0.12 mV at every corner, against 1.2 mV at ss_cold in attempt 3, and the 2 uS codes move by 1 at most at every corner. The 5 uS code still moves by 2 at ss_cold (61 and 63 against 63) and at ff_hot (53 against 51). What is left is on ``stor`` itself, which moves by 0.3 to 0.5 mV at every phase and by 0.72 mV at ss_cold when the edge falls 50 ns before the strobe, close to the coupling of ``stor`` to vdd (11.6 fF is 0.29 mV for 50 mV on 2 pF). The larger p devices of ``out`` added about 2 fF of it. The row stays pending at 2 codes. The next step is the filtered well supply of attempt 3 for the ``out`` and ``share`` gates on top of these switches, whose offset at ff_hot must then be run again.
+``bot`` is now held within 0.12 mV at every corner, against 1.2 mV at ss_cold in attempt 3, and the 2 uS codes move by 1 at most at every corner. The 5 uS code still moves by 2 at ss_cold (61 and 63 against 63) and at ff_hot (53 against 51). What is left is on ``stor`` itself, which moves by 0.3 to 0.5 mV at every phase and by 0.72 mV at ss_cold when the edge falls 50 ns before the strobe, close to the coupling of ``stor`` to vdd (11.6 fF is 0.29 mV for 50 mV on 2 pF). The larger p devices of ``out`` added about 2 fF of it. On the extracted core, in the CI run of cd4d2de, the row reads 3 codes at tt and ss_cold and 4 at ff_hot, all at 2 uS (the 5 uS code moves by 1), and ``stor_vdd`` reads 21.1 fF at tt. The row stays pending. The next step is the filtered well supply of attempt 3 for the ``out`` and ``share`` gates on top of these switches, whose offset at ff_hot must then be run again.
