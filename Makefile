@@ -41,6 +41,17 @@ build/layout/sas_core.gds: $(wildcard layout/*.tcl)
 layout-png: build/layout/sas_core.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/sas_core_layout.png
 
+# Control logic through the stock OpenROAD flow, timed at the slow and the fast corner
+FLOW_REPORTS := build/flow/work/reports/sky130hd/sas_ctrl/base
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+# Routed picture of the logic, cut to 256 colours to keep it small
+flow-png:
+	@test -s $(FLOW_REPORTS)/final_routing.webp.png || { echo "no routed picture, run make flow first"; exit 1; }
+	convert $(FLOW_REPORTS)/final_routing.webp.png -colors 256 PNG8:doc/sas_ctrl_routed.png
+
 symbols:
 	$(PYTHON) tools/symbol.py xschem
 

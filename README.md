@@ -71,9 +71,15 @@ The supply current adds the channel's current over a conversion at 5 uS, with th
 
 ![sas_core layout](doc/sas_core_layout.png)
 
+## Control logic
+
+`sas_ctrl` is taken through the stock OpenROAD flow on sky130hd by `flow/run.sh`, with a 100 ns clock, 30% utilisation and a 5% derate. The flow repairs at two corners at once (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C), and the routed design is then timed with its extracted parasitics at each corner alone. A run of `make flow` gave no routing, antenna or electrical violation, a worst setup slack of 17.215 ns (slow corner, `cmp` into `count`) and a worst hold slack of 0.2395 ns (fast corner). The setup figure follows from the 30 ns that the SDC allows the latch after the strobe's falling edge. The picture below is copied from the flow by `make flow-png`.
+
+![sas_ctrl routed](doc/sas_ctrl_routed.png)
+
 ## Setting up and running
 
-The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, `magic`, `netgen` and `klayout`, Python 3 with `pytest` and `numpy`, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, `magic`, `netgen` and `klayout`, Python 3 with `pytest` and `numpy`, the SKY130 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with ImageMagick's `convert` for the routed picture. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
     make sim-conversion   # netlists and logic, then one conversion at 2, 5 and 50 uS at tt, printing the codes
     make layout           # sas_core drawn in Magic from layout/sas_core.tcl into build/layout
@@ -81,6 +87,8 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
     make crossings        # design benches at the crossings of the ranges, outside CI (doc/crossings.rst)
     make mismatch         # 30-seed runs of the step and the amplifier offset, outside CI (doc/mismatch.rst)
     make layout-png       # doc/sas_core_layout.png from the drawn core
+    make flow             # sas_ctrl through the OpenROAD flow into build/flow, printing violations and slacks
+    make flow-png         # doc/sas_ctrl_routed.png from the routed logic
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
@@ -94,6 +102,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
 | `benches/` | ngspice decks; `channel.sp` is one whole conversion, run by `tools/channel_runs.py` |
 | `model/error_budget.py` | error budget of the cell from the chosen sizes |
 | `synth/` | synthesis of the control logic for the gate-level supply bench |
+| `flow/` | OpenROAD flow configuration, SDC and timing script of the control logic |
 | `tools/` | step extraction, channel and loop runs, gate-level netlist writer, symbol writer, layout picture |
 | `sweeps/` | configuration of the crossing runs, outside `signoff/` so that CI leaves it out |
 | `tests/` | unit tests, the logic bench, planted faults |
