@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 40 -1000 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 -960 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 40 -920 0 0 {name=p3 lab=ibias}
-C {devices/ipin.sym} 40 -880 0 0 {name=p4 lab=inp}
-C {devices/ipin.sym} 40 -840 0 0 {name=p5 lab=inm}
-C {devices/iopin.sym} 40 -800 0 0 {name=p6 lab=outp}
-C {devices/iopin.sym} 40 -760 0 0 {name=p7 lab=outm}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=M1
+C {devices/iopin.sym} 0 -760 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 0 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 20 -220 0 0 {name=p3 lab=ibias}
+C {devices/ipin.sym} 620 -540 0 0 {name=p4 lab=inp}
+C {devices/ipin.sym} 1480 -540 0 1 {name=p5 lab=inm}
+C {devices/iopin.sym} 2680 -200 0 0 {name=p6 lab=outp}
+C {devices/iopin.sym} 1820 -200 0 1 {name=p7 lab=outm}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -80 0 1 {name=M1
 L=2
 W=2
 nf=1
@@ -22,12 +22,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -730 0 1 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} 320 -670 0 1 {name=l2 lab=vss}
-C {devices/lab_pin.sym} 280 -700 0 0 {name=l3 lab=ibias}
-C {devices/lab_pin.sym} 320 -700 0 1 {name=l4 lab=vss}
-T {bias diode, 5 uA from ibias} 360 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -700 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -540 0 0 {name=M2
 L=12
 W=24
 nf=1
@@ -38,12 +33,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -730 0 1 {name=l5 lab=drain_p}
-C {devices/lab_pin.sym} 640 -670 0 1 {name=l6 lab=follow_p}
-C {devices/lab_pin.sym} 600 -700 0 0 {name=l7 lab=inp}
-C {devices/lab_pin.sym} 640 -700 0 1 {name=l8 lab=follow_p}
-T {input follower, 288 um2 for 0.45 mV pair sigma, W/L 2 keeps it saturated at 1.41 V; body on source (deep n-well assumed)} 680 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -700 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -540 0 1 {name=M3
 L=12
 W=24
 nf=1
@@ -54,12 +44,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -730 0 1 {name=l9 lab=drain_m}
-C {devices/lab_pin.sym} 960 -670 0 1 {name=l10 lab=follow_m}
-C {devices/lab_pin.sym} 920 -700 0 0 {name=l11 lab=inm}
-C {devices/lab_pin.sym} 960 -700 0 1 {name=l12 lab=follow_m}
-T {reference follower, matched to M2 (deep n-well assumed)} 1000 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -700 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -680 0 0 {name=M4
 L=0.5
 W=240
 nf=1
@@ -70,12 +55,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -730 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1280 -670 0 1 {name=l14 lab=drain_p}
-C {devices/lab_pin.sym} 1240 -700 0 0 {name=l15 lab=vdd_filt}
-C {devices/lab_pin.sym} 1280 -700 0 1 {name=l16 lab=drain_p}
-T {cascode keeps vdd off the follower drain; wide for a low Vgs, which leaves the follower more drain voltage at 1.41 V (body on source, deep n-well on vdd_filt)} 1320 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -700 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -680 0 1 {name=M5
 L=0.5
 W=240
 nf=1
@@ -86,12 +66,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -730 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1600 -670 0 1 {name=l18 lab=drain_m}
-C {devices/lab_pin.sym} 1560 -700 0 0 {name=l19 lab=vdd_filt}
-C {devices/lab_pin.sym} 1600 -700 0 1 {name=l20 lab=drain_m}
-T {cascode, matched to M4 (deep n-well on vdd_filt)} 1640 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -700 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 740 -380 0 0 {name=M6
 L=6
 W=24
 nf=1
@@ -102,12 +77,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -730 0 1 {name=l21 lab=follow_p}
-C {devices/lab_pin.sym} 1920 -670 0 1 {name=l22 lab=sink_p1}
-C {devices/lab_pin.sym} 1880 -700 0 0 {name=l23 lab=ibias}
-C {devices/lab_pin.sym} 1920 -700 0 1 {name=l24 lab=vss}
-T {follower sink, 5 uA, four W=24 L=6 units in series (576 um2) so its current mismatch refers below 0.2 mV} 1960 -760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 740 -280 0 0 {name=M7
 L=6
 W=24
 nf=1
@@ -118,11 +88,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -530 0 1 {name=l25 lab=sink_p1}
-C {devices/lab_pin.sym} 320 -470 0 1 {name=l26 lab=sink_p2}
-C {devices/lab_pin.sym} 280 -500 0 0 {name=l27 lab=ibias}
-C {devices/lab_pin.sym} 320 -500 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 740 -180 0 0 {name=M8
 L=6
 W=24
 nf=1
@@ -133,11 +99,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -530 0 1 {name=l29 lab=sink_p2}
-C {devices/lab_pin.sym} 640 -470 0 1 {name=l30 lab=sink_p3}
-C {devices/lab_pin.sym} 600 -500 0 0 {name=l31 lab=ibias}
-C {devices/lab_pin.sym} 640 -500 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -500 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 740 -80 0 0 {name=M9
 L=6
 W=24
 nf=1
@@ -148,11 +110,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -530 0 1 {name=l33 lab=sink_p3}
-C {devices/lab_pin.sym} 960 -470 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 920 -500 0 0 {name=l35 lab=ibias}
-C {devices/lab_pin.sym} 960 -500 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -500 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -380 0 1 {name=M10
 L=6
 W=24
 nf=1
@@ -163,12 +121,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -530 0 1 {name=l37 lab=follow_m}
-C {devices/lab_pin.sym} 1280 -470 0 1 {name=l38 lab=sink_m1}
-C {devices/lab_pin.sym} 1240 -500 0 0 {name=l39 lab=ibias}
-C {devices/lab_pin.sym} 1280 -500 0 1 {name=l40 lab=vss}
-T {follower sink, 5 uA, four W=24 L=6 units in series (576 um2) so its current mismatch refers below 0.2 mV} 1320 -560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 -500 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -280 0 1 {name=M11
 L=6
 W=24
 nf=1
@@ -179,11 +132,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -530 0 1 {name=l41 lab=sink_m1}
-C {devices/lab_pin.sym} 1600 -470 0 1 {name=l42 lab=sink_m2}
-C {devices/lab_pin.sym} 1560 -500 0 0 {name=l43 lab=ibias}
-C {devices/lab_pin.sym} 1600 -500 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -500 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -180 0 1 {name=M12
 L=6
 W=24
 nf=1
@@ -194,11 +143,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -530 0 1 {name=l45 lab=sink_m2}
-C {devices/lab_pin.sym} 1920 -470 0 1 {name=l46 lab=sink_m3}
-C {devices/lab_pin.sym} 1880 -500 0 0 {name=l47 lab=ibias}
-C {devices/lab_pin.sym} 1920 -500 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -80 0 1 {name=M13
 L=6
 W=24
 nf=1
@@ -209,11 +154,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l49 lab=sink_m3}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l51 lab=ibias}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 240 -220 0 0 {name=M14
 L=2
 W=1
 nf=1
@@ -224,12 +165,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -330 0 1 {name=l53 lab=pbias}
-C {devices/lab_pin.sym} 640 -270 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 600 -300 0 0 {name=l55 lab=ibias}
-C {devices/lab_pin.sym} 640 -300 0 1 {name=l56 lab=vss}
-T {2.5 uA into the PMOS diode} 680 -360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -300 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} 280 -700 0 1 {name=M15
 L=2
 W=64
 nf=1
@@ -240,12 +176,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -330 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 960 -270 0 1 {name=l58 lab=pbias}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l59 lab=pbias}
-C {devices/lab_pin.sym} 960 -300 0 1 {name=l60 lab=vdd}
-T {PMOS bias diode, a sixth of the tail} 1000 -360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=M16
+C {sky130_fd_pr/pfet_01v8.sym} 2230 -680 0 0 {name=M16
 L=2
 W=384
 nf=1
@@ -256,12 +187,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -330 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1280 -270 0 1 {name=l62 lab=tail}
-C {devices/lab_pin.sym} 1240 -300 0 0 {name=l63 lab=pbias}
-C {devices/lab_pin.sym} 1280 -300 0 1 {name=l64 lab=vdd}
-T {gain stage tail, 12 uA; W/L 192 for deep weak inversion, so it stays saturated on the 0.18 V left at ss_cold and its current holds through a vdd edge} 1320 -360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -300 0 0 {name=M17
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -540 0 0 {name=M17
 L=4
 W=85
 nf=1
@@ -272,12 +198,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -330 0 1 {name=l65 lab=tail}
-C {devices/lab_pin.sym} 1600 -270 0 1 {name=l66 lab=outm}
-C {devices/lab_pin.sym} 1560 -300 0 0 {name=l67 lab=follow_p}
-C {devices/lab_pin.sym} 1600 -300 0 1 {name=l68 lab=tail}
-T {gain pair, 340 um2 for 0.37 mV pair sigma, weak inversion for gm} 1640 -360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -540 0 1 {name=M18
 L=4
 W=85
 nf=1
@@ -288,12 +209,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l69 lab=tail}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l70 lab=outp}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l71 lab=follow_m}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l72 lab=tail}
-T {gain pair, matched to M17} 1960 -360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M19
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -80 0 1 {name=M19
 L=12
 W=24
 nf=1
@@ -304,12 +220,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l73 lab=outm}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l75 lab=out_cm}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l76 lab=vss}
-T {current-source load, long and wide so its mismatch refers below 0.2 mV} 360 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=M20
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -80 0 0 {name=M20
 L=12
 W=24
 nf=1
@@ -320,50 +231,210 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -130 0 1 {name=l77 lab=outp}
-C {devices/lab_pin.sym} 640 -70 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 600 -100 0 0 {name=l79 lab=out_cm}
-C {devices/lab_pin.sym} 640 -100 0 1 {name=l80 lab=vss}
-T {load, matched to M19} 680 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 940 -100 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 2140 -400 0 0 {name=R1
 W=0.35
 L=240
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 940 -130 0 1 {name=l81 lab=outm}
-C {devices/lab_pin.sym} 940 -70 0 1 {name=l82 lab=out_cm}
-C {devices/lab_pin.sym} 920 -100 0 0 {name=l83 lab=vss}
-T {common-mode sense; sets the differential gain with the pair gm} 1000 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 -100 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 2360 -400 0 1 {name=R2
 W=0.35
 L=240
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1260 -130 0 1 {name=l84 lab=outp}
-C {devices/lab_pin.sym} 1260 -70 0 1 {name=l85 lab=out_cm}
-C {devices/lab_pin.sym} 1240 -100 0 0 {name=l86 lab=vss}
-T {common-mode sense, matched to R1} 1320 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1580 -100 0 0 {name=R3
+C {sky130_fd_pr/res_high_po.sym} 400 -710 0 0 {name=R3
 W=0.35
 L=500
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1580 -130 0 1 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l88 lab=vdd_filt}
-C {devices/lab_pin.sym} 1560 -100 0 0 {name=l89 lab=vss}
-T {supply filter, about 1 us with C1} 1640 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -130 0 1 {name=l90 lab=vdd_filt}
-C {devices/lab_pin.sym} 1900 -70 0 1 {name=l91 lab=vss}
-T {supply filter capacitor} 1960 -160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 100 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 70 0 1 {name=l92 lab=outm}
-C {devices/lab_pin.sym} 940 130 0 1 {name=l93 lab=out_cm}
-T {lead across R1, 0.2 pF puts a zero near the common-mode crossover; 40 deg of margin without it} 980 80 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 100 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 70 0 1 {name=l94 lab=outp}
-C {devices/lab_pin.sym} 1240 130 0 1 {name=l95 lab=out_cm}
-T {lead across R2, matched to C2} 1280 80 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -590 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -400 0 1 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -400 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {Bias and supply filter} 0 -880 0 0 0.4 0.4 {}
+T {Input followers} 640 -880 0 0 0.4 0.4 {}
+T {Gain stage, common-mode feedback} 1900 -880 0 0 0.4 0.4 {}
+N 0 -760 2600 -760 {lab=vdd}
+N 0 0 2600 0 {lab=vss}
+N 20 -220 100 -220 {lab=ibias}
+N 100 -220 220 -220 {lab=ibias}
+N 100 -220 100 -140 {lab=ibias}
+N 100 -140 100 -110 {lab=ibias}
+N 100 -140 160 -140 {lab=ibias}
+N 160 -140 160 -80 {lab=ibias}
+N 140 -80 680 -80 {lab=ibias}
+N 100 -80 100 -50 {lab=vss}
+N 100 -50 100 0 {lab=vss}
+T {bias diode,
+5 uA from ibias} 180 -60 0 0 0.18 0.18 {}
+N 260 -220 260 -190 {lab=vss}
+N 260 -190 260 -160 {lab=vss}
+C {devices/lab_pin.sym} 260 -160 0 1 {name=l1 lab=vss}
+T {2.5 uA into the
+PMOS diode} 350 -240 0 0 0.18 0.18 {}
+N 260 -700 260 -730 {lab=vdd}
+N 260 -730 260 -760 {lab=vdd}
+N 260 -670 260 -620 {lab=pbias}
+N 260 -620 320 -620 {lab=pbias}
+N 320 -620 320 -700 {lab=pbias}
+N 300 -700 320 -700 {lab=pbias}
+N 260 -620 260 -250 {lab=pbias}
+C {devices/lab_pin.sym} 260 -400 0 1 {name=l2 lab=pbias}
+T {PMOS bias diode,
+a sixth of the tail} 60 -710 0 0 0.18 0.18 {}
+N 400 -740 400 -760 {lab=vdd}
+N 400 -680 720 -680 {lab=vdd_filt}
+N 400 -680 400 -620 {lab=vdd_filt}
+C {devices/lab_pin.sym} 380 -710 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 560 -680 0 1 {name=l4 lab=vdd_filt}
+T {supply filter, about
+1 us with C1} 500 -745 0 0 0.18 0.18 {}
+N 400 -560 400 -530 {lab=vss}
+C {devices/lab_pin.sym} 400 -530 0 1 {name=l5 lab=vss}
+T {supply filter capacitor} 500 -580 0 0 0.18 0.18 {}
+N 760 -710 760 -760 {lab=vdd}
+N 760 -680 760 -650 {lab=drain_p}
+N 760 -650 760 -570 {lab=drain_p}
+C {devices/lab_pin.sym} 760 -610 0 1 {name=l6 lab=drain_p}
+T {cascode keeps vdd off the
+follower drain; wide for a low
+Vgs, which leaves the follower
+more drain voltage at 1.41 V
+(body on source, deep n-well
+on vdd_filt)} 850 -730 0 0 0.18 0.18 {}
+N 620 -540 720 -540 {lab=inp}
+N 760 -540 760 -510 {lab=follow_p}
+N 760 -510 760 -410 {lab=follow_p}
+C {devices/lab_pin.sym} 760 -450 0 1 {name=l7 lab=follow_p}
+T {input follower, 288 um2 for
+0.45 mV pair sigma, W/L 2 keeps
+it saturated at 1.41 V; body on
+source (deep n-well assumed)} 850 -585 0 0 0.18 0.18 {}
+N 680 -380 680 -280 {lab=ibias}
+N 680 -280 680 -180 {lab=ibias}
+N 680 -180 680 -80 {lab=ibias}
+N 680 -380 720 -380 {lab=ibias}
+N 680 -280 720 -280 {lab=ibias}
+N 680 -180 720 -180 {lab=ibias}
+N 680 -80 720 -80 {lab=ibias}
+N 760 -350 760 -310 {lab=sink_p1}
+N 760 -250 760 -210 {lab=sink_p2}
+N 760 -150 760 -110 {lab=sink_p3}
+N 760 -50 760 0 {lab=vss}
+C {devices/lab_pin.sym} 760 -330 0 1 {name=l8 lab=sink_p1}
+C {devices/lab_pin.sym} 760 -230 0 1 {name=l9 lab=sink_p2}
+C {devices/lab_pin.sym} 760 -130 0 1 {name=l10 lab=sink_p3}
+T {follower sink, 5 uA, four W=24
+L=6 units in series (576 um2) so
+its current mismatch refers
+below 0.2 mV} 850 -365 0 0 0.18 0.18 {}
+N 760 -380 1060 -380 {lab=vss}
+N 760 -280 1060 -280 {lab=vss}
+N 760 -180 1060 -180 {lab=vss}
+N 760 -80 1060 -80 {lab=vss}
+N 1060 -380 1360 -380 {lab=vss}
+N 1060 -280 1360 -280 {lab=vss}
+N 1060 -180 1360 -180 {lab=vss}
+N 1060 -80 1360 -80 {lab=vss}
+N 1060 -380 1060 -280 {lab=vss}
+N 1060 -280 1060 -180 {lab=vss}
+N 1060 -180 1060 -80 {lab=vss}
+N 1060 -80 1060 0 {lab=vss}
+N 1360 -710 1360 -760 {lab=vdd}
+N 1360 -680 1360 -650 {lab=drain_m}
+N 1360 -650 1360 -570 {lab=drain_m}
+C {devices/lab_pin.sym} 1360 -610 0 0 {name=l11 lab=drain_m}
+C {devices/lab_pin.sym} 1400 -680 0 1 {name=l12 lab=vdd_filt}
+T {cascode, matched to M4
+(deep n-well on vdd_filt)} 1520 -700 0 0 0.18 0.18 {}
+N 1400 -540 1480 -540 {lab=inm}
+N 1360 -540 1360 -510 {lab=follow_m}
+N 1360 -510 1360 -410 {lab=follow_m}
+C {devices/lab_pin.sym} 1360 -450 0 0 {name=l13 lab=follow_m}
+T {reference follower, matched
+to M2 (deep n-well assumed)} 1560 -565 0 0 0.18 0.18 {}
+N 1440 -380 1440 -280 {lab=ibias}
+N 1440 -280 1440 -180 {lab=ibias}
+N 1440 -180 1440 -80 {lab=ibias}
+N 1400 -380 1440 -380 {lab=ibias}
+N 1400 -280 1440 -280 {lab=ibias}
+N 1400 -180 1440 -180 {lab=ibias}
+N 1400 -80 1440 -80 {lab=ibias}
+C {devices/lab_pin.sym} 1440 -230 0 1 {name=l14 lab=ibias}
+N 1360 -350 1360 -310 {lab=sink_m1}
+N 1360 -250 1360 -210 {lab=sink_m2}
+N 1360 -150 1360 -110 {lab=sink_m3}
+N 1360 -50 1360 0 {lab=vss}
+C {devices/lab_pin.sym} 1360 -330 0 0 {name=l15 lab=sink_m1}
+C {devices/lab_pin.sym} 1360 -230 0 0 {name=l16 lab=sink_m2}
+C {devices/lab_pin.sym} 1360 -130 0 0 {name=l17 lab=sink_m3}
+T {follower sink, 5 uA, four W=24
+L=6 units in series (576 um2) so
+its current mismatch refers
+below 0.2 mV} 1500 -365 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 2210 -680 0 0 {name=l18 lab=pbias}
+N 2250 -680 2250 -710 {lab=vdd}
+N 2250 -710 2250 -760 {lab=vdd}
+N 2250 -650 2250 -610 {lab=tail}
+N 1900 -610 2600 -610 {lab=tail}
+N 1900 -610 1900 -570 {lab=tail}
+N 2600 -610 2600 -570 {lab=tail}
+C {devices/lab_pin.sym} 2080 -610 0 1 {name=l19 lab=tail}
+T {gain stage tail, 12 uA; W/L 192
+for deep weak inversion, so it
+stays saturated on the 0.18 V
+left at ss_cold and its current
+holds through a vdd edge} 2340 -725 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 1860 -540 0 0 {name=l20 lab=follow_p}
+N 1900 -540 1900 -570 {lab=tail}
+T {gain pair, 340 um2 for
+0.37 mV pair sigma, weak
+inversion for gm} 1990 -565 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 2640 -540 0 1 {name=l21 lab=follow_m}
+N 2600 -540 2600 -570 {lab=tail}
+T {gain pair,
+matched to M17} 2400 -565 0 0 0.18 0.18 {}
+N 1900 -510 1900 -460 {lab=outm}
+N 1900 -460 1900 -200 {lab=outm}
+N 1900 -200 1900 -110 {lab=outm}
+N 1820 -200 1900 -200 {lab=outm}
+N 1900 -460 2140 -460 {lab=outm}
+N 2000 -460 2000 -430 {lab=outm}
+N 2140 -460 2140 -430 {lab=outm}
+N 2600 -510 2600 -460 {lab=outp}
+N 2600 -460 2600 -200 {lab=outp}
+N 2600 -200 2600 -110 {lab=outp}
+N 2600 -200 2680 -200 {lab=outp}
+N 2360 -460 2600 -460 {lab=outp}
+N 2360 -460 2360 -430 {lab=outp}
+N 2500 -460 2500 -430 {lab=outp}
+N 2000 -370 2000 -340 {lab=out_cm}
+N 2140 -370 2140 -340 {lab=out_cm}
+N 2360 -370 2360 -340 {lab=out_cm}
+N 2500 -370 2500 -340 {lab=out_cm}
+N 2000 -340 2500 -340 {lab=out_cm}
+N 2250 -340 2250 -80 {lab=out_cm}
+N 1940 -80 2560 -80 {lab=out_cm}
+C {devices/lab_pin.sym} 2250 -200 0 1 {name=l22 lab=out_cm}
+C {devices/lab_pin.sym} 2120 -400 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 2380 -400 0 1 {name=l24 lab=vss}
+T {common-mode sense; sets
+the differential gain
+with the pair gm} 1940 -320 0 0 0.18 0.18 {}
+T {lead across R1, 0.2 pF puts
+a zero near the common-mode
+crossover; 40 deg of margin
+without it} 1940 -260 0 0 0.18 0.18 {}
+T {common-mode sense,
+matched to R1} 2270 -320 0 0 0.18 0.18 {}
+T {lead across R2,
+matched to C2} 2270 -260 0 0 0.18 0.18 {}
+N 1900 -80 1900 -50 {lab=vss}
+N 1900 -50 1900 0 {lab=vss}
+N 2600 -80 2600 -50 {lab=vss}
+N 2600 -50 2600 0 {lab=vss}
+T {current-source load, long
+and wide so its mismatch
+refers below 0.2 mV} 1640 -110 0 0 0.18 0.18 {}
+T {load, matched to M19} 2690 -95 0 0 0.18 0.18 {}
