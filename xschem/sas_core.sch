@@ -4,61 +4,71 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 40 -1000 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 -960 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 40 -920 0 0 {name=p3 lab=ibias}
-C {devices/iopin.sym} 40 -880 0 0 {name=p4 lab=vcm}
-C {devices/ipin.sym} 40 -840 0 0 {name=p5 lab=vth}
-C {devices/iopin.sym} 40 -800 0 0 {name=p6 lab=tia_in}
-C {devices/iopin.sym} 40 -760 0 0 {name=p7 lab=tia_out}
-C {devices/ipin.sym} 40 -720 0 0 {name=p8 lab=ph_in}
-C {devices/ipin.sym} 40 -680 0 0 {name=p9 lab=ph_in_b}
-C {devices/ipin.sym} 40 -640 0 0 {name=p10 lab=ph_out}
-C {devices/ipin.sym} 40 -600 0 0 {name=p11 lab=ph_out_b}
-C {devices/ipin.sym} 40 -560 0 0 {name=p12 lab=ph_ref}
-C {devices/ipin.sym} 40 -520 0 0 {name=p13 lab=ph_ref_b}
-C {devices/ipin.sym} 40 -480 0 0 {name=p14 lab=ph_share}
-C {devices/ipin.sym} 40 -440 0 0 {name=p15 lab=ph_share_b}
-C {devices/ipin.sym} 40 -400 0 0 {name=p16 lab=ph_empty}
-C {devices/ipin.sym} 40 -360 0 0 {name=p17 lab=ph_empty_b}
-C {devices/ipin.sym} 40 -320 0 0 {name=p18 lab=strobe}
-C {devices/opin.sym} 40 -280 0 0 {name=p19 lab=cmp}
-C {sas_cell.sym} 500 -600 0 0 {name=xcell}
-C {devices/lab_pin.sym} 590 -690 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 590 -670 0 1 {name=l2 lab=vss}
-C {devices/lab_pin.sym} 590 -650 0 1 {name=l3 lab=vcm}
-C {devices/lab_pin.sym} 590 -630 0 1 {name=l4 lab=tia_in}
-C {devices/lab_pin.sym} 590 -610 0 1 {name=l5 lab=tia_out}
-C {devices/lab_pin.sym} 590 -590 0 1 {name=l6 lab=stor}
-C {devices/lab_pin.sym} 410 -690 0 0 {name=l7 lab=ph_in}
-C {devices/lab_pin.sym} 410 -670 0 0 {name=l8 lab=ph_in_b}
-C {devices/lab_pin.sym} 410 -650 0 0 {name=l9 lab=ph_out}
-C {devices/lab_pin.sym} 410 -630 0 0 {name=l10 lab=ph_out_b}
-C {devices/lab_pin.sym} 410 -610 0 0 {name=l11 lab=ph_ref}
-C {devices/lab_pin.sym} 410 -590 0 0 {name=l12 lab=ph_ref_b}
-C {devices/lab_pin.sym} 410 -570 0 0 {name=l13 lab=ph_share}
-C {devices/lab_pin.sym} 410 -550 0 0 {name=l14 lab=ph_share_b}
-C {devices/lab_pin.sym} 410 -530 0 0 {name=l15 lab=ph_empty}
-C {devices/lab_pin.sym} 410 -510 0 0 {name=l16 lab=ph_empty_b}
-T {serial cell} 430 -760 0 0 0.2 0.2 {}
-C {sas_preamp.sym} 500 -200 0 0 {name=xpre}
-C {devices/lab_pin.sym} 590 -230 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 590 -210 0 1 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 410 -190 0 0 {name=l19 lab=ibias}
-C {devices/lab_pin.sym} 410 -230 0 0 {name=l20 lab=stor}
-C {devices/lab_pin.sym} 410 -210 0 0 {name=l21 lab=vth}
-C {devices/lab_pin.sym} 590 -190 0 1 {name=l22 lab=outp}
-C {devices/lab_pin.sym} 590 -170 0 1 {name=l23 lab=outm}
-T {preamplifier} 430 -300 0 0 0.2 0.2 {}
-C {sas_latch.sym} 900 -200 0 0 {name=xlatch}
-C {devices/lab_pin.sym} 990 -220 0 1 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 990 -200 0 1 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 810 -220 0 0 {name=l26 lab=strobe}
-C {devices/lab_pin.sym} 810 -200 0 0 {name=l27 lab=outp}
-C {devices/lab_pin.sym} 810 -180 0 0 {name=l28 lab=outm}
-C {devices/lab_pin.sym} 990 -180 0 1 {name=l29 lab=cmp}
-T {StrongARM latch with its SR latch} 830 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -730 0 1 {name=l30 lab=vcm}
-C {devices/lab_pin.sym} 900 -670 0 1 {name=l31 lab=vss}
-T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 940 -710 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -150 -230 2 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -150 -200 2 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 250 50 0 0 {name=p3 lab=ibias}
+C {devices/iopin.sym} 140 -220 0 0 {name=p4 lab=vcm}
+C {devices/ipin.sym} 250 30 0 0 {name=p5 lab=vth}
+C {devices/iopin.sym} 150 -30 0 0 {name=p6 lab=tia_in}
+C {devices/iopin.sym} 150 -10 0 0 {name=p7 lab=tia_out}
+C {devices/ipin.sym} -150 -90 0 0 {name=p8 lab=ph_in}
+C {devices/ipin.sym} -150 -70 0 0 {name=p9 lab=ph_in_b}
+C {devices/ipin.sym} -150 -50 0 0 {name=p10 lab=ph_out}
+C {devices/ipin.sym} -150 -30 0 0 {name=p11 lab=ph_out_b}
+C {devices/ipin.sym} -150 -10 0 0 {name=p12 lab=ph_ref}
+C {devices/ipin.sym} -150 10 0 0 {name=p13 lab=ph_ref_b}
+C {devices/ipin.sym} -150 30 0 0 {name=p14 lab=ph_share}
+C {devices/ipin.sym} -150 50 0 0 {name=p15 lab=ph_share_b}
+C {devices/ipin.sym} -150 70 0 0 {name=p16 lab=ph_empty}
+C {devices/ipin.sym} -150 90 0 0 {name=p17 lab=ph_empty_b}
+C {devices/ipin.sym} 650 -20 0 0 {name=p18 lab=strobe}
+C {devices/opin.sym} 960 90 0 0 {name=p19 lab=cmp}
+C {sas_cell.sym} 0 0 0 0 {name=xcell}
+C {devices/lab_pin.sym} 90 -90 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 90 -70 0 1 {name=l2 lab=vss}
+C {devices/lab_wire.sym} 250 10 0 0 {name=l6 lab=stor}
+T {serial cell} -70 160 0 0 0.2 0.2 {}
+C {sas_preamp.sym} 400 40 0 0 {name=xpre}
+C {devices/lab_pin.sym} 490 10 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 490 30 0 1 {name=l18 lab=vss}
+T {preamplifier} 330 120 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 650 70 0 0 {name=l22 lab=outp}
+C {devices/lab_wire.sym} 630 90 0 0 {name=l23 lab=outm}
+C {sas_latch.sym} 800 70 0 0 {name=xlatch}
+C {devices/lab_pin.sym} 890 50 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 890 70 0 1 {name=l25 lab=vss}
+T {StrongARM latch with its SR latch} 730 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -120 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -70 0 1 {name=l31 lab=vss}
+T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 360 -140 0 0 0.2 0.2 {}
+N -150 -90 -90 -90 {lab=ph_in}
+N -150 -70 -90 -70 {lab=ph_in_b}
+N -150 -50 -90 -50 {lab=ph_out}
+N -150 -30 -90 -30 {lab=ph_out_b}
+N -150 -10 -90 -10 {lab=ph_ref}
+N -150 10 -90 10 {lab=ph_ref_b}
+N -150 30 -90 30 {lab=ph_share}
+N -150 50 -90 50 {lab=ph_share_b}
+N -150 70 -90 70 {lab=ph_empty}
+N -150 90 -90 90 {lab=ph_empty_b}
+N 90 -50 140 -50 {lab=vcm}
+N 140 -50 140 -170 {lab=vcm}
+N 140 -170 140 -220 {lab=vcm}
+N 140 -170 260 -170 {lab=vcm}
+N 260 -170 260 -150 {lab=vcm}
+N 260 -90 260 -70 {lab=vss}
+N 90 -30 150 -30 {lab=tia_in}
+N 90 -10 150 -10 {lab=tia_out}
+N 90 10 310 10 {lab=stor}
+N 250 30 310 30 {lab=vth}
+N 250 50 310 50 {lab=ibias}
+N 490 50 580 50 {lab=outp}
+N 580 50 580 70 {lab=outp}
+N 580 70 710 70 {lab=outp}
+N 490 70 540 70 {lab=outm}
+N 540 70 540 90 {lab=outm}
+N 540 90 710 90 {lab=outm}
+N 650 -20 680 -20 {lab=strobe}
+N 680 -20 680 50 {lab=strobe}
+N 680 50 710 50 {lab=strobe}
+N 890 90 960 90 {lab=cmp}
