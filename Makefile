@@ -10,7 +10,7 @@ CONFIG := signoff/sasskinlog.toml
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist rtl layout layout-png symbols logic-test test unit signoff clean
+.PHONY: all netlist rtl layout layout-png schematic-png symbols logic-test test unit signoff clean
 
 all: netlist rtl layout
 
@@ -40,6 +40,23 @@ build/layout/sas_core.gds: $(wildcard layout/*.tcl)
 # PNG of the drawn core for the datasheet, written from the GDS by KLayout
 layout-png: build/layout/sas_core.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/sas_core_layout.png
+
+# Schematic pictures for the documents, outside CI. rsvg-convert is in Debian's librsvg2-bin.
+# The picture is drawn at the given width and height in pixels, larger for the cell's array.
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematics/%.png)
+SCHEMATIC_SIZE := 1600 1120
+SCHEMATIC_SIZE_sas_cell := 3000 1650
+SCHEMATIC_SIZE_sas_core := 1600 800
+schematic-png: $(SCHEMATIC_PNGS)
+.NOTPARALLEL: $(SCHEMATIC_PNGS)
+doc/schematics/%.png: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/schematics doc/schematics $(HOME)/.xschem
+	@rm -f build/schematics/$*.svg
+	$(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg $(abspath build/schematics/$*.svg) $(or $(SCHEMATIC_SIZE_$*),$(SCHEMATIC_SIZE))' \
+	  $< > build/schematics/$*.log 2>&1
+	@test -s build/schematics/$*.svg || { tail -5 build/schematics/$*.log; echo "no SVG of $*"; exit 1; }
+	rsvg-convert -w $(firstword $(or $(SCHEMATIC_SIZE_$*),$(SCHEMATIC_SIZE))) -b white build/schematics/$*.svg -o $@
 
 symbols:
 	$(PYTHON) tools/symbol.py xschem

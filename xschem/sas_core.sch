@@ -26,7 +26,7 @@ C {devices/opin.sym} 960 90 0 0 {name=p19 lab=cmp}
 C {sas_cell.sym} 0 0 0 0 {name=xcell}
 C {devices/lab_pin.sym} 90 -90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 90 -70 0 1 {name=l2 lab=vss}
-C {devices/lab_wire.sym} 250 10 0 0 {name=l6 lab=stor}
+C {devices/lab_wire.sym} 290 10 0 0 {name=l6 lab=stor}
 T {serial cell} -70 160 0 0 0.2 0.2 {}
 C {sas_preamp.sym} 400 40 0 0 {name=xpre}
 C {devices/lab_pin.sym} 490 10 0 1 {name=l17 lab=vdd}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 890 70 0 1 {name=l25 lab=vss}
 T {StrongARM latch with its SR latch} 730 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -120 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l31 lab=vss}
-T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 360 -140 0 0 0.2 0.2 {}
+T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 400 -140 0 0 0.2 0.2 {}
 N -150 -90 -90 -90 {lab=ph_in}
 N -150 -70 -90 -70 {lab=ph_in_b}
 N -150 -50 -90 -50 {lab=ph_out}

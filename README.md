@@ -81,6 +81,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
     make crossings        # design benches at the crossings of the ranges, outside CI (doc/crossings.rst)
     make mismatch         # 30-seed runs of the step and the amplifier offset, outside CI (doc/mismatch.rst)
     make layout-png       # doc/sas_core_layout.png from the drawn core
+    make schematic-png    # doc/schematics/BLOCK.png from every schematic, outside CI (needs rsvg-convert)
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
