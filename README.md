@@ -89,6 +89,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
     make layout-png       # doc/sas_core_layout.png from the drawn core
     make flow             # sas_ctrl through the OpenROAD flow into build/flow, printing violations and slacks
     make flow-png         # doc/sas_ctrl_routed.png from the routed logic
+    make schematic-png    # doc/schematics/BLOCK.png from every schematic, outside CI (needs rsvg-convert)
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
