@@ -130,8 +130,8 @@ The plan of the channel was reviewed three times by reading and calculation befo
    * - 24
      - Exported from xschem, every schematic is a grid of devices joined only by net labels, with no wire, so a designer cannot read the circuit from it.
      - minor
-     - Each block to be redrawn with signal flow, supplies and matched pairs placed as a designer draws them, netlist unchanged.
-     - Not done yet (pending, ``schematics``).
+     - Every block is redrawn with wires, signal flow from left to right, vdd at the top and vss at the bottom, and matched pairs side by side.
+     - ``make netlist`` before and after the redraw gave identical files for all nine netlists (first line, the schematic's path, aside). ``make schematic-png`` writes ``doc/schematics/BLOCK.png``.
    * - 25
      - The amplifier's offset is said to cancel because ``stor`` samples the voltage across Rf, but no run showed how much of it still reaches ``stor``.
      - minor
