@@ -88,9 +88,15 @@ build/rtl/sas_ctrl_x%: rtl/sas_ctrl_cosim.sv rtl/sas_ctrl.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -P sas_ctrl_cosim.CHANNELS=$* -o $@ $^
 
-build/rtl/tb_sas_ctrl: tests/rtl/tb_sas_ctrl.sv rtl/sas_ctrl.sv
+build/rtl/tb_sas_ctrl: tests/rtl/tb_sas_ctrl.sv rtl/sas_ctrl.sv model/sas_model.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Real-number model of the channel under the same logic
+rtl: build/model/sas_channel_run
+build/model/sas_channel_run: model/sas_channel_run.sv model/sas_model.sv rtl/sas_ctrl.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 # Gate-level logic for the supply bench
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -124,6 +130,14 @@ CROSSING_BENCHES := loop tia_supply_step step_short offset cmp_supply_step switc
 crossings: netlist rtl
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings/runs | tee build/crossings/summary.txt
+
+# Model records outside CI at the three sign-off corners: the 200-point transfer curve and the ripple
+# sweep from block runs on the extracted core, then their plots (matplotlib); doc/model.rst holds the figures
+.PHONY: model-records
+model-records: netlist rtl layout
+	@mkdir -p build
+	signoff sim sweeps/model_records.toml model_records -j 3 --out build/model_records | tee build/model_records.txt
+	$(PYTHON) tools/model_plots.py build/model_records/spec/model_records doc
 
 # Tests, then every configuration in signoff/, then the open items
 test: all unit signoff

@@ -107,6 +107,34 @@ def extract(ramp, parts=tuple(name for name, _, _ in PARTS)):
     return steps, vstar, zeta
 
 
+def part_fits(ramp):
+    """(zeta, V*) of each part of the range that the ramp crosses, for the channel model.
+
+    A part with fewer than MIN_PART_SAMPLES shares is left out; a ramp that
+    crosses none raises StepError.
+    """
+    ramp = np.asarray(ramp, dtype=float)
+    if len(ramp) < MIN_SHARES or not np.all(np.isfinite(ramp)) or np.any(np.diff(ramp) >= 0):
+        raise StepError("the ramp is too short or does not decay at every share")
+    before, after = ramp[:-1], ramp[1:]
+    fits = {}
+    for name, bottom, top in PARTS:
+        inside = (before >= bottom) & (before < top)
+        if np.count_nonzero(inside) >= MIN_PART_SAMPLES:
+            fits[name] = fit_recurrence(before[inside], after[inside])
+    if not fits:
+        raise StepError("the ramp crosses no part of the range")
+    return fits
+
+
+def read_ramp(wave, timing, offset=0.38e-6, floor=0.005):
+    """V(n) share by share from a bench's waveform and timing files, down to floor volts."""
+    times, values = read_wave(wave)
+    start, cycle = read_timing(timing)
+    ramp = sample(times, values, start, cycle, offset)
+    return ramp[: np.argmax(ramp < floor)] if np.any(ramp < floor) else ramp
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Step (1-zeta)/zeta and V* of the serial cell")
     parser.add_argument("wave", help="wrdata file: time and stor - vcm")
@@ -126,10 +154,7 @@ def main(argv=None):
     wave = wave if wave.is_absolute() else folder / wave
     timing = timing if timing.is_absolute() else folder / timing
     try:
-        times, values = read_wave(wave)
-        start, cycle = read_timing(timing)
-        ramp = sample(times, values, start, cycle, arguments.offset)
-        ramp = ramp[: np.argmax(ramp < arguments.floor)] if np.any(ramp < arguments.floor) else ramp
+        ramp = read_ramp(wave, timing, arguments.offset, arguments.floor)
         steps, vstar, zeta = extract(ramp, arguments.parts)
     except StepError as error:
         print(f"step.py: {error}", file=sys.stderr)

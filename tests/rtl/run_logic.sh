@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Reset test and self-checking bench of sas_ctrl in Icarus, against an ideal cell
+# Reset test and self-checking bench of sas_ctrl around the real-number model, in Icarus
 set -euo pipefail
 log="${SIGNOFF_DIR:-.}/tb_sas_ctrl.log"
 make -s build/rtl/tb_sas_ctrl >&2
@@ -8,8 +8,5 @@ output=$(cat "$log")
 failures=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' <<<"$output")
 unknowns=$(sed -n 's/^unknown_outputs = \([0-9]\+\)$/\1/p' <<<"$output")
 [ -n "$failures" ] && [ -n "$unknowns" ] || { echo "the bench did not finish" >&2; exit 1; }
-
-# The bench runs against an ideal cell, so its failures are printed under
-# their own name until the real-number model stands in the cell's place.
-echo "ideal_cell_failures = $failures"
+echo "failures = $failures"
 echo "unknown_outputs = $unknowns"

@@ -1,0 +1,179 @@
+// Real-number model of the sasskinlog analog channel, driven by sas_ctrl.
+//
+// The amplifier turns the skin current into V0 = G x drive x Rt, the storage
+// capacitor holds it across the feedback resistor (so the amplifier's offset
+// drops out) with the sampling gain and the charge that Transfer adds once,
+// and every share multiplies the stored voltage by zeta and pulls it towards
+// V*. The latch compares it with the threshold at each strobe. Supply steps
+// reach the sample through a window table and the strobe through the supply
+// moved since stor was frozen. Every figure is read from a parameter file
+// written from block runs at one corner; the defaults are the ideal design.
+
+`timescale 1ns / 1ps
+
+module sas_model (
+    input  logic ph_in,
+    input  logic ph_out,
+    input  logic ph_ref,
+    input  logic ph_share,
+    input  logic ph_empty,
+    input  logic strobe,
+    output logic cmp
+);
+
+  localparam int WINDOW_POINTS = 16;
+
+  // Electrode and amplifier
+  real conductance = 5e-6;
+  real drive = 0.4;
+  real transimpedance = 25e3;
+
+  // Sample and Transfer: held = sample_gain x V0 + injection
+  real sample_gain = 1.0;
+  real injection = 0.0;
+
+  // Serial cell by part of the range: V(n+1) = zeta V(n) + (1 - zeta) V*
+  real middle_floor = 0.050;
+  real high_floor = 0.200;
+  real zeta_low = 50.0 / 51.0, zeta_middle = 50.0 / 51.0, zeta_high = 50.0 / 51.0;
+  real vstar_low = 0.0, vstar_middle = 0.0, vstar_high = 0.0;
+
+  // Comparator, referred to stor - vcm
+  real threshold = 0.016;
+  real offset = 0.0;
+  real strobe_supply_gain = 0.0;
+
+  // Sampled error per volt of supply step, against the step's time after in opens (ns)
+  int  window_points = 0;
+  real window_time[WINDOW_POINTS];
+  real window_gain[WINDOW_POINTS];
+
+  // State
+  real v0, held, stored;
+  real supply = 0.0, supply_at_hold = 0.0;
+  real in_opened = -1e9;
+  bit  holding = 1'b0;
+  real edge_time[$];
+  real edge_size[$];
+
+  initial cmp = 1'b0;
+
+  // Supply steps, relative to the nominal supply
+  task automatic supply_step(real size);
+    supply += size;
+    edge_time.push_back($realtime);
+    edge_size.push_back(size);
+    if (edge_time.size() > 8) begin
+      void'(edge_time.pop_front());
+      void'(edge_size.pop_front());
+    end
+  endtask
+
+  function automatic real window(real after_open);
+    if (window_points < 2 || after_open < window_time[0] || after_open > window_time[window_points-1])
+      return 0.0;
+    for (int i = 1; i < window_points; i++)
+      if (after_open <= window_time[i])
+        return window_gain[i-1] + (window_gain[i] - window_gain[i-1])
+               * (after_open - window_time[i-1]) / (window_time[i] - window_time[i-1]);
+    return 0.0;
+  endfunction
+
+  function automatic real share(real value);
+    if (value >= high_floor) return zeta_high * value + (1.0 - zeta_high) * vstar_high;
+    if (value >= middle_floor) return zeta_middle * value + (1.0 - zeta_middle) * vstar_middle;
+    return zeta_low * value + (1.0 - zeta_low) * vstar_low;
+  endfunction
+
+  function automatic real level_at_strobe();
+    return threshold + offset + strobe_supply_gain * (supply - supply_at_hold);
+  endfunction
+
+  // Code that the recurrence gives on a quiet supply, for the logic bench
+  function automatic int quiet_code();
+    real value;
+    int n;
+    value = share(sample_gain * conductance * drive * transimpedance + injection);
+    n = 0;
+    while (value > threshold + offset && n < 224) begin
+      value = share(value);
+      n++;
+    end
+    quiet_code = value > threshold + offset ? 255 : n;
+  endfunction
+
+  // Sample: the amplifier's V0 across its feedback resistor
+  always @(posedge ph_in) begin
+    holding = 1'b0;
+    v0 = conductance * drive * transimpedance;
+  end
+
+  always @(negedge ph_in) in_opened = $realtime;
+
+  always @(negedge ph_out) begin
+    held = sample_gain * v0 + injection;
+    stored = held;
+    supply_at_hold = supply;
+    holding = 1'b1;
+  end
+
+  // Transfer ends as ref closes: supply steps in the window land on the held charge
+  always @(posedge ph_ref) begin
+    if (holding) begin
+      foreach (edge_time[i]) stored += edge_size[i] * window(edge_time[i] - in_opened);
+    end
+  end
+
+  // Share, or back to Idle when empty closes with it
+  always @(posedge ph_share) begin
+    #1;
+    if (ph_empty) begin
+      holding = 1'b0;
+      stored  = 0.0;
+    end else if (holding) begin
+      stored = share(stored);
+    end
+  end
+
+  always @(posedge strobe) cmp <= #5 (stored > level_at_strobe());
+
+  // Parameters: one 'name value' a line, and 'window time_ns gain' lines in time order
+  task automatic load(string path);
+    int file, count;
+    logic [8*24-1:0] name;  // $fscanf's %s fills a vector, not a string, in Icarus
+    real value, gain;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "sas_model: cannot open %s", path);
+    window_points = 0;
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f", name, value);
+      if (count <= 0) continue;
+      if (count != 2) $fatal(1, "sas_model: cannot read '%s' in %s", name, path);
+      case (name)
+        "transimpedance": transimpedance = value;
+        "drive": drive = value;
+        "sample_gain": sample_gain = value;
+        "injection": injection = value;
+        "zeta_low": zeta_low = value;
+        "zeta_middle": zeta_middle = value;
+        "zeta_high": zeta_high = value;
+        "vstar_low": vstar_low = value;
+        "vstar_middle": vstar_middle = value;
+        "vstar_high": vstar_high = value;
+        "threshold": threshold = value;
+        "offset": offset = value;
+        "strobe_supply_gain": strobe_supply_gain = value;
+        "window": begin
+          if ($fscanf(file, "%f", gain) != 1 || window_points == WINDOW_POINTS)
+            $fatal(1, "sas_model: bad window line in %s", path);
+          window_time[window_points] = value;
+          window_gain[window_points] = gain;
+          window_points++;
+        end
+        default: $fatal(1, "sas_model: unknown parameter '%s' in %s", name, path);
+      endcase
+    end
+    $fclose(file);
+  endtask
+
+endmodule

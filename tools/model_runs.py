@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Block runs at one corner, the real-number model's parameters from them, then the model's conversions.
+
+'bench' prints the model's conformance at 2, 5, 10, 20 and 50 uS and its agreement with two transistor
+conversions; 'records' writes the 200-point transfer curve and the ripple sweep into the run folder.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_runs  # noqa: E402
+import conformance  # noqa: E402
+import step  # noqa: E402
+
+MODEL = "build/model/sas_channel_run"
+FRONT_DECK = "benches/model_front.sp"
+STEP_DECK = "benches/step.sp"
+OFFSET_DECK = "benches/offset.sp"
+STROBE_DECK = "benches/cmp_supply_step.sp"
+
+CONFORMANCE_SIEMENS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6)
+AGREEMENT_SIEMENS = (2e-6, 5e-6)
+
+# Threshold of the channel, vth less vcm at their sources
+THRESHOLD = 0.016
+
+# Supply step of the front and comparator benches, V
+SUPPLY_STEP = 0.050
+
+# Times of the front's supply steps after in opens, ns; out opens at +100 and ref closes at +250
+STEP_TIMES = {"m450": -450, "m150": -150, "m50": -50, "p50": 50, "p150": 150}
+OUT_OPENS_NS = 100
+REF_CLOSES_NS = 250
+SETTLED_NS = -950
+
+# Records
+CURVE_POINTS = 200
+CURVE_SIEMENS = (1e-6, 60e-6)
+FIT_SIEMENS = (2e-6, 50e-6)
+RIPPLE_SIEMENS = (2e-6, 5e-6)
+RIPPLE_PHASES_NS = range(0, 1000, 10)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+RUN_LINE = re.compile(r"^run (\d+) conductance (\S+) ripple (\d) phase (\S+) code (\d+)$", re.MULTILINE)
+
+
+class ModelError(Exception):
+    pass
+
+
+def echoed(log, names):
+    """The named 'name = value' figures of a log, each exactly once and finite."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        if name in names:
+            if name in found:
+                raise ModelError(f"'{name}' is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise ModelError(f"{name} reads '{value}'") from None
+            if not math.isfinite(found[name]):
+                raise ModelError(f"{name} reads '{value}'")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} in the log")
+    return found
+
+
+def parameters(front, fits, offset_mv, strobe):
+    """Model parameters from the block runs' figures.
+
+    front: transimpedance, drive and the held V0 of the front deck, in ohm and V.
+    fits: (zeta, V*) by part of the range, from the step ramp.
+    offset_mv: the comparator's offset against vth in the conversion's strobe pattern.
+    strobe: error_rise_mv and error_fall_mv of the comparator 50 ns after a +-50 mV supply edge.
+    """
+    quiet = {2e-6: front["held_q2"], 5e-6: front["held_q5"], 50e-6: front["held_q50"]}
+    ideal = {g: g * front["drive"] * front["transimpedance"] for g in quiet}
+    gain, injection = np.polyfit(list(ideal.values()), list(quiet.values()), 1)
+    if not 0.9 < gain < 1.1:
+        raise ModelError(f"the sampling gain is {gain:.4f}")
+
+    # The comparator's bench moves the supply by the full step after stor is frozen
+    strobe_gain = (strobe["error_rise_mv"] - strobe["error_fall_mv"]) * 1e-3 / (2 * SUPPLY_STEP)
+
+    # Window: sampled error per volt of step. A step after out opens also moves stor, which the
+    # model adds at the strobe, so that part is taken out of the window here.
+    window = [(SETTLED_NS, 0.0)]
+    for name, time in STEP_TIMES.items():
+        gain_here = (front[f"held_{name}"] - front["held_qh"]) / SUPPLY_STEP
+        if time > OUT_OPENS_NS:
+            gain_here += strobe_gain
+        window.append((time, gain_here))
+    window += [(REF_CLOSES_NS, window[-1][1]), (REF_CLOSES_NS + 1, 0.0)]
+
+    values = {"transimpedance": front["transimpedance"], "drive": front["drive"],
+              "sample_gain": gain, "injection": injection,
+              "threshold": THRESHOLD, "offset": offset_mv * 1e-3, "strobe_supply_gain": strobe_gain}
+    if "low" not in fits:
+        raise ModelError("the step ramp has no low part")
+    fits = {"middle": fits["low"], **fits}
+    fits = {"high": fits["middle"], **fits}
+    for part in ("low", "middle", "high"):
+        values[f"zeta_{part}"], values[f"vstar_{part}"] = fits[part]
+    return values, window
+
+
+def parameter_text(values, window):
+    lines = [f"{name} {value:.9g}" for name, value in values.items()]
+    lines += [f"window {time:g} {gain:.9g}" for time, gain in window]
+    return "\n".join(lines) + "\n"
+
+
+def with_kit(text, header, netlist, pdk):
+    """A deck with the corner's header, the cells and the kit's standard cells ahead of its body."""
+    title, body = text.split("\n", 1)
+    body = "\n".join(line for line in body.splitlines()
+                     if not re.match(r"\.include\s+\S*sky130_fd_sc_hd\.spice", line, re.IGNORECASE))
+    return "\n".join([title, f".include {header}", f".include {netlist}",
+                      f".include {Path(pdk, channel_runs.KIT_CELLS)}", body, ""])
+
+
+def block_runs(root, folder, header, netlist, pdk):
+    def run(name, deck):
+        text = with_kit(Path(root, deck).read_text(), header, netlist, pdk)
+        return channel_runs.simulate(folder, "block", name, text)
+
+    front = echoed(run("front", FRONT_DECK),
+                   ["drive", "transimpedance", "held_q2", "held_q5", "held_q50", "held_qh"]
+                   + [f"held_{name}" for name in STEP_TIMES])
+    run("step", STEP_DECK)
+    try:
+        fits = step.part_fits(step.read_ramp(Path(folder, "step.dat"), Path(folder, "step.timing")))
+    except step.StepError as error:
+        raise ModelError(f"step ramp: {error}") from None
+    offset_mv = echoed(run("offset", OFFSET_DECK), ["offset_mv"])["offset_mv"]
+    strobe = echoed(run("strobe", STROBE_DECK), ["error_rise_mv", "error_fall_mv"])
+    return parameters(front, fits, offset_mv, strobe)
+
+
+def run_model(root, folder, parameter_file, runs):
+    """Codes of the model for (conductance, ripple, phase_ns) runs, in order."""
+    model = Path(root, MODEL)
+    if not model.is_file():
+        raise ModelError(f"no {MODEL}; run make rtl")
+    run_file = Path(folder, "model_runs.txt")
+    run_file.write_text("".join(f"{g:.9g} {int(ripple)} {phase:g}\n" for g, ripple, phase in runs))
+    result = subprocess.run(["vvp", "-n", str(model), f"+params={parameter_file}", f"+runs={run_file}"],
+                            cwd=folder, capture_output=True, text=True)
+    Path(folder, "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise ModelError("the model run failed (model.log)")
+    lines = RUN_LINE.findall(result.stdout)
+    if [int(index) for index, *_ in lines] != list(range(len(runs))):
+        raise ModelError(f"the model printed {len(lines)} codes for {len(runs)} runs")
+    return [int(code) for *_, code in lines]
+
+
+def transistor_codes(root, folder, header, netlist, pdk):
+    link = Path(folder, channel_runs.LINK)
+    if not link.is_symlink():
+        link.symlink_to(Path(root).resolve())
+    codes = {}
+    for conductance in AGREEMENT_SIEMENS:
+        text = channel_runs.deck(root, header, netlist, pdk, {"g": conductance})
+        log = channel_runs.simulate(folder, "channel", f"{conductance * 1e6:g}", text)
+        codes[conductance] = channel_runs.read_code(log)
+    return codes
+
+
+def agreement(model, transistors):
+    """Worst distance between model and transistor codes at the same conductances."""
+    if set(model) != set(transistors) or not model:
+        raise ModelError("model and transistor codes are not at the same conductances")
+    return max(abs(model[g] - transistors[g]) for g in model)
+
+
+def bench(root, folder, parameter_file, header, netlist, pdk):
+    codes = run_model(root, folder, parameter_file, [(g, 0, 0) for g in CONFORMANCE_SIEMENS])
+    worst, step_pct, _ = conformance.fit(CONFORMANCE_SIEMENS, codes)
+    model = dict(zip(CONFORMANCE_SIEMENS, codes))
+    transistors = transistor_codes(root, folder, header, netlist, pdk)
+    figures = {f"model_code_{g * 1e6:g}": code for g, code in model.items()}
+    figures |= {f"channel_code_{g * 1e6:g}": code for g, code in transistors.items()}
+    figures |= {"conformance_codes": worst, "fit_step_pct": step_pct,
+                "agreement_codes": agreement({g: model[g] for g in transistors}, transistors)}
+    return figures
+
+
+def records(root, folder, parameter_file):
+    """Transfer curve and ripple sweep, written as CSV files into the run folder."""
+    curve = np.geomspace(*CURVE_SIEMENS, CURVE_POINTS)
+    codes = run_model(root, folder, parameter_file, [(g, 0, 0) for g in curve])
+    inside = (curve >= FIT_SIEMENS[0] * 0.999) & (curve <= FIT_SIEMENS[1] * 1.001)
+    worst, step_pct, intercept = conformance.fit(curve[inside], np.array(codes)[inside])
+    slope = 1 / math.log1p(step_pct / 100)
+    with open(Path(folder, "transfer.csv"), "w") as out:
+        out.write("conductance_us,code,fit_code\n")
+        for g, code in zip(curve, codes):
+            out.write(f"{g * 1e6:.5f},{code},{intercept + slope * math.log(g):.4f}\n")
+
+    runs = [(g, 0, 0) for g in RIPPLE_SIEMENS] + [(g, 1, phase) for g in RIPPLE_SIEMENS for phase in RIPPLE_PHASES_NS]
+    sweep = run_model(root, folder, parameter_file, runs)
+    quiet = dict(zip(RIPPLE_SIEMENS, sweep))
+    shifts = {g: [] for g in RIPPLE_SIEMENS}
+    with open(Path(folder, "ripple.csv"), "w") as out:
+        out.write("conductance_us,phase_ns,code,shift\n")
+        for (g, _, phase), code in zip(runs[len(RIPPLE_SIEMENS):], sweep[len(RIPPLE_SIEMENS):]):
+            shifts[g].append(code - quiet[g])
+            out.write(f"{g * 1e6:g},{phase:g},{code},{code - quiet[g]}\n")
+    figures = {"transfer_conformance_codes": worst, "transfer_step_pct": step_pct}
+    for g in RIPPLE_SIEMENS:
+        figures[f"ripple_shift_{g * 1e6:g}_max"] = max(shifts[g])
+        figures[f"ripple_shift_{g * 1e6:g}_min"] = min(shifts[g])
+    return figures
+
+
+def main(mode):
+    root = Path.cwd()
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    pdk = os.environ["PDK_ROOT"]
+    try:
+        values, window = block_runs(root, folder, header, netlist, pdk)
+        parameter_file = Path(folder, "model.params")
+        parameter_file.write_text(parameter_text(values, window))
+        if mode == "bench":
+            figures = bench(root, folder, parameter_file, header, netlist, pdk)
+        elif mode == "records":
+            figures = records(root, folder, parameter_file)
+        else:
+            raise ModelError(f"unknown mode {mode}")
+    except (ModelError, conformance.ConformanceError, RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"param_{name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "bench"))
