@@ -22,25 +22,25 @@ def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3):
     return figures
 
 
-STROBE = {"error_rise_mv": -0.34, "error_fall_mv": 0.33}
+STROBE = {"threshold_mv": -0.3, "error_rise_mv": -0.34, "error_fall_mv": 0.33}
 
 
 def test_sampling_gain_and_injection():
-    values, _ = model_runs.parameters(front(), FITS, -0.3, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE)
     assert values["sample_gain"] == pytest.approx(0.99, abs=1e-9)
     assert values["injection"] == pytest.approx(0.3e-3, abs=1e-9)
     assert values["offset"] == pytest.approx(-0.3e-3)
 
 
 def test_strobe_gain_follows_the_sign_of_the_edge():
-    values, _ = model_runs.parameters(front(), FITS, 0.0, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE)
     assert values["strobe_supply_gain"] == pytest.approx(-0.0067)
-    swapped = {"error_rise_mv": 0.33, "error_fall_mv": -0.34}
-    assert model_runs.parameters(front(), FITS, 0.0, swapped)[0]["strobe_supply_gain"] == pytest.approx(0.0067)
+    swapped = {"threshold_mv": -0.3, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
+    assert model_runs.parameters(front(), FITS, swapped)[0]["strobe_supply_gain"] == pytest.approx(0.0067)
 
 
 def test_window_gains_by_time_and_sign():
-    _, window = model_runs.parameters(front(), FITS, 0.0, STROBE)
+    _, window = model_runs.parameters(front(), FITS, STROBE)
     gains = dict(window)
     assert gains[-950] == 0.0 and gains[251] == 0.0
     assert gains[-50] == pytest.approx(0.001)
@@ -51,15 +51,15 @@ def test_window_gains_by_time_and_sign():
 
 
 def test_parts_fall_back_to_the_part_below():
-    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, 0.0, STROBE)
+    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, STROBE)
     assert values["zeta_middle"] == values["zeta_high"] == 0.98
     with pytest.raises(model_runs.ModelError):
-        model_runs.parameters(front(), {"high": (0.98, 0.0)}, 0.0, STROBE)
+        model_runs.parameters(front(), {"high": (0.98, 0.0)}, STROBE)
 
 
 def test_a_wild_sampling_gain_fails():
     with pytest.raises(model_runs.ModelError, match="gain"):
-        model_runs.parameters(front(gain=2.0), FITS, 0.0, STROBE)
+        model_runs.parameters(front(gain=2.0), FITS, STROBE)
 
 
 def test_echoed_figures():

@@ -22,7 +22,6 @@ import step  # noqa: E402
 MODEL = "build/model/sas_channel_run"
 FRONT_DECK = "benches/model_front.sp"
 STEP_DECK = "benches/step.sp"
-OFFSET_DECK = "benches/offset.sp"
 STROBE_DECK = "benches/cmp_supply_step.sp"
 
 CONFORMANCE_SIEMENS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6)
@@ -74,13 +73,14 @@ def echoed(log, names):
     return found
 
 
-def parameters(front, fits, offset_mv, strobe):
+def parameters(front, fits, strobe):
     """Model parameters from the block runs' figures.
 
     front: transimpedance, drive and the held V0 of the front deck, in ohm and V.
     fits: (zeta, V*) by part of the range, from the step ramp.
-    offset_mv: the comparator's offset against vth in the conversion's strobe pattern.
-    strobe: error_rise_mv and error_fall_mv of the comparator 50 ns after a +-50 mV supply edge.
+    strobe: from the comparator deck, with stor floating as it does at a strobe in a conversion,
+    threshold_mv (against vth, on a steady supply), and error_rise_mv and error_fall_mv 50 ns
+    after a +-50 mV supply edge.
     """
     quiet = {2e-6: front["held_q2"], 5e-6: front["held_q5"], 50e-6: front["held_q50"]}
     ideal = {g: g * front["drive"] * front["transimpedance"] for g in quiet}
@@ -103,7 +103,7 @@ def parameters(front, fits, offset_mv, strobe):
 
     values = {"transimpedance": front["transimpedance"], "drive": front["drive"],
               "sample_gain": gain, "injection": injection,
-              "threshold": THRESHOLD, "offset": offset_mv * 1e-3, "strobe_supply_gain": strobe_gain}
+              "threshold": THRESHOLD, "offset": strobe["threshold_mv"] * 1e-3, "strobe_supply_gain": strobe_gain}
     if "low" not in fits:
         raise ModelError("the step ramp has no low part")
     fits = {"middle": fits["low"], **fits}
@@ -141,9 +141,8 @@ def block_runs(root, folder, header, netlist, pdk):
         fits = step.part_fits(step.read_ramp(Path(folder, "step.dat"), Path(folder, "step.timing")))
     except step.StepError as error:
         raise ModelError(f"step ramp: {error}") from None
-    offset_mv = echoed(run("offset", OFFSET_DECK), ["offset_mv"])["offset_mv"]
-    strobe = echoed(run("strobe", STROBE_DECK), ["error_rise_mv", "error_fall_mv"])
-    return parameters(front, fits, offset_mv, strobe)
+    strobe = echoed(run("strobe", STROBE_DECK), ["threshold_mv", "error_rise_mv", "error_fall_mv"])
+    return parameters(front, fits, strobe)
 
 
 def run_model(root, folder, parameter_file, runs):
