@@ -159,3 +159,18 @@ Coupling of stor to vdd on the extracted core
 ---------------------------------------------
 
 ``stor_vdd`` reads 21.1 fF at tt on the extracted core against 11.6 fF on the schematic, and the ripple row went from 1, 2 and 2 codes to 3, 3 and 4. The extraction adds 3.2 fF of wiring from ``stor`` to vdd, 3.3 fF to the preamplifier's filtered supply and some through the drivers' nets. No fix is in place, and the row stays pending.
+
+Model one code low
+------------------
+
+The first model bench at tt gave 10 and 55 at 2 and 5 uS against 11 and 56 from the transistor channel. The model took its threshold offset from the ``offset`` bench, where ``out`` stays closed and a source holds ``stor`` through the decision, so the latch's kick back onto the input is absorbed (+0.003 mV). In a conversion ``stor`` floats at every strobe. The comparator deck ``cmp_supply_step`` opens ``out`` before its strobe and finds the threshold at -0.31 mV, and with that figure the model gives 11, 56, 90, 125 and 171, matching the transistor codes at 2, 5 and 50 uS. The model now takes its threshold from that deck.
+
+Measures on expressions in the model's front deck
+-------------------------------------------------
+
+The first front deck measured ``find v(a) - v(b)`` directly and, in a second try, inside a ``foreach`` loop. ngspice rejects the first ("bad syntax of WHEN") and fails the second silently, printing empty figures while ngspice still exits with 0. Each difference is now its own vector made with ``let`` before the measure, and ``tools/model_runs.py`` fails on any missing or empty figure.
+
+Icarus and the reset test
+-------------------------
+
+Around the model, the reset test reported an unknown output after a reset in the middle of a conversion while every output it printed was 0 or 1. Icarus 13's ``$isunknown`` of the concatenated outputs returned true there. The test now reads the reduction XOR of the outputs, which is x for any unknown or floating bit, and it still counts three unknowns when a copy of the logic resets ``ph_in`` to x.

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import step  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -70,6 +74,36 @@ def main():
     figure.suptitle("Model code shift, 50 mVpp 1 MHz supply ripple")
     figure.tight_layout()
     figure.savefig(arguments.out / "model_ripple.png", dpi=90)
+
+    # Step over the range: each part's fit of V(n+1) = zeta V(n) + (1 - zeta) V*, as the step row reads it
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        folder = arguments.runs / corner
+        try:
+            ramp = step.read_ramp(folder / "step.dat", folder / "step.timing")
+            fits = step.part_fits(ramp)
+        except step.StepError as error:
+            raise SystemExit(f"model_plots.py: {corner}: {error}") from None
+        levels, steps = [], []
+        for name, bottom, top in step.PARTS:
+            if name in fits:
+                zeta, _ = fits[name]
+                ends = [max(bottom, ramp.min()), min(top, ramp.max())]
+                levels += [1e3 * ends[0], 1e3 * ends[1], np.nan]
+                steps += [100 * (1 - zeta) / zeta] * 2 + [np.nan]
+        axis.plot(levels, steps, linewidth=2.5, label=corner)
+    axis.axhline(1.94, color="grey", linestyle="--")
+    axis.axhline(2.06, color="grey", linestyle="--")
+    axis.set_xscale("log")
+    axis.set_xticks([20, 50, 100, 200, 500], ["20", "50", "100", "200", "500"])
+    axis.minorticks_off()
+    axis.set_xlabel("stor - vcm (mV)")
+    axis.set_ylabel("step (%)")
+    axis.set_title("Step of the extracted cell, each part of the range")
+    axis.legend(loc="center left")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.out / "step_range.png", dpi=90)
     return 0
 
 
