@@ -100,3 +100,34 @@ These benches have no row of the specification. They are run while designing wit
 ``stor`` spans 17.2 to 39.5 fF over all corners, which is +-11 fF about its centre. The climb to 39.5 fF at ss_cold comes at 1.41 V, where the follower nears triode. The comparator's supply-step error misses its budget at every corner and is on the pending list, as is the coupling of ``stor`` to vdd, which the larger p devices of the low-threshold ``out`` gates raised by about 2 fF. ``cell_supply_step`` puts a 50 mV edge at the start of ``share``, the pause, ``empty`` or the last pause of the second cycle and compares ``stor`` and ``bot`` at the next strobe with a run on a steady supply. With the low-threshold ``ref`` gates ``bot`` is held within 0.12 mV at every corner, and what is left is on ``stor``.
 
 The channel starts from a dead supply within the 10 us ramp. The 47 nF of the electrode model is a different matter: it starts uncharged and must reach 0.4 V through the amplifier, whose output current limits the charging, so V0 takes about a millisecond to settle. The whole-channel ``powerup`` runs therefore leave the skin capacitance out, and ``powerup_tia`` measures the electrode's settling on the amplifier alone.
+
+Ceiling and repeated conversions
+--------------------------------
+
+Two more design benches ran with ``signoff sim signoff/sasskinlog.toml BENCH --corner tt,ss_cold,ff_hot`` on commit 6c236f2, the amplifier from its schematic and ``sas_core`` from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``tia_ceiling``
+     - conductance at which the skin current falls 2 % short, with V0 there (DC, amplifier alone)
+     - 74.5 uS, 744 mV
+     - 60.0 uS, 660 mV
+     - 79.7 uS, 702 mV
+   * - ``back_to_back``
+     - V0 held at the eighth of eight back-to-back 2 uS conversions against the first
+     - -0.097 %
+     - -0.039 %
+     - -0.056 %
+   * - ``back_to_back``
+     - V0 held at the second of two back-to-back 50 uS conversions against the first
+     - -0.002 %
+     - -0.0004 %
+     - -0.001 %
+
+The ceiling is where the amplifier runs out of output headroom or current, so the code stops following the conductance. At ss_cold, where the resistor is highest, it is 60 uS, still above the 50 uS end of the range. The loss of repeated conversions is well under the 0.1 % a conversion that the plan estimated from the skin capacitance's 47 us recovery, at most 0.05 code after eight conversions at 2 uS. Why the run gives less than the estimate was not traced.

@@ -26,7 +26,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A strobe on the edge that closes ``empty`` sees a 1.3 to 2 mV kick on ``bot`` and ``stor`` near the threshold.
      - serious
      - The strobe rises on the falling edge of the pause after Share and the decision is registered before ``empty`` closes. vcm is decoupled in the core.
-     - ``tests/rtl/tb_sas_ctrl.sv`` asserts the strobe's place; ``offset`` and ``conversion`` benches.
+     - ``tests/rtl/tb_sas_ctrl.sv`` asserts the strobe's place, the phase order of every cycle, a strobe in the pause before each closing of ``empty`` and ``cmp`` settled a quarter clock before that edge registers it; ``offset`` and ``conversion`` benches.
    * - 4
      - At ss_cold the resistor is 11% high, so 50 uS needs the amplifier output at 1.41 V while sourcing 22 uA.
      - serious
@@ -36,12 +36,12 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The ripple bench opened ``in`` on a 50 mV supply edge, where a Miller output follows vdd.
      - serious
      - Charge-freezing edges keep half a clock from the logic's and the ripple's edges; the amplifier's sampled error 50 ns after an edge is budgeted at 0.2 mV.
-     - ``ripple`` bench at every corner; ``tia_supply_step`` design bench.
+     - ``ripple`` bench at every corner; ``tia_supply_step`` design bench; the model's ripple sweep over the phase of the ripple in 10 ns steps (``make model-records``, ``doc/model.rst``).
    * - 6
      - A charge left on ``stor`` each cycle is multiplied by 51 (V* = 51 e), and a pure geometric fit cannot see it.
      - serious
      - V* under 0.2 mV at every corner; the step extraction fits V* + A zeta^n and reports V*.
-     - ``step`` bench prints ``vstar_mv``; ``tests/test_step.py``. The model's per-cycle term is not built yet.
+     - ``step`` bench prints ``vstar_mv``; ``tests/test_step.py``. The model carries V* of each part of the range as its per-cycle term, from the same deck at each corner, and ``model_agreement`` holds it to the transistors within one code (``doc/model.rst``).
    * - 7
      - The Cp_dose allowance was six times too loose: 1 fF on ``dose`` is 2.3% of the step, and the channel charge of ``share`` acts as extra dosing capacitance.
      - serious
@@ -66,7 +66,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - 255 needs V0 near 1.5 V, beyond the amplifier's swing, so the over-range path never runs on transistors.
      - minor
      - The datasheet states the usable ceiling; the logic bench runs the 224-cycle path.
-     - ``tests/rtl/tb_sas_ctrl.sv`` runs it against an ideal cell. The ``over_range`` bench runs the whole channel on transistors with vth 30 mV below vcm, and the project's own row ``over_range`` holds its code at exactly 255 at tt (met). The datasheet is not written yet (pending).
+     - ``tests/rtl/tb_sas_ctrl.sv`` runs it around the model with the model's threshold below vcm. The ``over_range`` bench runs the whole channel on transistors with vth 30 mV below vcm, and the project's own row ``over_range`` holds its code at exactly 255 at tt (met). The ``tia_ceiling`` design bench finds the ceiling (60.0 uS at ss_cold, 74.5 uS at tt), which ``doc/datasheet.rst`` states.
    * - 12
      - Figures of the plan were off (conversion time at 50 uS, a V0 error sum, the MIM mismatch line).
      - minor
@@ -101,7 +101,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - Back-to-back conversions in the ripple bench each take 44 fC from the skin capacitance, so the tenth reads 0.19 code low.
      - serious
      - Each conversion of the ripple bench is its own channel from its own operating point.
-     - ``ripple`` bench. The datasheet's statement of the repeated-conversion gain error is pending.
+     - ``ripple`` bench. The ``back_to_back`` design bench measures the gain error of repeated conversions (-0.097 % for the eighth of eight 2 uS conversions at tt), which ``doc/datasheet.rst`` states.
    * - 19
      - Starts 71 clocks apart cut a slow 2 uS conversion short.
      - serious

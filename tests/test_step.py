@@ -201,3 +201,43 @@ def test_high_part_alone_sees_a_wrong_base():
 def test_high_part_alone_fails_on_a_ramp_below_it():
     with pytest.raises(step.StepError):
         step.extract(ramp(50 / 51, top=0.19), ("high",))
+
+
+# Fits by part for the channel model
+def test_part_fits_give_each_part_its_own_base():
+    fits = step.part_fits(two_part_ramp(1.96, 2.05, corner=0.120))
+    assert 100 * (1 - fits["high"][0]) / fits["high"][0] == pytest.approx(1.96, abs=2e-3)
+    assert 100 * (1 - fits["low"][0]) / fits["low"][0] == pytest.approx(2.05, abs=2e-3)
+
+
+def test_part_fits_recover_the_residue_of_each_part():
+    fits = step.part_fits(ramp(50 / 51, vstar=-0.8e-3))
+    for zeta, vstar in fits.values():
+        assert zeta == pytest.approx(50 / 51, abs=1e-6)
+        assert vstar == pytest.approx(-0.8e-3, abs=5e-6)
+
+
+def test_part_fits_leave_out_a_part_the_ramp_misses():
+    fits = step.part_fits(ramp(50 / 51, top=0.150))
+    assert set(fits) == {"middle", "low"}
+
+
+@pytest.mark.parametrize("values", [[], [0.5, 0.4], list(ramp(50 / 51))[::-1],
+                                    list(ramp(50 / 51)[:-1]) + [float("nan")]])
+def test_part_fits_fail_on_short_rising_or_garbled_ramps(values):
+    with pytest.raises(step.StepError):
+        step.part_fits(values)
+
+
+def test_read_ramp_samples_each_cycle_and_stops_at_the_floor(tmp_path):
+    cycle, start = 400e-9, 1.5e-6
+    times = np.arange(0, start + 60 * cycle, 10e-9)
+    shares = np.floor((times - start) / cycle) + 1
+    values = np.where(times < start, 0.1, 0.1 * (50 / 51) ** np.clip(shares, 0, None))
+    (tmp_path / "wave.dat").write_text("".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(times, values)))
+    (tmp_path / "timing").write_text(f"{start} {cycle}\n")
+    ramp_read = step.read_ramp(tmp_path / "wave.dat", tmp_path / "timing", floor=0.05)
+    assert ramp_read[0] == pytest.approx(0.1 * 50 / 51, rel=1e-6)
+    assert ramp_read[1] / ramp_read[0] == pytest.approx(50 / 51, rel=1e-6)
+    # 0.1 V x (50/51)^35 is 50.003 mV, the last share above the floor
+    assert ramp_read.min() >= 0.05 and len(ramp_read) == 35

@@ -1,0 +1,370 @@
+sasskinlog datasheet
+====================
+
+sasskinlog measures skin conductance from 2 to 50 uS as an 8-bit logarithmic code, 2.00 % of conductance a step. A transimpedance amplifier holds the electrode at vcm and turns the skin current into V0 = G x 0.4 V x 25 kOhm (20 to 500 mV). A 2.00 pF storage capacitor samples V0 across the feedback resistor, so the amplifier's offset drops out. A 40 fF dosing capacitor then shares the stored charge and is emptied to vcm, once every 400 ns, and the comparator counts the shares until the stored voltage falls below the 16 mV threshold. Each share multiplies the voltage by 50/51, so the code is
+
+    N = floor( ln(V0 / 16 mV) / ln(51/50) )
+
+which gives 11, 57 and 173 at 2, 5 and 50 uS. The channel is built in SKY130 with 1.8 V devices. The analog blocks are transistor-level schematics, the core (cell, switches, preamplifier and latch) is drawn in Magic, and the control is synthesisable SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+   far electrode (vcm - 0.4 V)
+        |  1 kOhm + (1/G || 47 nF)
+   elec +----+----------- Rf 25 kOhm ----------+
+             |          sas_tia                |
+             +--[-]                            |
+        vcm ----[+]>---------------------------+---- tia_out
+             |                                 |
+             in                               out
+             |                                 |
+            bot ====== 50 x 40 fF storage ==== stor --share-- dose --empty-- vcm
+             |                                 |        40 fF dosing
+            ref -- vcm                         |
+                            vth --[ sas_preamp ]+
+                                  [ sas_latch  ]<-- strobe
+                                        |
+                                       cmp --> sas_ctrl --> code[7:0], eoc, busy
+                                                  |
+              ph_in, ph_out, ph_ref, ph_share, ph_empty, strobe (a kit buffer and inverter for each switch)
+
+.. image:: schematics/sasskinlog.png
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, shared with the chip's logic
+   * - ``elec``
+     - analog
+     - electrode pin, held at vcm by the amplifier; the skin current flows out of it
+   * - ``vcm``
+     - analog in
+     - 0.850 V common mode, driven through 1 kOhm
+   * - ``vth``
+     - analog in
+     - 0.866 V threshold, driven through 1 kOhm; ``vth - vcm`` is the 16 mV end of the count
+   * - ``ibias``
+     - analog in
+     - 10 uA into the amplifier's bias diode
+   * - ``clk``
+     - in
+     - 10 MHz clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``start``
+     - in
+     - start of conversion, taken on a rising clock edge while the channel is idle and ignored while busy
+   * - ``code[7:0]``
+     - out
+     - result, held until the next conversion ends; 255 is over-range
+   * - ``eoc``
+     - out
+     - one-clock pulse as ``code`` is updated
+   * - ``busy``
+     - out
+     - conversion under way
+
+Inside the channel the six phases ``ph_in``, ``ph_out``, ``ph_ref``, ``ph_share``, ``ph_empty`` and ``strobe`` run from ``sas_ctrl`` to the analog top, and ``cmp`` (high while ``stor`` lies above ``vth``) runs back.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - -20 to 70 C
+   * - clock
+     - 10 MHz, 1 ns edges
+   * - skin conductance
+     - 2 to 50 uS, with 1 kOhm in series, 47 nF across the skin and 10 pF on the pin
+   * - supply ripple
+     - 50 mVpp at 1 MHz, square with 1 ns edges, locked to the clock
+
+Sign-off runs at three corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+Conversion sequence and timing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Closed switches
+   * - Idle
+     - any
+     - ``ref``, ``share``, ``empty`` (``stor``, ``dose`` and ``bot`` at vcm)
+   * - Sample
+     - 10
+     - ``in``, ``out``, ``empty``
+   * - Transfer
+     - 3
+     - ``in`` opens, then ``out``, then ``ref`` closes
+   * - Share
+     - 1
+     - ``ref``, ``share``
+   * - Pause
+     - 1
+     - ``ref``; the strobe rises on the falling clock edge
+   * - Empty
+     - 1
+     - ``ref``, ``empty``
+   * - Pause
+     - 1
+     - ``ref``
+
+The decision of each strobe is registered on the rising edge that closes ``empty``. A strobe that finds ``stor`` above the threshold counts one code, and the first that finds it below ends the conversion. No switch closes on the edge on which another switch of its node opens, and the openings of ``in`` and ``out`` and the strobe sit on falling clock edges, half a clock from the edges on which the logic switches. A conversion that reaches 224 cycles returns 255.
+
+From the clock edge that takes ``start`` to ``eoc``, a conversion of code N takes
+
+    t = 1.5 us + 0.4 us x N
+
+so 5.9 us at code 11, 24.3 us at code 57, 70.7 us at code 173 and 90.7 us for an over-range result, which ends after 224 cycles (``tools/channel_runs.py`` checks the transistor channel's conversion time against this in the ``supply`` bench).
+
+The usable ceiling is set by the amplifier, which must source G x 0.4 V at an output of vcm + V0. The ``tia_ceiling`` design bench (DC, amplifier schematic, commit 6c236f2) finds the conductance at which the skin current falls 2 % (one code) short: 74.5 uS at tt, 60.0 uS at ss_cold and 79.7 uS at ff_hot, with V0 of 744, 660 and 702 mV. Every corner covers the 2 to 50 uS range. Above the ceiling the code stops rising near the ideal code of the ceiling (193, 182 and 197), so 255 comes only from a comparator that never decides, which the ``over_range`` row shows with ``vth`` below ``vcm``.
+
+Power-up
+--------
+
+The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us and starts a conversion at 5 uS 1, 3 and 20 us after the ramp. Each gives the same code as a start from a settled operating point at ss_cold and ff_hot (schematic, commit a889cae, ``doc/design_benches.rst``). The electrode model's 47 nF starts uncharged, and the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``). The first valid conversion therefore comes about 1.2 ms after power-up with a real electrode attached, and 11 us after the supply starts to rise with the skin capacitance already charged.
+
+Results
+-------
+
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI cd4d2de" is the ``.ci/run`` of a clean clone of commit cd4d2de (``doc/cpu.rst``). The circuits and benches of those rows have not changed since, and the schematics redrawn later give the same netlists. Figures in bold miss their limit and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 12 12 26
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source and run
+   * - codes at 2, 5, 50 uS
+     - 11, 57, 173 ideal
+     - 11, 56, 171
+     - 16, 62, 181
+     - 7, 50, 163
+     - extracted core, CI cd4d2de
+   * - ``codes_typical``, worst distance from ideal
+     - 3 codes, tt
+     - 2
+     -
+     -
+     - extracted core, CI cd4d2de
+   * - ``code_span``, 5 uS minus 2 uS
+     - 43 to 49
+     - 45
+     - 46
+     - 43
+     - extracted core, CI cd4d2de
+   * - ``span_upper``, 50 uS minus 5 uS
+     - 111 to 121
+     - 115
+     - 119
+     - 113
+     - extracted core, CI cd4d2de
+   * - ``code_span_offset``, vth 2.7 mV high (own row)
+     - 43 or more
+     - 44
+     - 46
+     - **42**
+     - extracted core, CI cd4d2de
+   * - ``step``, three parts of the range
+     - 1.94 to 2.06 %
+     - 1.991 to 2.017
+     - 1.940 to 1.950
+     - 2.023 to 2.059
+     - extracted core, CI cd4d2de
+   * - ``step_high`` (``signoff/sas_core.toml``)
+     - 1.94 to 2.06 %
+     - 1.996
+     - 1.941
+     - 2.059
+     - extracted core alone, CI cd4d2de
+   * - ``comparator_offset``, sigma of 30 samples
+     - 1.5 mV
+     - 0.790
+     -
+     -
+     - extracted core, CI cd4d2de
+   * - ``comparator_offset_3sigma``, mean and 3 sigma (own row)
+     - within 2.5 mV
+     -
+     -
+     - **-2.57** to 2.13
+     - extracted core, CI cd4d2de
+   * - ``comparator_noise`` (stretch), ``.noise`` estimate
+     - 150 uV
+     - 80.0
+     - 64.5
+     - 96.5
+     - schematic, CI cd4d2de
+   * - ``ripple``, code moved at 2 and 5 uS
+     - 1 code
+     - **3**
+     - **3**
+     - **4**
+     - extracted core, CI cd4d2de
+   * - ``phase_margin``, worst of 2 and 50 uS
+     - 55 deg
+     - 83.5
+     - 88.7
+     - 71.8
+     - amplifier schematic, CI cd4d2de
+   * - ``preamp_cm_margin``
+     - 55 deg
+     - 69.1
+     - 70.5
+     - 67.7
+     - extracted core, CI cd4d2de
+   * - ``supply_current`` at 5 uS, sensor excluded
+     - 130 uA, tt
+     - 91.0
+     -
+     -
+     - extracted core and gate-level logic, CI cd4d2de
+   * - ``over_range`` (own row), vth 30 mV below vcm
+     - exactly 255
+     - 255
+     -
+     -
+     - extracted core, CI cd4d2de
+   * - ``conformance``, model at 2, 5, 10, 20, 50 uS
+     - 3 codes
+     - 0.60
+     - 0.60
+     - 0.75
+     - model from extracted-core block runs, ``signoff sim`` on 6c236f2
+   * - ``conformance_tight`` (stretch)
+     - 2 codes
+     - 0.60
+     - 0.60
+     - 0.75
+     - the same run
+   * - ``model_agreement`` at 2 and 5 uS
+     - 1 code
+     - 0
+     - 1
+     - 0
+     - model against the extracted-core channel, the same run
+   * - ``logic_bench``, failures
+     - 0
+     - 0
+     -
+     -
+     - ``sas_ctrl`` around the model in Icarus, ``bash tests/rtl/run_logic.sh`` on 6c236f2
+   * - ``logic_reset``, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - the same run
+   * - ``flow_violations``
+     - 0
+     - 0
+     -
+     -
+     - ``make flow`` on 127ce35 (routing, antenna and electrical)
+   * - ``setup_slack``, slow and fast corners, 5 % derate
+     - 0 ns or more
+     - 17.215
+     -
+     -
+     - the same run
+   * - ``hold_slack``, slow and fast corners, 5 % derate
+     - 0 ns or more
+     - 0.2395
+     -
+     -
+     - the same run
+
+The supply current is 85.4 uA for the channel over a conversion at 5 uS with the logic in ``d_cosim``, plus 5.6 uA for the synthesised logic as the kit's transistor-level cells in a short run of its own. It leaves out the skin current, which the amplifier's output sources.
+
+.. image:: model_transfer.png
+
+Step over the range
+-------------------
+
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. The picture shows the fits of the records run (``make model-records``, extracted core, commit 6c236f2), which are the figures of the row. A fit of the whole ramp gives V* of -0.83, -0.65 and -0.36 mV at tt, ss_cold and ff_hot, against the design budget of 0.2 mV, and V* stands on the pending list (``vstar``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.008 % at 3 sigma (``make mismatch-step_short``, schematic, ``doc/mismatch.rst``). The nominal step at ss_cold and ff_hot lies closer than that to the limits (1.9401 and 2.0586 % above 200 mV), so a 3-sigma part is not inside them at every corner (pending, ``step_mismatch_margin``).
+
+.. image:: step_range.png
+
+Supply ripple
+-------------
+
+A 50 mVpp, 1 MHz square on the supply moves the code by up to 3 codes at tt and ss_cold and 4 at ff_hot in the transistor ripple bench (extracted core, CI cd4d2de), against one code allowed. The model's ripple sweep over the phase of the ripple to the clock shows the same size and places most of it at the edge that falls while ``bot`` floats after ``in`` opens (``doc/model.rst``). This row is missed and stays on ``signoff/pending``.
+
+.. image:: model_ripple.png
+
+Comparator noise
+----------------
+
+The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees: 80.0, 64.5 and 96.5 uV rms at tt, ss_cold and ff_hot (schematic, CI cd4d2de). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
+
+Repeated conversions
+--------------------
+
+Each Sample takes C_stor x V0 from the amplifier's input, and most of it comes out of the skin's 47 nF, which returns it over tens of microseconds. The ``back_to_back`` design bench (amplifier schematic, extracted core, commit 6c236f2) runs Sample and Transfer as often as conversions back to back would. The eighth of eight 2 uS conversions reads -0.097, -0.039 and -0.056 % against the first at tt, ss_cold and ff_hot (0.05 code at most), and the second of two 50 uS conversions -0.002 % at most (``doc/design_benches.rst``).
+
+Schematics and layout
+---------------------
+
+Each block is one xschem schematic. The pictures are written by ``make schematic-png``.
+
+.. image:: schematics/sas_tia.png
+.. image:: schematics/sas_cell.png
+.. image:: schematics/sas_tgate_lvt.png
+.. image:: schematics/sas_tgate.png
+.. image:: schematics/sas_preamp.png
+.. image:: schematics/sas_latch.png
+.. image:: schematics/sas_core.png
+
+The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, and the preamplifier's followers and gain pair are common-centroid with dummies.
+
+.. image:: sas_core_layout.png
+
+The control logic is taken through the OpenROAD flow on sky130hd by ``flow/run.sh``.
+
+.. image:: sas_ctrl_routed.png
+
+Rows still missed
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Limit
+   * - ``ripple``
+     - 3 codes at tt and ss_cold, 4 at ff_hot (extracted core)
+     - 1 code
+   * - ``code_span_offset`` (own row)
+     - 42 at ff_hot (extracted core)
+     - 43
+   * - ``comparator_offset_3sigma`` (own row)
+     - -2.57 mV at ff_hot (extracted core)
+     - within 2.5 mV
+
+``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the coupling of ``stor`` to vdd, the amplifier's offset through sampling, the step's margin for mismatch) and the step at ff, 1.62 V and 70 C (2.159 %, schematic), a crossing outside the sign-off corners.

@@ -1,0 +1,149 @@
+Real-number model
+=================
+
+``model/sas_model.sv`` is a timed real-number model of the analog channel. It sits under the same ``rtl/sas_ctrl.sv`` as the transistors do and answers its six phases with ``cmp``. ``model/sas_channel_run.sv`` runs it in Icarus for a list of conductances, each with or without the supply ripple of the ripple row at a chosen phase.
+
+Equations
+---------
+
+The amplifier sources G x drive into its feedback resistor, so the voltage across Rf is
+
+    V0 = G x drive x Rt
+
+where drive is the voltage across the electrode (vcm less the far electrode, 0.4 V) and Rt the transimpedance at the corner. The storage capacitor samples V0 across Rf, which takes out the amplifier's offset, and Transfer leaves
+
+    V(0) = gain x V0 + injection
+
+with the sampling gain and the charge that ``in``, ``out`` and ``ref`` add once. Every share then gives
+
+    V(n+1) = zeta V(n) + (1 - zeta) V*
+
+with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, above 200 mV) that V(n) lies in. At each strobe the latch reports whether V(n) lies above
+
+    16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
+
+A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table and is zero from 950 ns before the opening to the closing of ``ref`` 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
+
+Parameters from block runs
+--------------------------
+
+``tools/model_runs.py`` runs three decks at the corner, on the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the parameter file that the model reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How
+   * - Rt, drive
+     - ``benches/model_front.sp``
+     - amplifier and core at 5 uS with the electrode, settled before Sample
+   * - gain, injection
+     - ``benches/model_front.sp``
+     - straight line through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS
+   * - h(t)
+     - ``benches/model_front.sp``
+     - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
+   * - zeta, V* by part
+     - ``benches/step.sp``
+     - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``)
+   * - offset, k_strobe
+     - ``benches/cmp_supply_step.sp``
+     - threshold with ``stor`` floating after ``out`` opens, on a steady supply and 50 ns after a rising and a falling 50 mV edge
+
+The offset comes from the comparator deck and not from the ``offset`` bench, because ``stor`` floats at every strobe of a conversion while the ``offset`` bench holds it from a source through ``out`` (``doc/failures.rst``).
+
+The parameters of the records run (``make model-records`` on commit 6c236f2, extracted core) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rt (kOhm)
+     - 24.97
+     - 27.53
+     - 22.04
+   * - gain
+     - 0.9889
+     - 0.9820
+     - 0.9936
+   * - injection (mV)
+     - 0.269
+     - 0.090
+     - 0.474
+   * - step below 50 mV, 50 to 200 mV, above 200 mV (%)
+     - 1.991, 2.017, 1.995
+     - 1.945, 1.950, 1.940
+     - 2.023, 2.036, 2.059
+   * - V* below 50 mV (mV)
+     - -1.01
+     - -0.56
+     - -1.05
+   * - offset (mV)
+     - -0.31
+     - -0.002
+     - -0.62
+   * - k_strobe (mV/V)
+     - -6.8
+     - -6.8
+     - -8.7
+   * - h(+50 ns), h(+150 ns) (mV/V)
+     - -11.9, +6.8
+     - -10.8, +3.1
+     - -13.6, +7.6
+
+Conformance and agreement
+-------------------------
+
+The ``model`` bench of ``signoff/sasskinlog.toml`` makes the block runs, runs the model at 2, 5, 10, 20 and 50 uS and fits a line through the codes against ln G (``tools/conformance.py``). ``conformance_codes`` is the worst distance from that line. In the same bench the transistor channel (``benches/channel.sp`` with the logic in ``d_cosim``) converts at 2 and 5 uS, and ``agreement_codes`` is the worst difference between model and transistor codes. The figures below are from ``signoff sim signoff/sasskinlog.toml model`` on commit 6c236f2, with ``sas_core`` extracted and the amplifier and gate drivers from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model codes at 2, 5, 10, 20, 50 uS
+     - 11, 56, 90, 125, 171
+     - 15, 62, 97, 133, 181
+     - 7, 50, 84, 118, 163
+   * - transistor codes at 2 and 5 uS
+     - 11, 56
+     - 16, 62
+     - 7, 50
+   * - ``conformance_codes`` (at most 3, stretch 2)
+     - 0.60
+     - 0.60
+     - 0.75
+   * - ``agreement_codes`` (at most 1)
+     - 0
+     - 1
+     - 0
+   * - step of the fitted line (%)
+     - 2.032
+     - 1.960
+     - 2.081
+
+At ss_cold the model's 2 uS code is one below the transistors'. With its parameters the recurrence reaches the threshold after 15.4 shares, so the transistor channel sits at least 0.6 code higher, about 0.25 mV at V0.
+
+Records
+-------
+
+``make model-records`` runs ``sweeps/model_records.toml`` outside CI. It makes the same block runs at each corner and then two records from the model, written as CSV into each run folder and plotted by ``tools/model_plots.py``.
+
+The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. Between 2 and 50 uS its worst distance from its own best-fit line is 1.49, 0.75 and 0.97 codes at tt, ss_cold and ff_hot, and the line's step is 2.025, 1.960 and 2.069 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
+
+.. image:: model_transfer.png
+
+The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. The worst shift is 3 codes at 2 uS at tt (rising edge 500 ns after start, so the falling edge lands 50 ns after ``in`` opens), 1 code at 5 uS at tt, and 2 codes at both sizes at ss_cold and ff_hot. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. The transistor bench reads 3, 3 and 4 codes on the extracted core, and the row is on ``signoff/pending``. In the model the largest single term is h(+50 ns), an edge that lands while ``bot`` floats between the opening of ``in`` and the closing of ``ref``: 0.6 mV for 50 mV at tt, against 0.34 mV from k_strobe.
+
+.. image:: model_ripple.png
+
+Tests
+-----
+
+``tests/test_conformance.py`` holds the fit to ideal converters of known base: base 1.02 conforms within 0.6 code with a fitted step of 2.00 %, codes of base 1.04 give a step of 4.0 %, reversed codes and reversed conductances fail, unequal errors at the two ends give the same worst in either order and sign, and empty, short, unequal or garbled input fails. ``tests/test_model_runs.py`` holds the parameter extraction on made-up block figures (gain, injection, the sign of k_strobe for swapped edges, the window table), the figure reader on missing, empty, repeated and garbled lines, the agreement in both orders, and the compiled model: with ideal parameters it gives the ideal converter's 11, 57, 127 and 173, with zeta 0.96 it gives 84 at 50 uS, and a misspelt parameter fails.

@@ -62,8 +62,18 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `preamp_cm_margin` | 55 deg or more | 69.1 | 70.5 | 67.7 |
 | `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.0 | | |
 | `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
+| `conformance`, model at 2 to 50 uS (`signoff sim` on 6c236f2) | 3 codes or less (stretch 2) | 0.60 | 0.60 | 0.75 |
+| `model_agreement`, model against transistors at 2 and 5 uS (same run) | 1 code or less | 0 | 1 | 0 |
+| `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
+| `flow_violations`, `setup_slack`, `hold_slack` (`make flow` on 127ce35) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
 The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.4 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout fault is caught. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
+
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed. The new rows of the model, the logic and the flow come from the runs named in the table, not from the CI run of cd4d2de.
+
+## Model
+
+`model/sas_model.sv` is a timed real-number model of the analog channel under the same `rtl/sas_ctrl.sv`. The `model` bench takes its parameters (transimpedance, sampling gain and injection, zeta and V* of each part of the range, the comparator's threshold and the supply's effect at the sampling instant and at the strobe) from three decks run on the extracted core at the same corner, runs it at 2, 5, 10, 20 and 50 uS, and converts at 2 and 5 uS on transistors in the same bench. `make model-records` writes the 200-point transfer curve and the ripple sweep at the three corners. The equations, parameters and records are in `doc/model.rst`.
 
 ## Layout
 
@@ -79,7 +89,7 @@ The supply current adds the channel's current over a conversion at 5 uS, with th
 
 ## Setting up and running
 
-The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, `magic`, `netgen` and `klayout`, Python 3 with `pytest` and `numpy`, the SKY130 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with ImageMagick's `convert` for the routed picture. It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp`, `yosys`, `magic`, `netgen` and `klayout`, Python 3 with `pytest` and `numpy`, the SKY130 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with ImageMagick's `convert` for the routed picture. The pictures made outside CI also need `matplotlib` and `rsvg-convert` (Debian's librsvg2-bin). It also needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
     make sim-conversion   # netlists and logic, then one conversion at 2, 5 and 50 uS at tt, printing the codes
     make layout           # sas_core drawn in Magic from layout/sas_core.tcl into build/layout
@@ -90,6 +100,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
     make flow             # sas_ctrl through the OpenROAD flow into build/flow, printing violations and slacks
     make flow-png         # doc/sas_ctrl_routed.png from the routed logic
     make schematic-png    # doc/schematics/BLOCK.png from every schematic, outside CI (needs rsvg-convert)
+    make model-records    # model transfer curve and ripple sweep at three corners, outside CI (needs matplotlib)
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
@@ -101,11 +112,11 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
 | `rtl/` | control logic and the `d_cosim` wrapper |
 | `layout/` | Magic scripts of the core: the cell, preamplifier and latch, placed and wired by `sas_core.tcl` |
 | `benches/` | ngspice decks; `channel.sp` is one whole conversion, run by `tools/channel_runs.py` |
-| `model/error_budget.py` | error budget of the cell from the chosen sizes |
+| `model/` | error budget of the cell from the chosen sizes, the real-number model and its run harness |
 | `synth/` | synthesis of the control logic for the gate-level supply bench |
 | `flow/` | OpenROAD flow configuration, SDC and timing script of the control logic |
-| `tools/` | step extraction, channel and loop runs, gate-level netlist writer, symbol writer, layout picture |
-| `sweeps/` | configuration of the crossing runs, outside `signoff/` so that CI leaves it out |
+| `tools/` | step extraction, conformance fit, channel, loop and model runs, flow report reader, gate-level netlist writer, symbol writer, pictures |
+| `sweeps/` | configurations of the crossing runs and the model records, outside `signoff/` so that CI leaves them out |
 | `tests/` | unit tests, the logic bench, planted faults |
 | `signoff/` | sign-off configurations (the channel, and the drawn core alone), the copied limits and the pending list |
-| `doc/` | design review findings, design failures, attempts, design benches, crossings, mismatch runs, CPU time |
+| `doc/` | datasheet, model, design review findings, design failures, attempts, design benches, crossings, mismatch runs, CPU time, pictures |
