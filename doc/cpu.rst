@@ -73,4 +73,34 @@ Minutes of one ngspice thread for each bench and corner in the ``.ci/run`` of a 
      - 1.2
      - 
 
-Each command bench's limit is at least twice its time here. The planted faults rerun ``step`` (257 s of wall time) and ``step_short`` (82 s) at the three corners. The longest single pole is the ripple bench at ss_cold, so the whole run is set by the total CPU time spread over the cores rather than by one bench.
+The benches added since that run were timed in ``signoff sim`` runs on commit 6c236f2 and 127ce35, not in a whole CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit (``minutes``)
+   * - ``model``
+     - front, step and comparator decks, the model, 2 conversions
+     - 7.7
+     - about 9.5
+     - about 9.5
+     - 30
+   * - ``flow``
+     - the OpenROAD flow on 2 cores and two timing runs
+     - 1.4 (no corners)
+     -
+     -
+     - 10
+   * - ``logic``
+     - Icarus
+     - under 0.1 (no corners)
+     -
+     -
+     -
+
+The ss_cold and ff_hot model runs shared the machine with five other simulations. Each command bench's limit is at least twice its time here. The planted faults rerun ``step`` (257 s of wall time) and ``step_short`` (82 s) at the three corners, and since then ``model`` at the three corners and the logic bench once. The longest single pole is the ripple bench at ss_cold, so the whole run is set by the total CPU time spread over the cores rather than by one bench.

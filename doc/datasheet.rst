@@ -1,7 +1,7 @@
 sasskinlog datasheet
 ====================
 
-sasskinlog measures skin conductance from 2 to 50 uS as an 8-bit logarithmic code, 2.00 % of conductance a step. A transimpedance amplifier holds the electrode at vcm and turns the skin current into V0 = G x 0.4 V x 25 kOhm (20 to 500 mV). A 2.00 pF storage capacitor samples V0 across the feedback resistor, so the amplifier's offset drops out. A 40 fF dosing capacitor then shares the stored charge and is emptied to vcm, once every 400 ns, and the comparator counts the shares until the stored voltage falls below the 16 mV threshold. Each share multiplies the voltage by 50/51, so the code is
+sasskinlog measures skin conductance from 2 to 50 uS as an 8-bit logarithmic code, 2.00 % of conductance a step. A transimpedance amplifier holds the electrode at vcm and turns the skin current into V0 = G x 0.4 V x 25 kOhm (20 to 500 mV). A 2.00 pF storage capacitor samples V0 across the feedback resistor, so the amplifier's offset drops out. A dosing capacitor of 1/50 of the storage, counting the wiring and switches on its node (a 3.74 um MIM unit of about 30 fF, with the wiring, junctions and switch charge on its node making up the rest), then shares the stored charge and is emptied to vcm once every 400 ns, and the comparator counts the shares until the stored voltage falls below the 16 mV threshold. Each share multiplies the voltage by 50/51, so the code is
 
     N = floor( ln(V0 / 16 mV) / ln(51/50) )
 
@@ -22,7 +22,7 @@ Block diagram
              in                               out
              |                                 |
             bot ====== 50 x 40 fF storage ==== stor --share-- dose --empty-- vcm
-             |                                 |        40 fF dosing
+             |                                 |        3.74 um MIM unit
             ref -- vcm                         |
                             vth --[ sas_preamp ]+
                                   [ sas_latch  ]<-- strobe
