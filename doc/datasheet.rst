@@ -148,7 +148,7 @@ The ``powerup`` design bench ramps the supply, references and bias from 0 V over
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI cd4d2de" is the ``.ci/run`` of a clean clone of commit cd4d2de (``doc/cpu.rst``). The circuits and benches of those rows have not changed since, and the schematics redrawn later give the same netlists. Figures in bold miss their limit and stand on ``signoff/pending``.
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI cd4d2de" is the ``.ci/run`` of a clean clone of commit cd4d2de (``doc/cpu.rst``). The circuits and benches of those rows have not changed since, and the schematics redrawn later give the same netlists. Figures in bold miss their limit and stand on ``signoff/pending``. The ``.ci/run`` of a clean clone of commit dca1892 (rc 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the three bold rows open) gave the same figure for every row of this table, the new rows of the model, the logic and the flow among them.
 
 .. list-table::
    :header-rows: 1

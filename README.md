@@ -69,7 +69,7 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 
 The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.4 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout fault is caught. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
 
-The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed. The new rows of the model, the logic and the flow come from the runs named in the table, not from the CI run of cd4d2de.
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed. The new rows of the model, the logic and the flow come from the runs named in the table, not from the CI run of cd4d2de. The `.ci/run` of a clean clone of dca1892 (rc 0 in 35.7 minutes, SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only the ripple, `code_span_offset` and `comparator_offset_3sigma` rows open, and all four planted faults caught) gave the same figure for every row in the table above.
 
 ## Model
 
