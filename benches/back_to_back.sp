@@ -59,7 +59,7 @@ x50 vdd vss in50 out50 ref50 share50 empty50 front gs=50e-6
 .control
 set num_threads=1
 save v(x2.xcore.stor) v(x2.vcm) v(x50.xcore.stor) v(x50.vcm)
-tran 2n 143.2u 0 5n
+tran 2n 72.5u 0 5n
 let held_2 = v(x2.xcore.stor) - v(x2.vcm)
 let held_50 = v(x50.xcore.stor) - v(x50.vcm)
 

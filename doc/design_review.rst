@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed three times by reading and calculation before any design work. Each finding below names the case that failed, how the design answers it, and the bench, test or run that covers it now. A finding whose cover is not built yet says so, and the missing part is on ``signoff/pending``.
+The plan of the channel was reviewed three times by reading and calculation before any design work, the first cut once more, and the drawn core once more from its extracted runs (findings 26 to 31, whose fixes are not made yet). Each finding below names the case that failed, how the design answers it, and the bench, test or run that covers it now. A finding whose cover is not built yet says so, and the missing part is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - minor
      - None needed in the circuit; the cancellation is measured.
      - ``make mismatch-tia_offset`` (30 seeds at tt, ``doc/mismatch.rst``): the amplifier's offset is 1.68 mV sigma and the offset held on ``stor`` 0.13 mV sigma. The held part is 0.39 mV at 3 sigma against the 0.1 mV of the budget (pending, ``tia_offset_budget``).
+   * - 26
+     - A supply edge between the opening of ``in`` and the closing of ``ref`` moves the sampled V0 by about 0.8 mV at tt on the extracted core, because ``bot`` floats with about 40 fF to vdd in effect (wiring, p-diffusion in wells on vdd, and n dummies whose gates sit at vdd).
+     - serious
+     - Not made yet: ``bot`` to vdd within 3 fF while it floats, dummy drives and wells on a filtered supply, the amplifier settled before ``out`` opens.
+     - ``ripple`` bench (missed, pending); the model's window table (``benches/model_front.sp``) measures it at every corner, -11.9 mV/V for an edge 50 ns after ``in`` opens at tt (``doc/model.rst``). The ``bot`` coupling bench is not built.
+   * - 27
+     - ``stor`` couples 21.1 fF to vdd on the extracted core against the 2 fF allowance, which moves ``stor`` by about 0.45 mV between strobes with vdd high and low.
+     - serious
+     - Not made yet: wells and dummy drives on a filtered supply, ``share`` on a filter of its own, ``stor``'s wiring off vdd.
+     - ``stor_vdd`` design bench (pending, ``stor_to_vdd``); ``ripple`` bench; the model's strobe term from ``cmp_supply_step``.
+   * - 28
+     - The kit's MIM corner moves the units by about +16 and -15 % while the extracted wiring and junctions stay put, so the step spreads from 1.9414 to 2.0590 % over the corners and fills the window.
+     - serious
+     - Not made yet: the fixed capacitance on ``dose`` cut, or the dosing unit made equal to a storage unit with the fixed capacitance on ``stor`` fifty times that on ``dose``.
+     - ``step`` bench at every corner (met with no margin); ``step_high`` in ``signoff/sas_core.toml``; pending, ``step_mismatch_margin``.
+   * - 29
+     - At ff, 1.62 V and 70 C the step above 200 mV reads 2.159 % on the schematic, and the crossings have not run on the extracted core or on the whole channel.
+     - serious
+     - Not made yet: ``stor``'s capacitance held at 1.62 V at every crossing, crossings on the extracted core.
+     - ``make crossings`` (schematic, ``doc/crossings.rst``); pending, ``crossing_step_ff_hot_lv``.
+   * - 30
+     - The own rows on the comparator's 3-sigma offset and on the span with a 3-sigma comparator are missed at ff_hot on the extracted core (-2.57 mV, 42 codes), and a 30-sample mean cannot show a layout cause.
+     - serious
+     - Not made yet: schematic and extracted core compared with mismatch off, the latch drawn symmetric, a lower sigma.
+     - ``offset`` bench (30 samples) and ``span_offset`` bench, both missed and pending.
+   * - 31
+     - V* is -0.80 mV at tt against 0.2 mV, which bends the low end of the transfer curve and costs about 1.2 codes of the 2 to 5 uS span.
+     - serious
+     - Not made yet: the per-cycle charge that makes V* found and cut.
+     - ``step`` bench prints ``vstar_mv`` (pending, ``vstar``); the ``model`` bench fits the transfer curve's step (2.032, 1.960 and 2.081 % at tt, ss_cold and ff_hot, ``doc/model.rst``), above the cell's own 1.991 to 2.017 % at tt, as a negative V* makes it.

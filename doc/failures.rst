@@ -174,3 +174,13 @@ Icarus and the reset test
 -------------------------
 
 Around the model, the reset test reported an unknown output after a reset in the middle of a conversion while every output it printed was 0 or 1. Icarus 13's ``$isunknown`` of the concatenated outputs returned true there. The test now reads the reduction XOR of the outputs, which is x for any unknown or floating bit, and it still counts three unknowns when a copy of the logic resets ``ph_in`` to x.
+
+Amplifier ceiling that never appeared
+-------------------------------------
+
+The first ``tia_ceiling`` deck looked for the conductance at which V0 per unit of skin current fell 2 % below its value at 5 uS, and found none up to 160 uS. V0 is the skin current times Rf whatever the amplifier does, so that ratio cannot move. When the amplifier runs out of headroom it is ``elec`` that leaves vcm and the skin current that falls short. The deck now compares the current with the one that would flow with ``elec`` at vcm. An earlier try that changed the skin resistor with ``alter`` between operating points failed because each ``op`` opens a new plot in which the loop's vectors are not defined, so the deck sweeps the far electrode in one ``dc`` instead.
+
+Over-range in the model's quiet code
+------------------------------------
+
+The model's ``quiet_code``, which the logic bench uses as the expected code, counted up to 224 shares before calling a conversion over-range. ``sas_ctrl`` decides at its 224th strobe, with the count at 223, so a level that stays above the threshold for exactly 224 strobes gave 224 from the model against 255 from the logic. No bench level hit that case. The loop now stops at 223, as the logic does.

@@ -22,7 +22,7 @@ with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, ab
 
     16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
 
-A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table and is zero from 950 ns before the opening to the closing of ``ref`` 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
+A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
 
 Parameters from block runs
 --------------------------

@@ -89,13 +89,14 @@ module sas_model (
     return threshold + offset + strobe_supply_gain * (supply - supply_at_hold);
   endfunction
 
-  // Code that the recurrence gives on a quiet supply, for the logic bench
+  // Code that the recurrence gives on a quiet supply, for the logic bench. The 224th strobe
+  // decides between 223 and over-range, as in sas_ctrl.
   function automatic int quiet_code();
     real value;
     int n;
     value = share(sample_gain * conductance * drive * transimpedance + injection);
     n = 0;
-    while (value > threshold + offset && n < 224) begin
+    while (value > threshold + offset && n < 223) begin
       value = share(value);
       n++;
     end
