@@ -6,13 +6,16 @@ import math
 FEMTO = 1e-15
 MICRO = 1e-6
 
-# Kit MIM (cap_mim_m3_1): area and perimeter density, and the drawn-to-real width offset
+# Kit MIM (cap_mim_m3_1) as the benches load it: density (w + offset)(l + offset), from
+# sw_cap_mim_ca (fF/um2) and sw_cap_mim_dw (um) of combined/continuous/parameters_cap_*.spice
 MIM_CORNERS = {
-    "typical": dict(area=2.000e-15, perimeter=0.19e-15, offset=-0.025),
-    "high": dict(area=2.231e-15, perimeter=0.35e-15, offset=-0.025 - 0.0455),
-    "low": dict(area=1.778e-15, perimeter=0.03e-15, offset=-0.025 + 0.0455),
+    "typical": dict(density=2.00, offset=0.150),
+    "high": dict(density=2.23, offset=0.245),
+    "low": dict(density=1.78, offset=0.055),
 }
-MIM_MISMATCH = 0.028  # relative sigma of one unit times sqrt(um2), from the kit's MIM model
+CAP_CORNER = {"tt": "typical", "ss_cold": "high", "ff_hot": "low"}
+CORNERS = ("ss_cold", "tt", "ff_hot")
+MIM_MISMATCH = 0.0047  # relative sigma of one unit times sqrt(um2) of its real area (sw_mm_cmim)
 
 # Kit junction and overlap densities at tt, zero bias (F/m2, F/m, F/m)
 JUNCTION = {
@@ -24,7 +27,7 @@ OXIDE_CAPACITANCE = 8.3e-3  # F/m2, nfet_01v8 with toxe 4.15 nm
 # Drawn sizes
 UNIT_SIDE = 4.31          # um, storage unit
 STORAGE_UNITS = 50
-DOSE_SIDE = 4.02          # um, dosing unit, smaller by the switch parasitics on dose
+DOSE_SIDE = 3.74          # um, dosing unit, smaller by the fixed capacitance on dose
 SWITCH_WIDTH = 0.84       # um, n and p of every transmission gate
 SWITCH_LENGTH = 0.15
 DUMMY_WIDTH = SWITCH_WIDTH / 2
@@ -32,22 +35,29 @@ OUT_GATES = 6             # parallel gates of out (in and ref have three)
 WIRE_STOR = 8.0           # fF, wire estimates on stor in the cell and the core
 WIRE_DOSE = 0.3           # fF
 PREAMP_INPUT = 40.0       # fF, follower input seen from stor, an estimate checked by the step bench
+GRID = 0.005              # um, manufacturing grid of a MIM side
+STEP_LIMITS = (1.94, 2.06)  # %, at every corner
+
+# Fixed capacitance of the extracted core, which the cap corner does not move (signoff run
+# signoff/sas_core.toml). On stor it is the wiring, mostly the MIM fringe to bot, the preamplifier
+# input and junctions. On dose it is 6.75 fF of wiring plus junctions, overlaps and the share
+# switch's charge, set so that the model reads 1.995 % at tt.
+FIXED_STOR = 200.0        # fF
+FIXED_DOSE = 13.4         # fF
 
 # Switch charge left after the dummies, as a share of one half channel
 DUMMY_RESIDUE = 0.1
 
 
-def mim(side, corner="typical"):
-    """Capacitance of a square MIM of the given drawn side (um), in fF."""
-    density = MIM_CORNERS[corner]
-    real = side + density["offset"]
-    return (density["area"] * real ** 2 + density["perimeter"] * 4 * real) / FEMTO
+def mim(side, corner="tt"):
+    """Capacitance of a square MIM of the given drawn side (um) at a simulation corner, in fF."""
+    model = MIM_CORNERS[CAP_CORNER[corner]]
+    return model["density"] * (side + model["offset"]) ** 2
 
 
 def mim_sigma(side):
     """Relative mismatch sigma of one square MIM unit."""
-    real = side + MIM_CORNERS["typical"]["offset"]
-    return MIM_MISMATCH / real
+    return MIM_MISMATCH / (side + MIM_CORNERS["typical"]["offset"])
 
 
 def terminal(device, width):
@@ -100,11 +110,61 @@ def vstar(charge_per_cycle, capacitance, zeta):
     return charge_per_cycle / capacitance / (1 - zeta)
 
 
-def mim_corner_error(c_dose, cp_dose, c_stor, cp_stor, scale):
-    """Relative step error, in %, when every MIM moves by scale and the parasitics do not."""
-    nominal = (c_dose + cp_dose) / (c_stor + cp_stor)
-    moved = (c_dose * scale + cp_dose) / (c_stor * scale + cp_stor)
-    return 100 * (moved / nominal - 1)
+def corner_step(corner, unit_side, dose_side, cp_stor, cp_dose):
+    """Step in % at a simulation corner, with the MIM units on the cap corner and the fixed
+    capacitance unmoved (direct change of the capacitances, after "Mathematical models of the
+    errors of logarithmic ADCs with charge accumulation on serial passive capacitor cells")."""
+    c_stor = STORAGE_UNITS * mim(unit_side, corner)
+    return step_pct(mim(dose_side, corner), cp_dose, 0.0, c_stor, cp_stor)
+
+
+def corner_steps(unit_side, dose_side, cp_stor, cp_dose):
+    return {corner: corner_step(corner, unit_side, dose_side, cp_stor, cp_dose) for corner in CORNERS}
+
+
+def spread(unit_side, dose_side, cp_stor, cp_dose):
+    """Widest minus narrowest step over the corners, in %."""
+    steps = corner_steps(unit_side, dose_side, cp_stor, cp_dose).values()
+    return max(steps) - min(steps)
+
+
+def balanced_stor(cp_dose):
+    """Fixed capacitance on stor that holds the step at 1/50 on every corner when the dosing
+    unit is a storage unit."""
+    return STORAGE_UNITS * cp_dose
+
+
+def centred_dose_side(unit_side, cp_stor, cp_dose, target=2.0):
+    """Dosing side on the grid that puts the step at tt nearest the target (%)."""
+    model = MIM_CORNERS[CAP_CORNER["tt"]]
+    needed = target / 100 * (STORAGE_UNITS * mim(unit_side) + cp_stor) - cp_dose
+    if needed <= 0:
+        raise ValueError(f"{cp_dose} fF on dose already exceeds a {target} % step")
+    exact = math.sqrt(needed / model["density"]) - model["offset"]
+    below = round(math.floor(exact / GRID) * GRID, 3)
+    candidates = (below, round(below + GRID, 3))
+    return min(candidates, key=lambda side: abs(corner_step("tt", unit_side, side, cp_stor, cp_dose) - target))
+
+
+def sensitivities(unit_side, dose_side, cp_stor, cp_dose, corner="tt"):
+    """Step change in % for 1 fF more on stor, 1 fF more on dose and one grid step more on
+    the dosing side."""
+    base = corner_step(corner, unit_side, dose_side, cp_stor, cp_dose)
+    return dict(
+        stor=corner_step(corner, unit_side, dose_side, cp_stor + 1, cp_dose) - base,
+        dose=corner_step(corner, unit_side, dose_side, cp_stor, cp_dose + 1) - base,
+        side=corner_step(corner, unit_side, dose_side + GRID, cp_stor, cp_dose) - base,
+    )
+
+
+def mismatch_3sigma(unit_side, dose_side, cp_stor, cp_dose):
+    """Three-sigma step change from the mismatch of the dosing unit and the storage units, in %
+    of the step. Every storage unit is its own instance, so their errors average over fifty."""
+    c_dose = mim(dose_side)
+    c_stor = STORAGE_UNITS * mim(unit_side)
+    dose = mim_sigma(dose_side) * c_dose / (c_dose + cp_dose)
+    stor = mim_sigma(unit_side) / math.sqrt(STORAGE_UNITS) * c_stor / (c_stor + cp_stor)
+    return 300 * math.hypot(dose, stor)
 
 
 def channel_charge(width, length, overdrive):
@@ -119,48 +179,83 @@ def table(title, rows):
         print(f"  {name:<{width}}  {value}")
 
 
+def columns(title, header, rows):
+    print(f"\n{title}\n")
+    lines = [header] + rows
+    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
+    for line in lines:
+        cells = [f"{line[0]:<{widths[0]}}"] + [f"{cell:>{width}}" for cell, width in zip(line[1:], widths[1:])]
+        print("  " + "  ".join(cells))
+
+
 def main():
     c_stor = STORAGE_UNITS * mim(UNIT_SIDE)
     c_dose = mim(DOSE_SIDE)
-    cp_dose = 2 * gate_side() + WIRE_DOSE
-    cp_stor = (OUT_GATES + 1) * gate_side() + WIRE_STOR + PREAMP_INPUT
-    k_share = 0.0
+    estimate_dose = 2 * gate_side() + WIRE_DOSE
+    estimate_stor = (OUT_GATES + 1) * gate_side() + WIRE_STOR + PREAMP_INPUT
+    cp_dose = FIXED_DOSE
+    cp_stor = FIXED_STOR
+    k_share = 0.0  # already in FIXED_DOSE
     step = step_pct(c_dose, cp_dose, k_share, c_stor, cp_stor)
     zeta = zeta_of(step)
 
-    table("Capacitances (fF)", [
+    table("Capacitances at tt (fF)", [
         ("storage unit", f"{mim(UNIT_SIDE):.2f}"),
         ("C_stor", f"{c_stor:.1f}"),
         ("C_dose", f"{c_dose:.2f}"),
-        ("Cp_dose", f"{cp_dose:.2f}"),
-        ("Cp_stor", f"{cp_stor:.1f}"),
+        ("Cp_dose, schematic estimate", f"{estimate_dose:.2f}"),
+        ("Cp_stor, schematic estimate", f"{estimate_stor:.1f}"),
+        ("Cp_dose, extracted core", f"{cp_dose:.2f}"),
+        ("Cp_stor, extracted core", f"{cp_stor:.1f}"),
         ("Cp_stor / C_stor", f"{cp_stor / c_stor:.4f}"),
         ("stor to vdd", f"{(OUT_GATES + 1) * to_vdd():.2f}"),
         ("Cp_dose / (C_dose + Cp_dose)", f"{cp_dose / (c_dose + cp_dose):.4f}"),
     ])
 
-    # Balancing the parasitics would need Cp_stor = 50 Cp_dose, about 200 fF on stor that a
-    # MIM corner does not move. The kit has that only as gate or junction capacitance, which
-    # moves with the signal far beyond the 15 fF allowance, so the dosing unit is drawn
-    # smaller instead and the MIM corner error below is accepted.
-    corner_errors = {name: mim_corner_error(c_dose, cp_dose, c_stor, cp_stor,
-                                            mim(DOSE_SIDE, name) / mim(DOSE_SIDE))
-                     for name in ("high", "low")}
-    balanced = {name: mim_corner_error(mim(UNIT_SIDE), cp_dose, c_stor, STORAGE_UNITS * cp_dose,
-                                       mim(UNIT_SIDE, name) / mim(UNIT_SIDE))
-                for name in ("high", "low")}
     table("Base", [
-        ("step at typical (%)", f"{step:.4f}"),
-        ("sensitivity on dose (%/fF)", f"{sensitivity_dose(c_dose, cp_dose, k_share):.3f}"),
-        ("sensitivity on stor (%/fF)", f"{sensitivity_stor(c_stor, cp_stor):.4f}"),
-        ("MIM high, smaller dosing unit (% of step)", f"{corner_errors['high']:+.3f}"),
-        ("MIM low, smaller dosing unit (% of step)", f"{corner_errors['low']:+.3f}"),
-        ("MIM high, balanced parasitics (% of step)", f"{balanced['high']:+.3f}"),
-        ("dosing unit mismatch, 3 sigma (% of step)", f"{300 * math.hypot(mim_sigma(DOSE_SIDE), mim_sigma(UNIT_SIDE) / math.sqrt(STORAGE_UNITS)):.2f}"),
+        ("step at tt (%)", f"{step:.4f}"),
+        ("sensitivity on dose (% of step/fF)", f"{sensitivity_dose(c_dose, cp_dose, k_share):.3f}"),
+        ("sensitivity on stor (% of step/fF)", f"{sensitivity_stor(c_stor, cp_stor):.4f}"),
         ("Cp_dose +-0.45 fF (% of step)", f"{0.45 * sensitivity_dose(c_dose, cp_dose, k_share):.2f}"),
         ("k_share 0.2 fF (% of step)", f"{0.2 * sensitivity_dose(c_dose, cp_dose, k_share):.2f}"),
         ("Cp_stor +-15 fF (% of step)", f"{15 * sensitivity_stor(c_stor, cp_stor):.2f}"),
     ])
+
+    # Design options
+    # a: the dosing unit is a storage unit and stor carries 50 times Cp_dose, so the step is 1/50
+    # on every corner. b: stor stays as extracted, Cp_dose is cut and the dosing unit re-centred.
+    cut_dose = 7.0
+    cut_side = centred_dose_side(UNIT_SIDE, FIXED_STOR, cut_dose)
+    options = [(f"drawn core, dose {DOSE_SIDE:.3f} um", DOSE_SIDE, FIXED_STOR, FIXED_DOSE)]
+    for option_dose in (13.4, 14.0, 15.0):
+        options.append((f"a: dose {UNIT_SIDE:.3f} um", UNIT_SIDE, balanced_stor(option_dose), option_dose))
+    options.append((f"b: dose {cut_side:.3f} um", cut_side, FIXED_STOR, cut_dose))
+
+    rows = []
+    for name, side, option_stor, option_dose in options:
+        steps = corner_steps(UNIT_SIDE, side, option_stor, option_dose)
+        margin = min(min(value - STEP_LIMITS[0], STEP_LIMITS[1] - value) for value in steps.values())
+        rows.append([name, f"{option_stor:.1f}", f"{option_stor - FIXED_STOR:+.1f}", f"{option_dose:.2f}"]
+                    + [f"{steps[corner]:.4f}" for corner in CORNERS]
+                    + [f"{spread(UNIT_SIDE, side, option_stor, option_dose):.4f}", f"{margin:.4f}"])
+    columns("Step at the cap corners (%, fixed capacitance in fF)",
+            ["", "Cp_stor", "added", "Cp_dose", *CORNERS, "spread", "margin"], rows)
+
+    rows = []
+    for name, side, option_stor, option_dose in options:
+        change = sensitivities(UNIT_SIDE, side, option_stor, option_dose)
+        rows.append([f"{name}, Cp_dose {option_dose:.1f} fF",
+                     f"{change['stor']:+.5f}", f"{change['dose']:+.5f}", f"{change['side']:+.5f}"])
+    columns("Step change at tt (%)", ["", "1 fF on stor", "1 fF on dose", f"{GRID} um on dose side"], rows)
+
+    rows = []
+    for name, side, option_stor, option_dose in [(f"bare units, dose {UNIT_SIDE:.3f} um", UNIT_SIDE, 0.0, 0.0),
+                                                 *options[:2]]:
+        relative = mismatch_3sigma(UNIT_SIDE, side, option_stor, option_dose)
+        points = relative / 100 * corner_step("tt", UNIT_SIDE, side, option_stor, option_dose)
+        rows.append([f"{name}, Cp_dose {option_dose:.1f} fF", f"{relative:.3f}", f"{points:.4f}"])
+    columns("MIM mismatch of 50 storage units and one dosing unit, 3 sigma",
+            ["", "% of step", "step (%)"], rows)
 
     # Charge once: in opens at vcm, out at the top of the range; n overdrive at 1.8 V
     q_in = DUMMY_RESIDUE * channel_charge(3 * SWITCH_WIDTH, SWITCH_LENGTH, 0.5) / 2

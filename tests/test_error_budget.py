@@ -35,10 +35,81 @@ def test_vstar_is_fifty_one_times_the_charge():
     assert budget.vstar(charge, capacitance, 50 / 51) == pytest.approx(51 * step)
 
 
-def test_balanced_parasitics_do_not_move_with_the_mim():
-    assert budget.mim_corner_error(40, 4, 2000, 200, 1.115) == pytest.approx(0, abs=1e-9)
-    assert abs(budget.mim_corner_error(36, 4, 2000, 20, 1.115)) > 0.5
+MEASURED = {"ss_cold": 1.9414, "tt": 1.9957, "ff_hot": 2.0590}  # step_high of signoff run signoff/sas_core.toml, extracted core
 
 
-def test_storage_unit_is_forty_femtofarads():
-    assert budget.mim(budget.UNIT_SIDE) == pytest.approx(40, abs=0.1)
+def drawn_core_steps():
+    return budget.corner_steps(4.31, 3.74, 200.0, 13.4)
+
+
+def test_storage_unit_at_each_corner():
+    assert budget.mim(4.31, "tt") == pytest.approx(2.00 * 4.46 ** 2)
+    assert budget.mim(4.31, "ss_cold") == pytest.approx(2.23 * 4.555 ** 2)
+    assert budget.mim(4.31, "ff_hot") == pytest.approx(1.78 * 4.365 ** 2)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        budget.mim(4.31, "typical")
+
+
+def test_drawn_core_matches_the_extracted_runs():
+    steps = drawn_core_steps()
+    for corner, measured in MEASURED.items():
+        assert steps[corner] == pytest.approx(measured, abs=0.002)
+    assert budget.spread(4.31, 3.74, 200.0, 13.4) == pytest.approx(2.0590 - 1.9414, abs=0.002)
+
+
+@pytest.mark.parametrize("mutation", ["swap", "offset x2", "offset /2", "density x2", "density /2"])
+def test_wrong_mim_model_misses_the_runs(monkeypatch, mutation):
+    corners = {name: dict(model) for name, model in budget.MIM_CORNERS.items()}
+    if mutation == "swap":
+        corners["high"], corners["low"] = corners["low"], corners["high"]
+    else:
+        key = "offset" if mutation.startswith("offset") else "density"
+        scale = 2 if mutation.endswith("x2") else 0.5
+        for model in corners.values():
+            model[key] *= scale
+    monkeypatch.setattr(budget, "MIM_CORNERS", corners)
+    steps = drawn_core_steps()
+    assert max(abs(steps[corner] - measured) for corner, measured in MEASURED.items()) > 0.002
+
+
+def test_balanced_fixed_capacitance_does_not_move_with_the_mim():
+    assert budget.balanced_stor(13.4) == pytest.approx(670)
+    steps = budget.corner_steps(4.31, 4.31, budget.balanced_stor(13.4), 13.4)
+    assert all(step == pytest.approx(2.0, abs=1e-9) for step in steps.values())
+    assert budget.spread(4.31, 4.31, 200.0, 13.4) > 0.05
+
+
+def test_dosing_side_centres_tt_on_the_grid():
+    side = budget.centred_dose_side(4.31, 200.0, 7.0)
+    assert side == pytest.approx(4.14)
+    assert budget.corner_step("tt", 4.31, side, 200.0, 7.0) == pytest.approx(2.0, abs=0.002)
+    assert budget.spread(4.31, side, 200.0, 7.0) == pytest.approx(0.037, abs=0.001)
+
+
+def test_dosing_side_picks_the_nearer_grid_point():
+    lower = budget.corner_step("tt", 4.31, 4.135, 200.0, 7.0)
+    upper = budget.corner_step("tt", 4.31, 4.14, 200.0, 7.0)
+    assert budget.centred_dose_side(4.31, 200.0, 7.0, target=lower + 0.0005) == pytest.approx(4.135)
+    assert budget.centred_dose_side(4.31, 200.0, 7.0, target=upper - 0.0005) == pytest.approx(4.14)
+
+
+def test_dosing_side_fails_when_dose_alone_is_too_large():
+    with pytest.raises(ValueError):
+        budget.centred_dose_side(4.31, 200.0, 60.0)
+
+
+def test_step_changes_per_femtofarad_and_grid_step():
+    total = 50 * 2.00 * 4.46 ** 2 + 200.0
+    change = budget.sensitivities(4.31, 3.74, 200.0, 13.4)
+    assert change["dose"] == pytest.approx(100 / total)
+    assert change["stor"] == pytest.approx(-drawn_core_steps()["tt"] / total, rel=1e-3)
+    assert change["side"] == pytest.approx(100 * 2.00 * 2 * 3.89 * 0.005 / total, rel=1e-2)
+
+
+def test_mismatch_of_fifty_and_one_units():
+    bare = budget.mismatch_3sigma(4.31, 4.31, 0.0, 0.0)
+    assert bare == pytest.approx(300 * 0.0047 / 4.46 * (1 + 1 / 50) ** 0.5)
+    assert budget.mismatch_3sigma(4.31, 4.31, 670.0, 13.4) < bare
