@@ -131,3 +131,58 @@ Two more design benches ran with ``signoff sim signoff/sasskinlog.toml BENCH --c
      - -0.001 %
 
 The ceiling is where the amplifier runs out of output headroom or current, so the code stops following the conductance. At ss_cold, where the resistor is highest, it is 60 uS, still above the 50 uS end of the range. The loss of repeated conversions is well under the 0.1 % a conversion that the plan estimated from the skin capacitance's 47 us recovery, at most 0.05 code after eight conversions at 2 uS. Why the run gives less than the estimate was not traced.
+
+Parts of V*
+-----------
+
+``vstar_parts`` runs the core as ``step`` does, with the same phase timing and amplifier stand-in, but samples stor about 9 mV above vcm and holds vth 16 mV below vcm, so the latch decides as it does while a conversion counts. After 60 cycles every switch stays open for 3 us. A second run in the same deck holds the strobe low. The latch's kickback throws stor by about 2 mV at each strobe edge, and through the follower's gate the preamplifier takes most of a cycle to recover, so a step across a strobe edge says nothing about the charge left behind. We therefore take the kickback as the strobed run's fitted V* less that of the quiet run, and read the other parts from the quiet run, averaged over 58 cycles. ``tools/vstar_parts.py`` converts each per-cycle step e on stor to e / (1 - zeta), and a positive figure moves V* above vcm.
+
+``share`` is measured in two halves. On closing, stor is compared with plain charge sharing of stor and the pedestal on ``dose``. On opening, the rest of the cycle is counted, which includes the follower settling that the edge starts. ``empty`` on ``dose`` is the pedestal just before share closes. ``empty`` on stor is the sum of the 6 ns steps across its two edges. Leakage is the drift of stor over the last 2 us of the hold, in pA on 2.2 pF. The figures come from ``signoff sim signoff/sasskinlog.toml vstar_parts --corner tt`` (then ``ss_cold`` and ``ff_hot``) on the extracted core of commit 3ceb9a5, before any change to the cell. Each corner ran in about 3 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of V* (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``share`` closing, opening
+     - +16.73, -14.27
+     - +13.56, -14.07
+     - +20.49, -17.08
+   * - ``share`` net (``vstar_share_mv``)
+     - +2.45
+     - -0.51
+     - +3.41
+   * - ``empty`` pedestal on ``dose`` (``vstar_empty_mv``)
+     - -3.05
+     - -1.05
+     - -4.16
+   * - ``empty`` edges on stor
+     - -0.43
+     - +0.93
+     - -0.34
+   * - kickback
+     - +0.013
+     - -0.024
+     - -0.094
+   * - leakage (current)
+     - -0.004 (-0.48 pA)
+     - -0.022 (-2.3 pA)
+     - +0.005 (+0.48 pA)
+   * - sum
+     - -1.02
+     - -0.68
+     - -1.18
+   * - fitted V* of the strobed run
+     - -1.02
+     - -0.68
+     - -1.18
+   * - ``step`` ``vstar_mv``, whole ramp
+     - -0.80
+     - -0.63
+     - -0.38
+
+The sum agrees with the fit of the same run to 0.001 mV, which only shows that the parts leave nothing out. The pedestal that ``empty`` leaves on ``dose`` is 10 to 40 times the 0.1 mV of the plan and is the largest net part at tt and ff_hot. ``share`` leaves about 15 mV of V* on each edge, and the two halves cancel to within 3.4 mV, so it ends opposite to the pedestal at tt and ff_hot. At ss_cold the pedestal and ``share`` are both smaller, and ``empty``'s edges on stor are of the same size. The kickback stays under 0.1 mV at every corner although its transient is large. The leakage is below its budget at 70 C. The 2.3 pA at ss_cold may be the follower's slow settling rather than leakage, but it adds only 0.02 mV.
+
+Near the bottom the figures lie close to the model's V* below 50 mV (-1.01, -0.56 and -1.05 mV, ``doc/model.rst``). They differ from ``step``'s fit of the whole ramp by 0.2 mV at tt and 0.8 mV at ff_hot. That fit is an intercept drawn through a 0.56 V ramp on which the capacitance of ``stor`` varies, so it is not V* at the bottom. No part is missing from the sum. The bench was not run with stor below vth, where the latch decides the other way.
