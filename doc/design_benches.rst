@@ -131,3 +131,61 @@ Two more design benches ran with ``signoff sim signoff/sasskinlog.toml BENCH --c
      - -0.001 %
 
 The ceiling is where the amplifier runs out of output headroom or current, so the code stops following the conductance. At ss_cold, where the resistor is highest, it is 60 uS, still above the 50 uS end of the range. The loss of repeated conversions is well under the 0.1 % a conversion that the plan estimated from the skin capacitance's 47 us recovery, at most 0.05 code after eight conversions at 2 uS. Why the run gives less than the estimate was not traced.
+
+Supply edge in the Transfer window
+----------------------------------
+
+``window_step`` builds 2 uS fronts (amplifier, core, electrode model and gate drivers, with the phases of ``sas_ctrl``) in one transient, each on its own supply, and steps the supply of all but one by +50 mV with a 1 ns edge. The steps go from 25 mV below to 25 mV above vdd, and the quiet front sits at the upper level, as in ``benches/model_front.sp``. ``bot`` floats from the opening of ``in`` (1.15 us in the bench) until ``ref`` closes 250 ns later, and ``out`` opens 100 ns after ``in``. The window error is V0 held on ``stor`` against vcm at 1.49 us, just before the first share, minus that of the quiet front. The settling figure is the amplifier output against the quiet front as ``out`` opens, for which the plan allows 0.2 mV. The figures come from ``signoff sim signoff/sasskinlog.toml window_step --corner tt`` (then ``ss_cold`` and ``ff_hot``) on commit 3ceb9a5, before the changes to the cell's supply, with ``sas_core`` from its extracted layout and the amplifier from its schematic. A corner takes about 2.5 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge after ``in`` opens
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - +10 ns
+     - window error
+     - -0.63 mV
+     - -0.54 mV
+     - -0.66 mV
+   * - +70 ns
+     - window error
+     - -0.99 mV
+     - -1.11 mV
+     - -1.22 mV
+   * - +130 ns
+     - window error
+     - +0.71 mV
+     - +0.52 mV
+     - +0.86 mV
+   * - +190 ns
+     - window error
+     - +0.60 mV
+     - +0.44 mV
+     - +0.72 mV
+   * - +240 ns
+     - window error
+     - +0.42 mV
+     - +0.30 mV
+     - +0.49 mV
+   * - worst
+     - window error, magnitude
+     - 0.99 mV
+     - 1.11 mV
+     - 1.22 mV
+   * - -50, +10, +50 ns
+     - amplifier output as ``out`` opens
+     - -0.048, +0.059, +0.051 mV
+     - -0.017, +0.077, +0.057 mV
+     - -0.051, +0.051, +0.030 mV
+   * - worst
+     - amplifier output, magnitude
+     - 0.059 mV
+     - 0.077 mV
+     - 0.051 mV
+
+The amplifier settles well within its 0.2 mV, so the window error does not come through ``tia_out``. It comes from the two floating plates, and its sign depends on whether the edge falls before or after ``out`` opens. An edge after ``out`` opens lifts ``stor`` and ``bot`` together by about 8 mV at tt. Closing ``ref`` takes back what ``bot`` gained, and the rest (+0.4 to +0.7 mV at tt) is the part of the edge that reached ``stor`` directly. The error is still falling by about 0.03 mV every 10 ns at 1.49 us, together with a disturbance of vcm and ``tia_out`` that the closing of ``ref`` leaves behind, so a later share would see a little less.
+
+An edge before ``out`` opens gives a negative error even though ``stor`` still sits on the amplifier's output. At +10 ns, ``bot`` jumps by 0.9 mV with the edge and then keeps drifting up against the quiet front, to 1.7 mV when ``ref`` closes. ``stor`` follows that drift only once ``out`` has opened (+0.8 mV), so when ``ref`` pulls ``bot`` back, ``stor`` ends 0.63 mV low. At +70 ns, 30 ns before ``out`` opens, the pair drops by a further 1.2 mV in the 50 ns after ``out`` opens and then stays flat, which is the largest error at every corner. The quiet front shows a drop of the same shape, about 1.1 mV, after ``out`` opens, so the edge roughly doubles a settling step that ``stor`` sees as soon as it floats. We suspect the preamplifier, whose input is ``stor`` and whose internal nodes are still recovering from the edge, but this was not traced.
