@@ -18,6 +18,12 @@ rtia_in vcm tia_in 1k
 vhold stor_hold 0 dc 0.866 ac 0
 rhold stor_hold xdut.stor 1
 
+* the filtered switch supplies, each shorted for ac in a later run to split off what reaches the node through it
+csw_short xdut.vdd_sw sw_short 1
+rsw_short sw_short 0 1e12
+cpair_short xdut.vdd_pair pair_short 1
+rpair_short pair_short 0 1e12
+
 * Pause phase: ref closed, in, out, share and empty open, strobe low
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
@@ -57,6 +63,24 @@ destroy
 alter vcore ac = 1
 ac lin 1 1meg 1meg
 let coupling = imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+let sw_ratio = abs(v(xdut.vdd_sw))
+let pair_ratio = abs(v(xdut.vdd_pair))
 echo "coupling_ff = $&coupling"
+set total = $&coupling
+echo "vdd_sw_ratio = $&sw_ratio"
+echo "vdd_pair_ratio = $&pair_ratio"
+destroy
+
+alter rsw_short r = 1e-3
+ac lin 1 1meg 1meg
+let through = $total - imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+echo "through_vdd_sw_ff = $&through"
+destroy
+
+alter rsw_short r = 1e12
+alter rpair_short r = 1e-3
+ac lin 1 1meg 1meg
+let through = $total - imag(v(xdut.stor) - v(stor_hold))/(2*pi*1e6)*1e15
+echo "through_vdd_pair_ff = $&through"
 .endc
 .end

@@ -184,3 +184,28 @@ Over-range in the model's quiet code
 ------------------------------------
 
 The model's ``quiet_code``, which the logic bench uses as the expected code, counted up to 224 shares before calling a conversion over-range. ``sas_ctrl`` decides at its 224th strobe, with the count at 223, so a level that stays above the threshold for exactly 224 strobes gave 224 from the model against 255 from the logic. No bench level hit that case. The loop now stops at 223, as the logic does.
+
+Filter capacitor shorted to its own bottom plate
+------------------------------------------------
+
+The first drawing of the switch supply filter joined the four MIM units' top plates with metal4 bars across the units. Each generated unit brings its bottom plate up to a metal4 strip on its right side, so the bars landed on the strips and LVS found ``vdd_sw`` merged with vss. The top plates now join down each column on metal4 and across on metal5.
+
+One switch supply for every gate
+--------------------------------
+
+The first cut put the wells and dummy drives of all five gates on one filtered supply, ``vdd_sw`` (0.91 MOhm, 3.6 pF). A run of ``step_short`` at ff_hot with ``vdd_sw`` saved showed it 113 mV below vdd from the inverters' leakage, and then sagging by a further 77 mV over the first 5 us of the count, because the dummy drives of ``share`` and ``empty`` draw about 0.1 uA on average while they switch every cycle. With about 10 fF from ``stor`` to ``vdd_sw`` that sag is about 0.35 mV on ``stor``, a code at 2 uS. ``share`` and ``empty`` now have their own filter, ``vdd_pair``, with a lower resistance (0.28 MOhm) so that their current sags it by 31 mV, settled within about 3 us.
+
+Resistor with both ends on one side
+-----------------------------------
+
+``vdd_pair``'s resistor was first drawn as eight segments joined alternately at the bottom and the top. With an even count both free ends sit at the top, so the end meant for the capacitor was left open and LVS counted one resistor too many. The resistor has nine segments of 34 um now.
+
+Island of stor plates
+---------------------
+
+To keep the vdd_pair line clear of ``stor``, the plates under the array were first left unjoined between rows 2 and 3 on the left. The only tie of the plates to ``stor`` is at column 2 of row 0, and the right-hand block reaches it only through those columns, so every plate above row 2 floated, LVS still passed (a floating net has no device), and the step rose to 2.31 % at tt. The extracted netlist showed it as an unnamed metal2 net. The joints are back, and the four crossings over the vdd_pair line add about 0.2 fF from ``stor`` to ``vdd_pair``. The planted fault ``stor_plates_left_floating.patch`` repeats the slip at the tie itself.
+
+Two filters joined by a riser
+-----------------------------
+
+The metal4 risers from the upper vcm decoupling units, which became part of ``vdd_pair``'s filter, crossed ``vdd_sw``'s metal4 run to the left edge, and LVS merged the two supplies. ``vdd_sw`` now runs on metal5 there.

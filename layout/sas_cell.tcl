@@ -1,6 +1,6 @@
 # sas_cell: storage array, dosing unit and switches of the serial passive converter
 
-set dose_size 3.74
+set dose_size 4.265
 
 units microns
 drc off
@@ -130,15 +130,18 @@ proc draw_switch {cell nmodel pmodel wn wp lp wd} {
         via12 $x $dummy_n_y h
     }
 
-    # on and on_b, down to the bottom edge on metal3
+    # on down to the bottom edge on metal3. The main p gate and the second
+    # inverter hang on the first inverter's output, so on_b is only a stub.
     set on_x [expr {$x1 - 0.6}]
     set on_b_x [expr {$x5 + 0.6}]
     hwire metal2 $on_x $x3 $gate_n 0.2
     via23 $on_x $gate_n
     vwire metal3 $on_x 0 $gate_n 0.33
-    hwire metal2 $x3 $on_b_x $gate_p 0.2
-    via23 $on_b_x $gate_p
-    vwire metal3 $on_b_x 0 $gate_p 0.33
+    hwire metal2 $x3 [expr {$x5 + 0.16}] $gate_p 0.2
+    vwire metal3 $on_b_x 0 0.5 0.33
+    via23 $x3 [expr {$gate_n - 0.5}]
+    vwire metal3 $x3 [expr {$gate_n - 0.5}] $gate_p 0.33
+    via23 $x3 $gate_p
 
     # Inverter outputs to the dummy gates
     set out_x [expr {$x1 + 0.22}]
@@ -331,23 +334,6 @@ proc terminal {name index} {
 rect metal1 0 $switch_y $right_edge [expr {$switch_y + 0.48}]
 rect metal1 0 [expr {$switch_top - 0.48}] $right_edge $switch_top
 
-# Shorted stor device
-device cell xm1 nfet_01v8_lvt 0.42 0.15 $xm1_x [expr {$switch_y + $nmos_bottom + 0.21}]
-set y [expr {$switch_y + $nmos_bottom + 0.21}]
-rect metal1 [expr {$xm1_x - 0.25}] [expr {$y + 0.685}] [expr {$xm1_x + 0.25}] [expr {$switch_top - 0.48}]
-via12 [expr {$xm1_x - 0.22}] $y v
-via12 [expr {$xm1_x + 0.22}] $y v
-hwire metal2 [expr {$xm1_x - 0.22}] [expr {$xm1_x + 0.22}] $y 0.2
-via23 $xm1_x $y v
-vwire metal3 $xm1_x $y $stor_bus 0.33
-via23 $xm1_x $stor_bus
-set y [expr {$switch_y + $gate_n}]
-via12 $xm1_x $y h
-hwire metal2 [expr {$xm1_x - 0.6}] $xm1_x $y 0.2
-via23 [expr {$xm1_x - 0.6}] $y
-vwire metal3 [expr {$xm1_x - 0.6}] $on_b_bus $y 0.33
-via23 [expr {$xm1_x - 0.6}] $on_b_bus
-
 # Phase inputs
 foreach name $order {
     if {$name in {xm1 share empty}} { continue }
@@ -361,7 +347,6 @@ foreach group {out in ref} {
             via23 [terminal $group$k $index] $bus
             lappend xs [terminal $group$k $index]
         }
-        if {$group eq "out" && $index == 3} { lappend xs [expr {$xm1_x - 0.6}] }
         hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus 0.3
     }
 }
@@ -382,7 +367,7 @@ foreach k {1 2 3} {
     riser ref$k 1 $vcm_bus
 }
 hwire metal2 0 [terminal out3 1] $tia_out_bus 0.3
-hwire metal2 [terminal out1 0] $xm1_x $stor_bus 0.3
+hwire metal2 [terminal out1 0] [terminal out3 0] $stor_bus 0.3
 hwire metal2 0 [terminal in3 1] $tia_in_bus 0.3
 hwire metal2 [terminal in1 0] [terminal ref3 0] $bot_bus 0.3
 
@@ -443,6 +428,41 @@ for {set r 0} {$r <= 6} {incr r} {
         }
     }
 }
+
+# Fixed capacitance on stor under the array: a metal2 plate of stor under
+# each unit's bottom plate, over a metal1 plate tied up to that bottom plate
+# (bot, or vss under the dummies). Wiring capacitance does not follow the MIM
+# corner, so it balances the fixed capacitance on dose and holds the step
+# over the cap corners. The plates keep clear of the dosing unit, of share
+# and empty below it, and of their phase entries.
+set under_x 2.8
+set under_y 2.05
+proc under {r c} {
+    global kind
+    if {$kind($r,$c) eq "dose"} { return 0 }
+    if {$r >= 2 && $r <= 4 && $c >= 4 && $c <= 7} { return 0 }
+    if {$r <= 1 && ($c == 4 || $c == 7)} { return 0 }
+    return 1
+}
+for {set r 0} {$r <= 6} {incr r} {
+    for {set c 0} {$c <= 12} {incr c} {
+        if {![under $r $c]} { continue }
+        set x [column $c]
+        set y [row $r]
+        rect metal1 [expr {$x - $under_x}] [expr {$y - $under_y}] [expr {$x + $under_x}] [expr {$y + $under_y}]
+        rect metal2 [expr {$x - $under_x}] [expr {$y - $under_y}] [expr {$x + 1.5}] [expr {$y + $under_y}]
+        rect metal2 [expr {$x + 1.5}] [expr {$y - 0.9}] [expr {$x + $under_x}] [expr {$y + $under_y}]
+        via12 [expr {$x + 2.1}] [expr {$y - 1.5}]
+        via23 [expr {$x + 2.1}] [expr {$y - 1.5}] v
+        if {$c < 12 && [under $r [expr {$c + 1}]]} {
+            hwire metal2 [expr {$x + $under_x}] [expr {$x + $pitch_x - $under_x}] $y 1.0
+        }
+        if {$r < 6 && [under [expr {$r + 1}] $c]} {
+            vwire metal2 $x [expr {$y + $under_y}] [expr {$y + $pitch_y - $under_y}] 1.0
+        }
+    }
+}
+vwire metal2 [column 2] $stor_bus [expr {[row 0] - $under_y}] 0.6
 
 # Top plates: stor columns on metal4, rows 2 and 4 strapped on metal5
 for {set r 1} {$r <= 5} {incr r} {
@@ -552,13 +572,16 @@ foreach {name index bus entry gate target} [list \
     hwire metal2 $entry [pair_column $target] $y 0.2
 }
 
-# Pair rails from the switch row; vdd hops the row's vss rail on metal2
-set x [pair_column 1]
-vwire metal1 $x [expr {$switch_y + 0.24}] 11.8 0.23
-via12 $x 11.8 v
-vwire metal2 $x 11.8 13.05 0.26
-via12 $x 13.05 v
-vwire metal1 $x 13.05 [expr {$pair_y + 0.24}] 0.23
+# Pair rails: vdd_pair from the left edge between array rows 2 and 3, vss
+# from the switch row
+set y [expr {([row 2] + [row 3]) / 2.0}]
+set x [expr {[column 3] + 4.0}]
+hwire metal1 0 $x $y 0.3
+via12 $x $y h
+hwire metal2 $x [expr {$pair_x - 0.43}] $y 0.26
+vwire metal2 [expr {$pair_x - 0.43}] [expr {$pair_y + 0.24}] $y 0.26
+hwire metal2 [expr {$pair_x - 0.56}] [expr {$pair_x + 0.5}] [expr {$pair_y + 0.24}] 0.48
+set vdd_pair_y $y
 set x [expr {$left_entry - 1.1}]
 vwire metal1 $x [expr {$switch_top - 0.24}] [expr {$pair_y + $switch_height - 0.24}] 0.23
 via12 $x [expr {$pair_y + $switch_height - 0.24}] h
@@ -583,6 +606,7 @@ foreach c {0 12} {
 # Ports
 set top_edge [expr {$vss_top + 0.25}]
 pin vdd metal1 0 $switch_y 0.5 [expr {$switch_y + 0.48}] 1
+pin vdd_pair metal1 0 [expr {$vdd_pair_y - 0.15}] 0.5 [expr {$vdd_pair_y + 0.15}] 17
 pin vss metal2 0 [expr {$vss_top - 0.25}] 0.5 $top_edge 2
 pin vcm metal2 [expr {$right_edge - 0.5}] [expr {$vcm_bus - 0.15}] $right_edge [expr {$vcm_bus + 0.15}] 3
 pin tia_in metal2 0 [expr {$tia_in_bus - 0.15}] 0.5 [expr {$tia_in_bus + 0.15}] 4

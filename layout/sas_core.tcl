@@ -50,7 +50,8 @@ getcell sas_latch child 0 0 parent 286um 60um
 identify xlatch
 select clear
 
-# Decoupling of vcm, four 20 um units in parallel, bottom plates on vss
+# Decoupling of vcm in the lower two 20 um units, and more of vdd_pair's
+# filter in the upper two, bottom plates on vss
 set decap_origins {2 64 26 64 2 88 26 88}
 set index 0
 foreach {x y} $decap_origins {
@@ -61,9 +62,6 @@ foreach {x y} $decap_origins {
 select clear
 rect metal3 2 84.0 47.86 88.4
 rect metal3 23.5 64 26.5 108.4
-foreach x {2 26} {
-    rect metal4 [expr {$x + 2}] 83.6 [expr {$x + 18}] 88.8
-}
 
 # Rails
 rect metal1 -3.5 -3.5 324 -0.5
@@ -82,15 +80,100 @@ vwire metal2 323.5 -2.0 60.325 0.4
 via 323.5 -2.0 metal1 metal2
 via 323.5 60.325 metal1 metal2
 
-# vdd to the cell and the latch
+# vdd_sw down the left edge to the cell's switch row, vdd to the latch
 rect metal1 -1.9 3.2 0.2 3.68
 via -1.5 3.44 metal1 metal3
-vwire metal3 -1.5 3.44 120.25 0.4
-via -1.5 120.25 metal1 metal3
+vwire metal3 -1.5 3.44 113.0 0.4
 rect metal1 319.9 68.88 322.5 69.36
 via 322.2 69.12 metal1 metal3
 vwire metal3 322.2 69.12 120.25 0.4
 via 322.2 120.25 metal1 metal3
+
+# Kit device placed by its centre, with the generator's parameters
+proc put {name device x y args} {
+    global centre
+    box 0 0 0 0
+    eval magic::gencell sky130::$device $name $args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+    set centre($name) [list $x $y]
+}
+
+proc segment {name k nx} {
+    global centre
+    return [expr {[lindex $centre($name) 0] + ($k - ($nx - 1) / 2.0) * 0.83}]
+}
+
+proc jumper {name k nx length side} {
+    global centre
+    set y [lindex $centre($name) 1]
+    if {$side eq "top"} {
+        set y1 [expr {$y + $length / 2.0 - 0.055}]
+    } else {
+        set y1 [expr {$y - $length / 2.0 - 2.05}]
+    }
+    rect metal1 [expr {[segment $name $k $nx] - 0.125}] $y1 [expr {[segment $name [expr {$k + 1}] $nx] + 0.125}] [expr {$y1 + 2.105}]
+}
+
+# Switch supply filter: four 21 um units on vdd_sw, bottom plates on vss, and
+# a 25-segment res_high_po from the top rail
+set units {60.0 75.0 85.0 75.0 60.0 100.0 85.0 100.0}
+set index 0
+foreach {x y} $units {
+    put filter_c_$index sky130_fd_pr__cap_mim_m3_1 $x $y w 21 l 21
+    incr index
+}
+rect metal3 46.5 61.5 99.0 113.5
+foreach {x y} $units {
+    set x [expr {$x - 0.73}]
+    vwire metal4 $x [expr {$y - 9.0}] [expr {$y + 9.0}] 2.0
+}
+# Each unit's bottom plate rises to a metal4 strip on its right, so the top
+# plates join down each column on metal4. The left column is vdd_sw, the
+# right one vdd_pair.
+vwire metal4 59.27 84.0 91.0 2.0
+vwire metal4 84.27 84.0 91.0 2.0
+vwire metal4 59.27 109.0 113.6 2.0
+hwire metal5 -1.5 59.27 113.0 1.6
+via -1.5 113.0 metal3 metal5
+via45 59.27 113.0
+via45 59.27 75.0
+vwire metal4 84.27 109.0 116.0 2.0
+hwire metal4 -2.3 84.27 116.0 1.0
+via -2.3 116.0 metal3 metal4
+
+# vdd_pair's resistor sits under its own capacitor
+put pair_r sky130_fd_pr__res_high_po_0p35 80.95 90.0 w 0.35 l 34 nx 9
+for {set k 0} {$k < 8} {incr k} {
+    jumper pair_r $k 9 34 [expr {$k % 2 ? "top" : "bottom"}]
+}
+set x [segment pair_r 0 9]
+vwire metal1 $x 107.0 119.6 0.3
+set x [segment pair_r 8 9]
+via12 $x 72.0
+vwire metal2 $x 60.0 72.0 0.3
+via $x 60.0 metal2 metal4
+vwire metal4 $x 60.0 66.0 1.0
+
+# vdd_pair down the left edge to the pair's rail
+set y [expr {([row 2] + [row 3]) / 2.0}]
+vwire metal3 -2.3 $y 116.0 0.4
+via12 -2.3 $y v
+via23 -2.3 $y v
+hwire metal1 -2.43 0.3 $y 0.3
+
+put filter_r sky130_fd_pr__res_high_po_0p35 114.0 90.0 w 0.35 l 40 nx 25
+for {set k 0} {$k < 24} {incr k} {
+    jumper filter_r $k 25 40 [expr {$k % 2 ? "top" : "bottom"}]
+}
+set x [segment filter_r 0 25]
+vwire metal1 $x 110.0 119.6 0.3
+set x [segment filter_r 24 25]
+via $x 69.0 metal1 metal5
+vwire metal5 $x 69.0 75.0 1.6
+hwire metal5 58.47 [expr {$x + 0.8}] 75.0 1.6
 
 # vcm from the cell up to the decoupling
 hwire metal2 129.2 130.8 14.6 0.3
@@ -98,8 +181,11 @@ via 130.5 14.6 metal2 metal4
 vwire metal4 130.5 14.6 96.0 0.6
 via 130.5 96.0 metal4 metal5
 hwire metal5 10.0 131.3 96.0 1.6
-via 12.0 96.0 metal4 metal5
-via 36.0 96.0 metal4 metal5
+foreach x {12.0 36.0} {
+    vwire metal5 $x 74.0 96.0 1.6
+    via $x 74.0 metal4 metal5
+    vwire metal4 $x 106.0 116.0 1.0
+}
 
 # stor and vth into the preamplifier, kept short and apart
 hwire metal3 129.0 133.165 44.3 0.44

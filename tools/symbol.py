@@ -10,7 +10,7 @@ BLOCKS = {
     "sas_tgate_lvt": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
     "sas_cell": (["ph_in", "ph_in_b", "ph_out", "ph_out_b", "ph_ref", "ph_ref_b",
                   "ph_share", "ph_share_b", "ph_empty", "ph_empty_b"],
-                 ["vdd", "vss", "vcm", "tia_in", "tia_out", "stor"]),
+                 ["vdd", "vss", "vcm", "tia_in", "tia_out", "stor", "vdd_pair"]),
     "sas_preamp": (["inp", "inm", "ibias"], ["vdd", "vss", "outp", "outm"]),
     "sas_latch": (["strobe", "inp", "inm"], ["vdd", "vss", "cmp"]),
     "sas_core": (["ph_in", "ph_in_b", "ph_out", "ph_out_b", "ph_ref", "ph_ref_b",
@@ -26,7 +26,7 @@ ORDER = {
     "sas_tgate": "a b on on_b vdd vss",
     "sas_tgate_lvt": "a b on on_b vdd vss",
     "sas_cell": "vdd vss vcm tia_in tia_out stor ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b "
-                "ph_share ph_share_b ph_empty ph_empty_b",
+                "ph_share ph_share_b ph_empty ph_empty_b vdd_pair",
     "sas_preamp": "vdd vss ibias inp inm outp outm",
     "sas_latch": "vdd vss strobe inp inm cmp",
     "sas_core": "vdd vss ibias vcm vth tia_in tia_out ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b "

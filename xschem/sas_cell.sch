@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -1700 -940 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1700 -900 2 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -1700 -980 2 0 {name=p17 lab=vdd_pair}
 C {devices/iopin.sym} 1740 -360 0 0 {name=p3 lab=vcm}
 C {devices/iopin.sym} -300 330 2 0 {name=p4 lab=tia_in}
 C {devices/iopin.sym} -300 -570 2 0 {name=p5 lab=tia_out}
@@ -72,11 +73,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1100 0 0 {name=CS49 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 1100 0 0 {name=CS50 model=cap_mim_m3_1 W=4.31 L=4.31 MF=1 spiceprefix=X}
 T {50 storage units of 40 fF, 2.00 pF, top plate on stor.
 Each unit is its own instance so that a mismatch run draws each one.} -1460 -850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 -470 0 0 {name=C2 model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
-T {dosing unit, drawn smaller than 40 fF by the extracted
-wiring and switch junctions on dose, 3.74 um; the width
-of its tab in the layout places the extracted step
-between ss_cold and ff_hot} 760 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 -470 0 0 {name=C2 model=cap_mim_m3_1 W=4.265 L=4.265 MF=1 spiceprefix=X}
+T {dosing unit, 4.265 um. The fixed capacitance on dose
+(wiring, junctions, share's charge) is balanced by metal
+plates of stor under the array, so the step holds over
+the MIM corner; see model/error_budget.py} 760 -330 0 0 0.2 0.2 {}
 C {sas_tgate_lvt.sym} -200 240 0 0 {name=xin1}
 C {devices/lab_pin.sym} -290 210 0 0 {name=l13 lab=ph_in}
 C {devices/lab_pin.sym} -290 230 0 0 {name=l14 lab=ph_in_b}
@@ -134,17 +135,19 @@ T {third of ref} 1660 360 0 0 0.2 0.2 {}
 C {sas_tgate.sym} 940 -660 0 0 {name=xshare}
 C {devices/lab_pin.sym} 850 -690 0 0 {name=l61 lab=ph_share}
 C {devices/lab_pin.sym} 850 -670 0 0 {name=l62 lab=ph_share_b}
-C {devices/lab_pin.sym} 1030 -650 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1030 -650 0 1 {name=l63 lab=vdd_pair}
 C {devices/lab_pin.sym} 1030 -630 0 1 {name=l64 lab=vss}
 T {shares stor with the dosing unit. A standard gate,
 222 kOhm at worst at ss_cold, still settles the
 40 fF unit in 9 ns. A low-threshold gate would add
 channel charge and junction capacitance on dose,
-where 1 fF moves the step by 2.3%.} 760 -560 0 0 0.2 0.2 {}
+where 1 fF moves the step by 2.3%. share and empty
+switch every cycle, so their well and dummy drives
+have a supply filter of their own, vdd_pair.} 760 -560 0 0 0.2 0.2 {}
 C {sas_tgate.sym} 1460 -450 0 0 {name=xempty}
 C {devices/lab_pin.sym} 1370 -480 0 0 {name=l67 lab=ph_empty}
 C {devices/lab_pin.sym} 1370 -460 0 0 {name=l68 lab=ph_empty_b}
-C {devices/lab_pin.sym} 1550 -440 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1550 -440 0 1 {name=l69 lab=vdd_pair}
 C {devices/lab_pin.sym} 1550 -420 0 1 {name=l70 lab=vss}
 T {empties the dosing unit to vcm, a standard gate
 for the same reason as share (88 kOhm at ss_cold,
@@ -157,22 +160,6 @@ C {devices/lab_pin.sym} 650 -630 0 1 {name=l76 lab=vss}
 T {third of out} 560 -490 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} -300 150 0 0 {name=l1 lab=bot}
 C {devices/lab_wire.sym} 1300 -520 0 0 {name=l2 lab=dose}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 -680 0 0 {name=M1
-L=0.15
-W=0.42
-nf=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1330 -680 0 0 {name=l97 lab=ph_out_b}
-C {devices/lab_pin.sym} 1490 -680 0 1 {name=l98 lab=vss}
-T {takes back the n-channel charge that the out gates leave
-on stor as they open. The preamplifier input keeps part of
-it once ref closes, 0.3 mV at 5 uS and ff_hot without this
-device, a figure from the earlier six standard out gates.} 1380 -615 0 0 0.2 0.2 {}
 N -90 -750 290 -750 {lab=stor}
 N 290 -750 670 -750 {lab=stor}
 N 670 -750 1050 -750 {lab=stor}
@@ -187,11 +174,6 @@ N 650 -690 670 -690 {lab=stor}
 N 670 -690 670 -750 {lab=stor}
 N 1030 -690 1050 -690 {lab=stor}
 N 1050 -690 1050 -750 {lab=stor}
-N 1370 -710 1370 -750 {lab=stor}
-N 1370 -650 1370 -630 {lab=stor}
-N 1370 -630 1540 -630 {lab=stor}
-N 1540 -630 1540 -750 {lab=stor}
-N 1370 -680 1490 -680 {lab=vss}
 N -110 -670 -50 -670 {lab=tia_out}
 N -50 -670 -50 -570 {lab=tia_out}
 N 270 -670 330 -670 {lab=tia_out}

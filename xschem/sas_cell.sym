@@ -56,5 +56,8 @@ T {ph_empty} -66.0 64.0 0 0 0.2 0.2 {}
 L 4 -90.0 90.0 -70.0 90.0 {}
 B 5 -92.5 87.5 -87.5 92.5 {name=ph_empty_b dir=in}
 T {ph_empty_b} -66.0 84.0 0 0 0.2 0.2 {}
+L 4 70.0 30.0 90.0 30.0 {}
+B 5 87.5 27.5 92.5 32.5 {name=vdd_pair dir=inout}
+T {vdd_pair} 66.0 24.0 0 1 0.2 0.2 {}
 T {@symname} -70.0 -130.0 0 0 0.25 0.25 {}
 T {@name} -70.0 115.0 0 0 0.2 0.2 {}

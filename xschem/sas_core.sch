@@ -24,7 +24,7 @@ C {devices/ipin.sym} -150 90 0 0 {name=p17 lab=ph_empty_b}
 C {devices/ipin.sym} 650 -20 0 0 {name=p18 lab=strobe}
 C {devices/opin.sym} 960 90 0 0 {name=p19 lab=cmp}
 C {sas_cell.sym} 0 0 0 0 {name=xcell}
-C {devices/lab_pin.sym} 90 -90 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 90 -90 0 1 {name=l1 lab=vdd_sw}
 C {devices/lab_pin.sym} 90 -70 0 1 {name=l2 lab=vss}
 C {devices/lab_wire.sym} 290 10 0 0 {name=l6 lab=stor}
 T {serial cell} -70 160 0 0 0.2 0.2 {}
@@ -38,9 +38,12 @@ C {sas_latch.sym} 800 70 0 0 {name=xlatch}
 C {devices/lab_pin.sym} 890 50 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 890 70 0 1 {name=l25 lab=vss}
 T {StrongARM latch with its SR latch} 730 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -120 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -120 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -120 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l31 lab=vss}
-T {local vcm decoupling, 3.2 pF, takes the charge that empty dumps} 400 -140 0 0 0.2 0.2 {}
+T {local vcm decoupling, 1.6 pF, takes the charge that empty dumps
+(25 fC at most) and recovers through vcm's source in a few ns} 400 -140 0 0 0.2 0.2 {}
 N -150 -90 -90 -90 {lab=ph_in}
 N -150 -70 -90 -70 {lab=ph_in_b}
 N -150 -50 -90 -50 {lab=ph_out}
@@ -57,6 +60,9 @@ N 140 -170 140 -220 {lab=vcm}
 N 140 -170 260 -170 {lab=vcm}
 N 260 -170 260 -150 {lab=vcm}
 N 260 -90 260 -70 {lab=vss}
+N 260 -170 320 -170 {lab=vcm}
+N 320 -170 320 -150 {lab=vcm}
+N 320 -90 320 -70 {lab=vss}
 N 90 -30 150 -30 {lab=tia_in}
 N 90 -10 150 -10 {lab=tia_out}
 N 90 10 310 10 {lab=stor}
@@ -72,3 +78,52 @@ N 650 -20 680 -20 {lab=strobe}
 N 680 -20 680 50 {lab=strobe}
 N 680 50 710 50 {lab=strobe}
 N 890 90 960 90 {lab=cmp}
+C {sky130_fd_pr/res_high_po.sym} -300 -330 0 0 {name=R1
+W=0.35
+L=1000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -300 -360 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -320 -330 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -220 0 0 {name=C2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -220 0 0 {name=C3 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -190 0 0 {name=l8 lab=vss}
+C {devices/lab_pin.sym} -300 -190 0 0 {name=l5 lab=vss}
+C {devices/lab_wire.sym} -300 -280 0 0 {name=l7 lab=vdd_sw}
+T {switch supply filter, 0.91 MOhm and 1.8 pF, 1.6 us.
+The wells of the cell's switches and the inverters that
+drive their dummies hang on vdd_sw, so a supply edge
+reaches the floating bot and stor through the filter only} -420 -480 0 0 0.2 0.2 {}
+N -300 -300 -300 -250 {lab=vdd_sw}
+N -300 -270 -240 -270 {lab=vdd_sw}
+N -240 -270 -240 -250 {lab=vdd_sw}
+C {devices/lab_pin.sym} 90 30 0 1 {name=l9 lab=vdd_pair}
+C {sky130_fd_pr/res_high_po.sym} -500 -330 0 0 {name=R2
+W=0.35
+L=306
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -500 -360 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} -520 -330 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -220 0 0 {name=C4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -220 0 0 {name=C5 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -560 -220 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -220 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -560 -190 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -620 -190 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} -500 -190 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -440 -190 0 0 {name=l13 lab=vss}
+C {devices/lab_wire.sym} -500 -280 0 0 {name=l14 lab=vdd_pair}
+T {filter of share and empty, 0.28 MOhm and 3.4 pF, 0.95 us.
+They switch every cycle, and their dummy drives draw about
+0.1 uA on average; a low resistance keeps that from
+sagging vdd_pair over the count} -700 -120 0 0 0.2 0.2 {}
+N -500 -300 -500 -250 {lab=vdd_pair}
+N -500 -270 -440 -270 {lab=vdd_pair}
+N -440 -270 -440 -250 {lab=vdd_pair}
+N -500 -270 -560 -270 {lab=vdd_pair}
+N -560 -270 -560 -250 {lab=vdd_pair}
+N -560 -270 -620 -270 {lab=vdd_pair}
+N -620 -270 -620 -250 {lab=vdd_pair}

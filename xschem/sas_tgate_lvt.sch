@@ -8,6 +8,9 @@ C {devices/iopin.sym} 0 0 2 0 {name=p1 lab=a}
 C {devices/iopin.sym} 1000 0 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 60 540 0 0 {name=p3 lab=on}
 C {devices/ipin.sym} 540 540 0 0 {name=p4 lab=on_b}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l38 lab=dummy_n}
+T {on_b drives nothing here: the p side
+follows on through the dummy_n inverter} 440 560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 420 2 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 60 660 2 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 180 3 0 {name=M1
@@ -35,10 +38,12 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -230 0 1 {name=l7 lab=on_b}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l7 lab=dummy_n}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l8 lab=vdd}
 T {low-threshold p switch, L 0.35 is its least length;
-it carries most of the current at vcm when cold} 560 -250 0 0 0.2 0.2 {}
+it carries most of the current at vcm when cold. Its gate
+is dummy_n, so that when off it sits on the filtered
+switch supply and not on vdd} 560 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 80 2 1 {name=M3
 L=0.15
 W=1
@@ -117,7 +122,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 360 540 0 1 {name=l29 lab=dummy_n}
-T {minimum size, the load is two dummy gates} 320 585 0 0 0.2 0.2 {}
+T {minimum size, the load is the p switch,
+two dummy gates and the next inverter} 320 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=M9
 L=0.15
 W=0.84
@@ -128,7 +134,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-T {dummy p drive, inverts on_b} 820 465 0 0 0.2 0.2 {}
+T {dummy p drive, inverts the p switch's gate} 820 465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=M10
 L=0.15
 W=0.42
@@ -179,7 +185,7 @@ N 920 130 740 130 {lab=b}
 N 740 130 740 0 {lab=b}
 N 880 -80 760 -80 {lab=vdd}
 N 920 80 790 80 {lab=vss}
-N 500 -200 500 -230 {lab=on_b}
+N 500 -200 500 -230 {lab=dummy_n}
 N 500 -160 500 -40 {lab=vdd}
 N 500 200 500 230 {lab=on}
 N 500 160 500 40 {lab=vss}
@@ -214,8 +220,7 @@ N 60 540 120 540 {lab=on}
 N 680 510 680 540 {lab=dummy_p}
 N 680 540 680 570 {lab=dummy_p}
 N 680 540 860 540 {lab=dummy_p}
-N 640 480 620 480 {lab=on_b}
-N 620 480 620 540 {lab=on_b}
-N 620 540 620 600 {lab=on_b}
-N 620 600 640 600 {lab=on_b}
-N 540 540 620 540 {lab=on_b}
+N 640 480 620 480 {lab=dummy_n}
+N 620 480 620 540 {lab=dummy_n}
+N 620 540 620 600 {lab=dummy_n}
+N 620 600 640 600 {lab=dummy_n}
