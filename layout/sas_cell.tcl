@@ -434,14 +434,15 @@ for {set r 0} {$r <= 6} {incr r} {
 # (bot, or vss under the dummies). Wiring capacitance does not follow the MIM
 # corner, so it balances the fixed capacitance on dose and holds the step
 # over the cap corners. The plates keep clear of the dosing unit, of share
-# and empty below it, and of their phase entries.
+# and empty below it, and of their phase entries, and every plate drawn is
+# joined to the one tie at column 2 of row 0.
 set under_x 2.8
 set under_y 2.05
 proc under {r c} {
     global kind
     if {$kind($r,$c) eq "dose"} { return 0 }
     if {$r >= 2 && $r <= 4 && $c >= 4 && $c <= 7} { return 0 }
-    if {$r <= 1 && ($c == 4 || $c == 7)} { return 0 }
+    if {$r <= 1 && $c >= 4 && $c <= 7} { return 0 }
     return 1
 }
 for {set r 0} {$r <= 6} {incr r} {
