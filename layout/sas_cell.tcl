@@ -1,6 +1,6 @@
 # sas_cell: storage array, dosing unit and switches of the serial passive converter
 
-set dose_size 4.265
+set dose_size 4.24
 
 units microns
 drc off

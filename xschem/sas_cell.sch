@@ -73,8 +73,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1100 0 0 {name=CS49 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 1100 0 0 {name=CS50 model=cap_mim_m3_1 W=4.31 L=4.31 MF=1 spiceprefix=X}
 T {50 storage units of 40 fF, 2.00 pF, top plate on stor.
 Each unit is its own instance so that a mismatch run draws each one.} -1460 -850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 -470 0 0 {name=C2 model=cap_mim_m3_1 W=4.265 L=4.265 MF=1 spiceprefix=X}
-T {dosing unit, 4.265 um. The fixed capacitance on dose
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 -470 0 0 {name=C2 model=cap_mim_m3_1 W=4.24 L=4.24 MF=1 spiceprefix=X}
+T {dosing unit, 4.24 um. The fixed capacitance on dose
 (wiring, junctions, share's charge) is balanced by metal
 plates of stor under the array, so the step holds over
 the MIM corner; see model/error_budget.py} 760 -330 0 0 0.2 0.2 {}
