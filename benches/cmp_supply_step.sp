@@ -44,7 +44,7 @@ xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save cmp
+save cmp v(xdut.stor)
 
 * threshold at a steady vdd, then after a rising and a falling edge, each by 12 halvings over +-8 mV
 let thresholds = vector(3)
@@ -82,7 +82,17 @@ foreach sign 0 1 -1
   let case = case + 1
 end
 
-let threshold_mv = thresholds[0]*1e3
+* The threshold is read on stor, after the charge that out leaves as it opens, since the held V0
+* of a conversion already carries that charge.
+let level = 0.866 + thresholds[0]
+alter vstep pwl = [ 0 0 90n 0 91n 0 ]
+alter vlevel dc = $&level
+tran 1n 0.2u
+meas tran stor_held find v(xdut.stor) at=130n
+set held = $&stor_held
+destroy
+let threshold_mv = ($held - 0.866)*1e3
+let out_charge_mv = ($held - level)*1e3
 let error_rise_mv = (thresholds[1] - thresholds[0])*1e3
 let error_fall_mv = (thresholds[2] - thresholds[0])*1e3
 let error_mv = abs(error_rise_mv)
@@ -90,6 +100,7 @@ if abs(error_fall_mv) > error_mv
   let error_mv = abs(error_fall_mv)
 end
 echo "threshold_mv = $&threshold_mv"
+echo "out_charge_mv = $&out_charge_mv"
 echo "error_rise_mv = $&error_rise_mv"
 echo "error_fall_mv = $&error_fall_mv"
 echo "error_mv = $&error_mv"

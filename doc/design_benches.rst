@@ -187,6 +187,42 @@ The sum agrees with the fit of the same run to 0.001 mV, which only shows that t
 
 Near the bottom the figures lie close to the model's V* below 50 mV (-1.01, -0.56 and -1.05 mV, ``doc/model.rst``). They differ from ``step``'s fit of the whole ramp by 0.2 mV at tt and 0.8 mV at ff_hot. That fit is an intercept drawn through a 0.56 V ramp on which the capacitance of ``stor`` varies, so it is not V* at the bottom. No part is missing from the sum. The bench was not run with stor below vth, where the latch decides the other way.
 
+After the cell moved onto its filtered supplies (4.24 um dosing unit, same command), the parts read as follows, in mV of V*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of V* (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``share`` net (closing, opening)
+     - +1.51 (+3.36, -1.86)
+     - +0.38 (+2.83, -2.45)
+     - +2.89 (+4.50, -1.60)
+   * - ``empty`` pedestal on ``dose``
+     - -2.66
+     - -0.99
+     - -3.82
+   * - ``empty`` edges on ``stor``
+     - -0.76
+     - -0.53
+     - -0.72
+   * - kickback
+     - +0.001
+     - -0.053
+     - -0.236
+   * - drift in the hold
+     - +0.41
+     - +0.36
+     - +0.35
+   * - sum, and the fit of the same run
+     - -1.51, -1.55
+     - -0.84, -0.86
+     - -1.53, -1.60
+
+The pedestal on ``dose`` is still the largest part. The drift in the hold now reads 31 to 36 pA at every corner, against 0.5 pA before. Because it barely moves with temperature, it is more likely the filtered supplies still recovering after the switches opened than leakage, but that was not traced. The bench converts charge with 2.2 pF on ``stor``, which the plates under the array have raised, so its pA figures are somewhat low. This bench fits the bottom of the range only, and its V* differs from the ``step`` bench's whole-ramp ``vstar_mv`` (-0.55, -0.29 and -0.16 mV).
+
 Supply edge in the Transfer window
 ----------------------------------
 
@@ -244,3 +280,70 @@ Supply edge in the Transfer window
 The amplifier settles well within its 0.2 mV, so the window error does not come through ``tia_out``. It comes from the two floating plates, and its sign depends on whether the edge falls before or after ``out`` opens. An edge after ``out`` opens lifts ``stor`` and ``bot`` together by about 8 mV at tt. Closing ``ref`` takes back what ``bot`` gained, and the rest (+0.4 to +0.7 mV at tt) is the part of the edge that reached ``stor`` directly. The error is still falling by about 0.03 mV every 10 ns at 1.49 us, together with a disturbance of vcm and ``tia_out`` that the closing of ``ref`` leaves behind, so a later share would see a little less.
 
 An edge before ``out`` opens gives a negative error even though ``stor`` still sits on the amplifier's output. At +10 ns, ``bot`` jumps by 0.9 mV with the edge and then keeps drifting up against the quiet front, to 1.7 mV when ``ref`` closes. ``stor`` follows that drift only once ``out`` has opened (+0.8 mV), so when ``ref`` pulls ``bot`` back, ``stor`` ends 0.63 mV low. At +70 ns, 30 ns before ``out`` opens, the pair drops by a further 1.2 mV in the 50 ns after ``out`` opens and then stays flat, which is the largest error at every corner. The quiet front shows a drop of the same shape, about 1.1 mV, after ``out`` opens, so the edge roughly doubles a settling step that ``stor`` sees as soon as it floats. We suspect the preamplifier, whose input is ``stor`` and whose internal nodes are still recovering from the edge, but this was not traced.
+
+After the cell moved onto its filtered supplies (4.24 um dosing unit, same command), the window error and the amplifier's settling read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``window_error`` at +10, +70, +130, +190, +240 ns
+     - +0.073, -0.172, +0.086, +0.053, -0.013
+     - +0.087, -0.358, +0.018, -0.010, -0.068
+     - +0.116, -0.273, +0.144, +0.098, +0.012
+   * - ``window_error_worst``
+     - 0.172
+     - 0.358
+     - 0.273
+   * - ``tia_settle_worst`` (plan 0.2 mV)
+     - 0.059
+     - 0.073
+     - 0.055
+
+The error fell by a factor of four to six. The edge 30 ns before ``out`` opens (+70 ns) is still the worst at every corner. At 2 uS a code is 0.36 to 0.43 mV of V0, so the worst instant moves V0 by less than a code, which the ripple row confirms.
+
+Coupling of bot and stor to vdd
+-------------------------------
+
+``stor_vdd`` holds ``stor`` through a 1 ohm probe in the Pause state and ``bot_vdd`` holds ``bot`` with ``in`` and ``ref`` open and ``out`` closed, the state in which ``bot`` floats during Transfer. Each excites vdd with a 1 MHz ac source, first on the core alone, then on the gate drivers alone (the buffers and inverters that stand for the logic), then on both, and prints the coupling as the probe's current over j omega. Two more runs short ``vdd_sw`` and then ``vdd_pair`` to ground for ac through a 1 F capacitor, and the drop in the coupling is what reaches the node through that filtered supply: its wells and the dummy gates that its inverters drive. ``vdd_sw_ratio`` and ``vdd_pair_ratio`` are the filters' own transfer at 1 MHz. The figures come from ``signoff sim signoff/sasskinlog.toml stor_vdd`` and ``bot_vdd`` at each corner on the extracted core with the 4.24 um dosing unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (fF)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``stor``, total (allowance 2 fF)
+     - 0.86
+     - -0.27
+     - 1.58
+   * - ``stor``, drivers alone
+     - 0.78
+     - 0.80
+     - 0.86
+   * - ``stor``, through ``vdd_sw`` and ``vdd_pair``
+     - 0.14, 0.23
+     - 0.19, 0.22
+     - 0.25, 0.38
+   * - ``bot``, total (allowance 3 fF)
+     - 1.93
+     - 1.67
+     - 2.32
+   * - ``bot``, drivers alone
+     - 1.74
+     - 1.75
+     - 1.83
+   * - ``bot``, through ``vdd_sw`` and ``vdd_pair``
+     - 0.17, 0.15
+     - 0.12, 0.16
+     - 0.43, 0.29
+   * - filter transfer at 1 MHz, ``vdd_sw`` and ``vdd_pair``
+     - 0.074, 0.137
+     - 0.061, 0.114
+     - 0.104, 0.190
+
+The core's own line can be negative at ss_cold because the preamplifier's filtered supply and the cell's filters move against vdd at 1 MHz. The drivers' line is what the gates' drive lines and their wiring bring, mostly ``ph_share_b`` on ``share``'s p switch and the n switches' lines, which the logic holds at vss or vdd.

@@ -1,7 +1,7 @@
 Extracted parasitics against the error budget
 =============================================
 
-The drawn core (``layout/sas_core.tcl``, built by ``make layout``) is extracted by ``signoff extract signoff/sas_core.toml sas_core``, capacitance only, and the channel's rows on ``sas_core`` run on that netlist. The table compares the wiring capacitance of the three nets that set the step and V0 with what ``model/error_budget.py`` assumed from the schematic's estimates (its "Cp" lines include the device junctions, which the extraction leaves in the device models). Figures are from the extraction of the final layout of this change, read from ``build/extracted/sas_core.spice``.
+The drawn core (``layout/sas_core.tcl``, built by ``make layout``) is extracted by ``signoff extract signoff/sas_core.toml sas_core``, capacitance only, and the channel's rows on ``sas_core`` run on that netlist. The table compares the wiring capacitance of the three nets that set the step and V0 with what ``model/error_budget.py`` assumed from the schematic's estimates (its "Cp" lines include the device junctions, which the extraction leaves in the device models). Figures are read from the extracted netlist that ``signoff sim`` writes for the core (``cells.spice`` of a run), commit of the 4.24 um dosing unit.
 
 .. list-table::
    :header-rows: 1
@@ -11,20 +11,20 @@ The drawn core (``layout/sas_core.tcl``, built by ``make layout``) is extracted 
      - Extracted wiring, total
      - Largest parts
    * - ``dose``
-     - Cp_dose 5.48 fF (junctions and 0.3 fF of wiring)
-     - 6.75 fF
-     - 2.28 fF to vcm (2.0 fF of it the MIM's plate fringe), 1.22 to vss, 1.09 to vdd, 0.71 to ``bot``, 0.63 to ``stor``
+     - Cp_dose 12.6 fF in effect (wiring, junctions and the charge of ``share``), fitted to the step at the three corners
+     - 7.29 fF
+     - 2.76 fF to vcm (most of it the MIM plate's fringe), 1.20 to vss, 1.09 to ``vdd_pair``, 0.74 to ``bot``, 0.68 to ``stor``
    * - ``stor``
-     - Cp_stor 66.1 fF (junctions, preamplifier and 5 fF of wiring)
-     - 203.7 fF
-     - 131.5 fF to ``bot`` (the MIM fringe, about 2.6 fF a unit), 31.6 to vss, 12.8 to the follower's source, 5.2 to ``tia_out``, 3.8 to ``vth``, 3.2 to vdd
+     - Cp_stor 590 fF in effect, fitted with Cp_dose; fifty times Cp_dose is 630 fF
+     - 648.8 fF
+     - 335.0 fF to ``bot`` and 273.0 fF to vss (the MIM fringe and the plates under the array), 12.8 to the follower's source, 4.7 to ``tia_out``, 3.8 to ``vth``, 2.1 to ``vdd_sw``, 2.0 to ``vdd_pair``, 0.015 to vdd
    * - ``bot``
-     - 10 fF of wiring
-     - 223.4 fF
-     - 131.5 fF to ``stor``, 61.1 to vss, 9.7 to vcm, 8.3 to vdd
+     - under 3 fF to vdd while it floats
+     - 455.1 fF
+     - 335.0 fF to ``stor``, 86.9 to vss, 9.7 to vcm, 6.2 to ``vdd_pair``, 4.1 to ``vdd_sw``, none to vdd
 
-The budget's dose figure was close once share and empty were moved under the array beside the dosing unit (the first drawing, with a 25 um shielded drop to the switch row, had 13.5 fF). Its weak point was elsewhere. The budget treated Cp_dose as a fixed allowance and centred the dosing unit on it, but the kit's MIM corner moves the units by 11.5 % while the extracted wiring and the junctions stay put. With about 11 fF of fixed capacitance on a 28 fF unit against roughly 10 % on the storage, the step above 200 mV spreads from 1.9414 % at ss_cold to 2.0590 % at ff_hot about 1.9957 % at tt (``signoff run signoff/sas_core.toml``, ``step_high``, extracted core), and the full-range step bench reads 1.9401 % at ss_cold and 2.0586 % at ff_hot (``signoff sim signoff/sasskinlog.toml step``), inside the row with almost no margin. The budget's own line for this case ("MIM high, smaller dosing unit", -1.385 % of the step) used the schematic's 5.48 fF and so predicted about half of it.
+The kit's MIM corner moves every unit by about +16 and -15 % (ca (w + dw)^2, ``model/error_budget.py``), while the extracted wiring and the junctions stay put in simulation. The step (Cd + Cp_dose) / (Cs + Cp_stor) therefore holds over the cap corners only when Cp_stor / Cs equals Cp_dose / Cd. The first drawing had about 200 fF fixed on ``stor`` against 13.4 fF on ``dose`` with a 3.74 um dosing unit, and the step above 200 mV spread from 1.9414 % at ss_cold to 2.0590 % at ff_hot. Cp_dose cannot come down to the 4 fF that would balance 200 fF, since the junctions and overlaps of ``share`` and ``empty`` alone are about 4 fF. The cell therefore raises the fixed capacitance on ``stor`` instead. A metal2 plate of ``stor`` lies under the bottom plate of each unit, over a metal1 plate tied up to that bottom plate, so each unit carries about 5 fF of plate capacitance to ``bot`` (to vss under the dummy ring). The plates stay clear of the dosing unit, of ``share`` and ``empty`` and of their phase entries, and all of them are joined to ``stor`` at one tie. With a 4.24 um dosing unit the extracted core reads 1.983 % at tt above 200 mV, and the spread over the three corners is about 0.01 % (``signoff sim signoff/sas_core.toml step_short``). Fitting the model's two fixed capacitances to the three corners gives 590 and 12.6 fF, close to the fifty-to-one balance. The wiring listed on ``stor`` is larger than the fitted 590 fF. The difference was not traced; the fit is what the step bench sees.
 
-The wiring on ``stor`` and ``bot`` is much larger than the estimates, mostly the MIM fringe between the plates and the bottom plates' capacitance to the substrate. The fringe adds about 6.5 % to the storage and to the dosing unit alike, so it does not move the ratio. Capacitance from ``bot`` to ground does not enter the step, because ``ref`` holds ``bot`` at vcm during the count.
+A femtofarad on ``dose`` moves the step by about 0.037 % now, against 0.046 % before, and a femtofarad on ``stor`` by 0.0007 %. A metal5 strap of ``stor`` drawn across the dosing unit, about 1.2 fF, raised the step by 0.04 to 0.05 % and stayed inside the row, which is why the layout fault of ``signoff/sas_core.toml`` is now the plates left floating.
 
-The dosing unit is now 3.74 um (it was 4.02 um on the schematic). The 0.005 um grid of its size moves the step by about 0.0035 %, more than the room between the two corners, so the metal4 tab from its via stack to its plate is drawn 0.75 um wide to place the step between them.
+``bot`` and ``stor`` see vdd only through the switch gates' drivers outside the cell and the two filtered supplies (``doc/design_benches.rst``). Their wiring to vdd itself is 0 and 0.015 fF.

@@ -209,3 +209,8 @@ Two filters joined by a riser
 -----------------------------
 
 The metal4 risers from the upper vcm decoupling units, which became part of ``vdd_pair``'s filter, crossed ``vdd_sw``'s metal4 run to the left edge, and LVS merged the two supplies. ``vdd_sw`` now runs on metal5 there.
+
+Out's charge counted twice by the model
+---------------------------------------
+
+With the charge-return device gone, the ``model`` bench read 2 codes low at tt and 4 at ff_hot against the transistor conversions (``signoff run`` on 11cfd43). ``cmp_supply_step``, from which the model takes its threshold, charged ``stor`` through ``out`` and reported the threshold as the level before ``out`` opened, so the 1.1 mV that ``out`` leaves on ``stor`` as it opens (ff_hot) was in the threshold and again in the held V0 from ``model_front.sp``. The deck now reads the threshold on ``stor`` itself after ``out`` has opened, and prints that charge as ``out_charge_mv``. The model then agrees within 1 code at every corner.

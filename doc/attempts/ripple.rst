@@ -68,3 +68,38 @@ Design: the switches that hold ``bot`` and join ``stor`` to the amplifier are ch
      - 1, 2
 
 ``bot`` is now held within 0.12 mV at every corner, against 1.2 mV at ss_cold in attempt 3, and the 2 uS codes move by 1 at most at every corner. The 5 uS code still moves by 2 at ss_cold (61 and 63 against 63) and at ff_hot (53 against 51). What is left is on ``stor`` itself, which moves by 0.3 to 0.5 mV at every phase and by 0.72 mV at ss_cold when the edge falls 50 ns before the strobe, close to the coupling of ``stor`` to vdd (11.6 fF is 0.29 mV for 50 mV on 2 pF). The larger p devices of ``out`` added about 2 fF of it. On the extracted core, in the CI run of cd4d2de, the row reads 3 codes at tt and ss_cold and 4 at ff_hot, all at 2 uS (the 5 uS code moves by 1), and ``stor_vdd`` reads 21.1 fF at tt. The row stays pending. The next step is the filtered well supply of attempt 3 for the ``out`` and ``share`` gates on top of these switches, whose offset at ff_hot must then be run again.
+
+Attempt 5
+---------
+
+Design: the cell's switches hang on two filtered copies of vdd inside the core. ``vdd_sw`` (a 0.91 MOhm res_high_po and 1.8 pF of MIM, 1.6 us) carries the wells of ``in``, ``out`` and ``ref`` and the inverters that drive their dummies, and the p switch of each of those gates now takes its gate from the first inverter, so an open p switch sits on ``vdd_sw`` and not on the driver's vdd. ``vdd_pair`` (0.28 MOhm and 3.4 pF, 0.95 us) does the same for ``share`` and ``empty``, which switch every cycle. Its resistance is kept low because their dummy drives draw about 0.1 uA on average, which sagged a shared filter by 77 mV over the count at ff_hot (``doc/failures.rst``). The charge-return device on ``stor``, whose gate sat on ``ph_out_b`` at vdd through the count, is removed. Half of the vcm decoupling became part of ``vdd_pair``'s filter. The step is re-centred by the plates under the array (``doc/extraction.rst``). Runs: ``stor_vdd`` and ``bot_vdd`` with ``signoff sim`` on the extracted core at each corner, and ``signoff run signoff/sasskinlog.toml`` on the design of commit 11cfd43 (4.265 um dosing unit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``stor`` to vdd at 1 MHz (drivers, through ``vdd_sw``, through ``vdd_pair``)
+     - 0.86 fF (0.78, 0.14, 0.23)
+     - -0.27 fF (0.80, 0.19, 0.22)
+     - 1.58 fF (0.86, 0.25, 0.38)
+   * - ``bot`` to vdd at 1 MHz with ``in`` and ``ref`` open (drivers, through ``vdd_sw``, through ``vdd_pair``)
+     - 1.93 fF (1.74, 0.17, 0.15)
+     - 1.67 fF (1.75, 0.12, 0.16)
+     - 2.32 fF (1.83, 0.43, 0.29)
+   * - 2 uS codes from starts 0 to 9, quiet code
+     - 12 12 12 12 11 11 11 11 11 12, 11
+     - 16 16 15 16 16 14 15 15 15 15, 15
+     - 6 7 6 6 6 5 5 6 5 6, 6
+   * - 5 uS codes from starts 4 and 9, quiet code
+     - 56 57, 56
+     - 60 61, 61
+     - 51 52, 51
+   * - ripple row
+     - 1
+     - 1
+     - 1
+
+The ``stor`` and ``bot`` figures are from the final layout (4.24 um dosing unit); the coupling does not depend on the dosing unit. ``stor`` is inside its 2 fF and ``bot`` inside its 3 fF at every corner, against 21.1 fF and about 40 fF in effect before, and the ripple row is met at every corner: no start moves the code by more than one. The row is off the pending list. What remains of the coupling is mostly the drivers outside the core, the gates of ``share`` and the n switches, whose lines sit on vdd or vss from the logic.
