@@ -106,3 +106,5 @@ The benches added since that run were timed in ``signoff sim`` runs on commit 6c
 The ss_cold and ff_hot model runs shared the machine with five other simulations. Each command bench's limit is at least twice its time here.
 
 The ``.ci/run`` of a clean clone of commit dca1892 with an empty HOME, the first whole run with these benches, ended with rc 0 in 35.7 minutes of wall time and 160 minutes of user CPU. ``signoff/sas_core.toml`` took about 3 minutes. In ``signoff/sasskinlog.toml`` the rows took 1091 s and the planted faults, which run after them, 875 s. The ``model`` bench took 9.0, 9.1 and 8.7 minutes at tt, ss_cold and ff_hot, under a third of its 30-minute limit. The run is 5.7 minutes over the 30 minutes that CI aims at. Most of the increase over the 20.1 minutes of cd4d2de is the ``model`` bench and its planted fault, which reruns it at the three corners after the rows have finished, and about half of each model run is the step deck that gives the model its base and V*. The planted faults rerun ``step`` (257 s of wall time) and ``step_short`` (82 s) at the three corners, and since then ``model`` at the three corners and the logic bench once. The longest single pole is the ripple bench at ss_cold, so the whole run is set by the total CPU time spread over the cores rather than by one bench.
+
+The ``.ci/run`` of a clean clone of commit 91e150a with an empty HOME, the cell on its filtered supplies, ended with rc 0 in 42.2 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, and every planted fault caught). ``signoff/sas_core.toml`` took about 4 minutes. In ``signoff/sasskinlog.toml`` the rows took 1246 s and the planted faults 1070 s. Inside that run, from the time each bench's command was written to the time its log was, ``ripple`` took 10.2, 10.8 and 7.3 minutes at tt, ss_cold and ff_hot and ``model`` 11.1, 10.6 and 10.4 minutes, each against a 30-minute limit, ``conversion`` 6.8, 6.7 and 6.6 minutes against 15, and ``step`` 5.4, 4.8 and 5.3 minutes. The run is 12 minutes over the 30 minutes that CI aims at, for the reasons given above: the ``model`` bench and its fault rerun, and the faults rerunning the step benches.

@@ -1,11 +1,11 @@
 sasskinlog datasheet
 ====================
 
-sasskinlog measures skin conductance from 2 to 50 uS as an 8-bit logarithmic code, 2.00 % of conductance a step. A transimpedance amplifier holds the electrode at vcm and turns the skin current into V0 = G x 0.4 V x 25 kOhm (20 to 500 mV). A 2.00 pF storage capacitor samples V0 across the feedback resistor, so the amplifier's offset drops out. A dosing capacitor of 1/50 of the storage, counting the wiring and switches on its node (a 3.74 um MIM unit of about 30 fF, with the wiring, junctions and switch charge on its node making up the rest), then shares the stored charge and is emptied to vcm once every 400 ns, and the comparator counts the shares until the stored voltage falls below the 16 mV threshold. Each share multiplies the voltage by 50/51, so the code is
+sasskinlog measures skin conductance from 2 to 50 uS as an 8-bit logarithmic code, 2.00 % of conductance a step. A transimpedance amplifier holds the electrode at vcm and turns the skin current into V0 = G x 0.4 V x 25 kOhm (20 to 500 mV). A 2.00 pF storage capacitor samples V0 across the feedback resistor, so the amplifier's offset drops out. A dosing capacitor of 1/50 of the storage, counting the wiring and switches on its node (a 4.24 um MIM unit of about 39 fF, with the wiring, junctions and switch charge on its node making up the rest, balanced by metal plates of the storage node under the array so that the ratio holds over the MIM corner), then shares the stored charge and is emptied to vcm once every 400 ns, and the comparator counts the shares until the stored voltage falls below the 16 mV threshold. Each share multiplies the voltage by 50/51, so the code is
 
     N = floor( ln(V0 / 16 mV) / ln(51/50) )
 
-which gives 11, 57 and 173 at 2, 5 and 50 uS. The channel is built in SKY130 with 1.8 V devices. The analog blocks are transistor-level schematics, the core (cell, switches, preamplifier and latch) is drawn in Magic, and the control is synthesisable SystemVerilog.
+which gives 11, 57 and 173 at 2, 5 and 50 uS. The channel is built in SKY130 with 1.8 V devices. The switches of the cell keep their wells and the drives of their gates and dummies on two filtered copies of vdd inside the core (``vdd_sw`` for ``in``, ``out`` and ``ref``, 1.6 us; ``vdd_pair`` for ``share`` and ``empty``, 0.95 us), so that supply ripple reaches the floating plates only through the filters. The analog blocks are transistor-level schematics, the core (cell, switches, preamplifier and latch) is drawn in Magic, and the control is synthesisable SystemVerilog.
 
 Block diagram
 -------------
@@ -22,7 +22,7 @@ Block diagram
              in                               out
              |                                 |
             bot ====== 50 x 40 fF storage ==== stor --share-- dose --empty-- vcm
-             |                                 |        3.74 um MIM unit
+             |                                 |        4.24 um MIM unit
             ref -- vcm                         |
                             vth --[ sas_preamp ]+
                                   [ sas_latch  ]<-- strobe
@@ -148,7 +148,7 @@ The ``powerup`` design bench ramps the supply, references and bias from 0 V over
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI cd4d2de" is the ``.ci/run`` of a clean clone of commit cd4d2de (``doc/cpu.rst``). The circuits and benches of those rows have not changed since, and the schematics redrawn later give the same netlists. Figures in bold miss their limit and stand on ``signoff/pending``. The ``.ci/run`` of a clean clone of commit dca1892 (rc 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the three bold rows open) gave the same figure for every row of this table, the new rows of the model, the logic and the flow among them.
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI 91e150a" is the ``.ci/run`` of a clean clone of commit 91e150a with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,118 +162,124 @@ Every row of the specification and the project's own rows, at each corner. The s
      - Source and run
    * - codes at 2, 5, 50 uS
      - 11, 57, 173 ideal
-     - 11, 56, 171
-     - 16, 62, 181
-     - 7, 50, 163
-     - extracted core, CI cd4d2de
+     - 12, 57, 172
+     - 16, 61, 178
+     - 6, 52, 168
+     - extracted core, CI 91e150a
    * - ``codes_typical``, worst distance from ideal
      - 3 codes, tt
-     - 2
+     - 1
      -
      -
-     - extracted core, CI cd4d2de
+     - extracted core, CI 91e150a
    * - ``code_span``, 5 uS minus 2 uS
      - 43 to 49
      - 45
+     - 45
      - 46
-     - 43
-     - extracted core, CI cd4d2de
+     - extracted core, CI 91e150a
    * - ``span_upper``, 50 uS minus 5 uS
      - 111 to 121
      - 115
-     - 119
-     - 113
-     - extracted core, CI cd4d2de
+     - 117
+     - 116
+     - extracted core, CI 91e150a
    * - ``code_span_offset``, vth 2.7 mV high (own row)
      - 43 or more
-     - 44
      - 46
-     - **42**
-     - extracted core, CI cd4d2de
+     - 45
+     - 44
+     - extracted core, CI 91e150a
    * - ``step``, three parts of the range
      - 1.94 to 2.06 %
-     - 1.991 to 2.017
-     - 1.940 to 1.950
-     - 2.023 to 2.059
-     - extracted core, CI cd4d2de
+     - 1.984 to 2.011
+     - 1.981 to 1.995
+     - 1.974 to 1.988
+     - extracted core, CI 91e150a
    * - ``step_high`` (``signoff/sas_core.toml``)
      - 1.94 to 2.06 %
-     - 1.996
-     - 1.941
-     - 2.059
-     - extracted core alone, CI cd4d2de
+     - 1.983
+     - 1.981
+     - 1.989
+     - extracted core alone, CI 91e150a
+   * - V* of the cell, ``step`` bench (design budget 0.2 mV)
+     -
+     - **-0.54** mV
+     - **-0.30** mV
+     - -0.13 mV
+     - extracted core, CI 91e150a
    * - ``comparator_offset``, sigma of 30 samples
      - 1.5 mV
-     - 0.790
+     - 0.846
      -
      -
-     - extracted core, CI cd4d2de
+     - extracted core, CI 91e150a
    * - ``comparator_offset_3sigma``, mean and 3 sigma (own row)
      - within 2.5 mV
      -
      -
-     - **-2.57** to 2.13
-     - extracted core, CI cd4d2de
+     - **-2.69** to 2.41
+     - extracted core, CI 91e150a
    * - ``comparator_noise`` (stretch), ``.noise`` estimate
      - 150 uV
      - 80.0
      - 64.5
      - 96.5
-     - schematic, CI cd4d2de
+     - schematic, CI 91e150a
    * - ``ripple``, code moved at 2 and 5 uS
      - 1 code
-     - **3**
-     - **3**
-     - **4**
-     - extracted core, CI cd4d2de
+     - 1
+     - 1
+     - 1
+     - extracted core, CI 91e150a
    * - ``phase_margin``, worst of 2 and 50 uS
      - 55 deg
      - 83.5
-     - 88.7
+     - 86.6
      - 71.8
-     - amplifier schematic, CI cd4d2de
+     - amplifier schematic, CI 91e150a
    * - ``preamp_cm_margin``
      - 55 deg
      - 69.1
      - 70.5
      - 67.7
-     - extracted core, CI cd4d2de
+     - extracted core, CI 91e150a
    * - ``supply_current`` at 5 uS, sensor excluded
      - 130 uA, tt
      - 91.0
      -
      -
-     - extracted core and gate-level logic, CI cd4d2de
+     - extracted core and gate-level logic, CI 91e150a
    * - ``over_range`` (own row), vth 30 mV below vcm
      - exactly 255
      - 255
      -
      -
-     - extracted core, CI cd4d2de
+     - extracted core, CI 91e150a
    * - ``conformance``, model at 2, 5, 10, 20, 50 uS
      - 3 codes
-     - 0.60
-     - 0.60
-     - 0.75
-     - model from extracted-core block runs, ``signoff sim`` on 6c236f2
+     - 0.48
+     - 0.44
+     - 0.46
+     - model from extracted-core block runs, CI 91e150a
    * - ``conformance_tight`` (stretch)
      - 2 codes
-     - 0.60
-     - 0.60
-     - 0.75
+     - 0.48
+     - 0.44
+     - 0.46
      - the same run
    * - ``model_agreement`` at 2 and 5 uS
      - 1 code
-     - 0
      - 1
-     - 0
+     - 1
+     - 1
      - model against the extracted-core channel, the same run
    * - ``logic_bench``, failures
      - 0
      - 0
      -
      -
-     - ``sas_ctrl`` around the model in Icarus, ``bash tests/rtl/run_logic.sh`` on 6c236f2
+     - ``sas_ctrl`` around the model in Icarus, CI 91e150a
    * - ``logic_reset``, unknown outputs
      - 0
      - 0
@@ -285,7 +291,7 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 0
      -
      -
-     - ``make flow`` on 127ce35 (routing, antenna and electrical)
+     - ``flow/run.sh`` in CI 91e150a (routing, antenna and electrical)
    * - ``setup_slack``, slow and fast corners, 5 % derate
      - 0 ns or more
      - 17.215
@@ -306,21 +312,21 @@ The supply current is 85.4 uA for the channel over a conversion at 5 uS with the
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. The picture shows the fits of the records run (``make model-records``, extracted core, commit 6c236f2), which are the figures of the row. A fit of the whole ramp gives V* of -0.83, -0.65 and -0.36 mV at tt, ss_cold and ff_hot, against the design budget of 0.2 mV, and V* stands on the pending list (``vstar``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.008 % at 3 sigma (``make mismatch-step_short``, schematic, ``doc/mismatch.rst``). The nominal step at ss_cold and ff_hot lies closer than that to the limits (1.9401 and 2.0586 % above 200 mV), so a 3-sigma part is not inside them at every corner (pending, ``step_mismatch_margin``).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 91e150a, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``). Over 30 mismatch seeds at tt the step above 200 mV moved by 0.008 % at 3 sigma on the earlier cell (``make mismatch-step_short``, schematic, ``doc/mismatch.rst``); that run has not been repeated on the present cell. The picture is from the records run of the earlier cell (``make model-records``, commit 6c236f2) and has not been redrawn.
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply moves the code by up to 3 codes at tt and ss_cold and 4 at ff_hot in the transistor ripple bench (extracted core, CI cd4d2de), against one code allowed. The model's ripple sweep over the phase of the ripple to the clock shows the same size and places most of it at the edge that falls while ``bot`` floats after ``in`` opens (``doc/model.rst``). This row is missed and stays on ``signoff/pending``.
+A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 91e150a). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep of the earlier cell (commit 6c236f2), which still had the 3 and 4 codes of that cell, and has not been redrawn.
 
 .. image:: model_ripple.png
 
 Comparator noise
 ----------------
 
-The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees: 80.0, 64.5 and 96.5 uV rms at tt, ss_cold and ff_hot (schematic, CI cd4d2de). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
+The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees: 80.0, 64.5 and 96.5 uV rms at tt, ss_cold and ff_hot (schematic, CI 91e150a). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
 
 Repeated conversions
 --------------------
@@ -340,7 +346,7 @@ Each block is one xschem schematic. The pictures are written by ``make schematic
 .. image:: schematics/sas_latch.png
 .. image:: schematics/sas_core.png
 
-The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, and the preamplifier's followers and gain pair are common-centroid with dummies.
+The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, with plates of ``stor`` under the units that balance the fixed capacitance on ``dose``, and the preamplifier's followers and gain pair are common-centroid with dummies. The two switch supply filters and the vcm decoupling sit above the array.
 
 .. image:: sas_core_layout.png
 
@@ -357,14 +363,8 @@ Rows still missed
    * - Row
      - Best figure
      - Limit
-   * - ``ripple``
-     - 3 codes at tt and ss_cold, 4 at ff_hot (extracted core)
-     - 1 code
-   * - ``code_span_offset`` (own row)
-     - 42 at ff_hot (extracted core)
-     - 43
    * - ``comparator_offset_3sigma`` (own row)
-     - -2.57 mV at ff_hot (extracted core)
+     - -2.69 mV at ff_hot (extracted core, CI 91e150a)
      - within 2.5 mV
 
-``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the coupling of ``stor`` to vdd, the amplifier's offset through sampling, the step's margin for mismatch) and the step at ff, 1.62 V and 70 C (2.159 %, schematic), a crossing outside the sign-off corners.
+``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the amplifier's offset through sampling), the step's mismatch run not yet repeated on the present cell, and the step at ff, 1.62 V and 70 C (2.159 %, schematic of an earlier cell), a crossing outside the sign-off corners.

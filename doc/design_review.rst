@@ -141,7 +141,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A supply edge between the opening of ``in`` and the closing of ``ref`` moves the sampled V0 by about 0.8 mV at tt on the extracted core, because ``bot`` floats with about 40 fF to vdd in effect (wiring, p-diffusion in wells on vdd, and n dummies whose gates sit at vdd).
      - serious
      - The wells and dummy drives of ``in``, ``out`` and ``ref`` hang on ``vdd_sw``, a 1.6 us filter inside the core, and each p switch takes its gate from its own dummy inverter, so an open p switch sits on ``vdd_sw``. ``bot``'s wiring has no capacitance to vdd in the extraction. The gates keep their dummies, ``ref``'s included, since they are on the filtered supply now.
-     - ``bot_vdd`` design bench: 1.93, 1.67 and 2.32 fF at tt, ss_cold and ff_hot, with the lines through each filtered supply (``doc/design_benches.rst``); ``window_step`` design bench, V0's error after a 50 mV edge at five instants of the window and 0.17, 0.36 and 0.27 mV at worst against about 1 mV before, and the amplifier's settling before ``out`` opens, 0.07 mV at worst; ``ripple`` row met at every corner, 1 code (``doc/attempts/ripple.rst``, attempt 5).
+     - ``bot_vdd`` design bench: 1.93, 1.67 and 2.32 fF at tt, ss_cold and ff_hot, with the lines through each filtered supply (``doc/design_benches.rst``); ``window_step`` design bench, V0's error after a 50 mV edge at five instants of the window and 0.17, 0.36 and 0.27 mV at worst against about 1 mV before, and the amplifier's settling before ``out`` opens, 0.07 mV at worst; ``ripple`` row met at every corner, 1 code (CI 91e150a, ``doc/attempts/ripple.rst``, attempt 5).
    * - 27
      - ``stor`` couples 21.1 fF to vdd on the extracted core against the 2 fF allowance, which moves ``stor`` by about 0.45 mV between strobes with vdd high and low.
      - serious
@@ -151,7 +151,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The kit's MIM corner moves the units by about +16 and -15 % while the extracted wiring and junctions stay put, so the step spreads from 1.9414 to 2.0590 % over the corners and fills the window.
      - serious
      - The fixed capacitance on ``stor`` raised toward fifty times that on ``dose`` by metal plates of ``stor`` under the array's bottom plates (about 5 fF a unit), and the dosing unit grown to 4.24 um to centre the step. ``model/error_budget.py`` holds the MIM model with the library's ca and dw and reproduces 1.9414, 1.9957 and 2.0590 % of the first drawing within 0.002 % (``tests/test_error_budget.py``).
-     - ``step_short`` on the extracted core, 4.25 um unit: 1.9876, 1.9898 and 1.9964 % at ss_cold, tt and ff_hot; ``step`` bench over the whole range in ``signoff run`` (4.265 um unit): 1.9955 to 2.0318 %, spread 0.036 %; ``doc/extraction.rst``; ``make mismatch-step_short``.
+     - ``step_high`` in ``signoff/sas_core.toml``: 1.983, 1.981 and 1.989 % at tt, ss_cold and ff_hot; ``step`` bench over the three parts of the range: 1.974 to 2.011 %, a spread of 0.038 % centred 0.008 % below 2.00 % (both CI 91e150a, extracted core); ``doc/extraction.rst``. ``make mismatch-step_short`` is not repeated yet (pending, ``step_mismatch_margin``).
    * - 29
      - At ff, 1.62 V and 70 C the step above 200 mV reads 2.159 % on the schematic, and the crossings have not run on the extracted core or on the whole channel.
      - serious
@@ -166,4 +166,4 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - V* is -0.80 mV at tt against 0.2 mV, which bends the low end of the transfer curve and costs about 1.2 codes of the 2 to 5 uS span.
      - serious
      - Found, not cut yet: the ``vstar_parts`` design bench splits V* into the charge of ``share``, the pedestal that ``empty`` leaves on ``dose``, ``empty``'s edges on ``stor``, the kickback and leakage. Before the cell's changes the pedestal on ``dose`` was the largest net part (-3.05 mV at tt). No change aimed at it was made in this round.
-     - ``vstar_parts`` design bench (``doc/design_benches.rst``); ``step`` bench ``vstar_mv``: -0.55, -0.29 and -0.16 mV at tt, ss_cold and ff_hot after the supply changes (``signoff run`` on 11cfd43), against -0.80, -0.63 and -0.38 mV before; tt is still outside 0.2 mV (pending, ``vstar``).
+     - ``vstar_parts`` design bench (``doc/design_benches.rst``); ``step`` bench ``vstar_mv``: -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot after the supply changes (CI 91e150a), against -0.80, -0.63 and -0.38 mV before; tt is still outside 0.2 mV (pending, ``vstar``).

@@ -49,7 +49,7 @@ Parameters from block runs
      - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``)
    * - offset, k_strobe
      - ``benches/cmp_supply_step.sp``
-     - threshold with ``stor`` floating after ``out`` opens, on a steady supply and 50 ns after a rising and a falling 50 mV edge
+     - threshold read on ``stor`` itself after ``out`` opens, so that the charge ``out`` leaves is counted once, in the held V0; on a steady supply and 50 ns after a rising and a falling 50 mV edge
 
 The offset comes from the comparator deck and not from the ``offset`` bench, because ``stor`` floats at every strobe of a conversion while the ``offset`` bench holds it from a source through ``out`` (``doc/failures.rst``).
 

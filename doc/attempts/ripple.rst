@@ -72,7 +72,7 @@ Design: the switches that hold ``bot`` and join ``stor`` to the amplifier are ch
 Attempt 5
 ---------
 
-Design: the cell's switches hang on two filtered copies of vdd inside the core. ``vdd_sw`` (a 0.91 MOhm res_high_po and 1.8 pF of MIM, 1.6 us) carries the wells of ``in``, ``out`` and ``ref`` and the inverters that drive their dummies, and the p switch of each of those gates now takes its gate from the first inverter, so an open p switch sits on ``vdd_sw`` and not on the driver's vdd. ``vdd_pair`` (0.28 MOhm and 3.4 pF, 0.95 us) does the same for ``share`` and ``empty``, which switch every cycle. Its resistance is kept low because their dummy drives draw about 0.1 uA on average, which sagged a shared filter by 77 mV over the count at ff_hot (``doc/failures.rst``). The charge-return device on ``stor``, whose gate sat on ``ph_out_b`` at vdd through the count, is removed. Half of the vcm decoupling became part of ``vdd_pair``'s filter. The step is re-centred by the plates under the array (``doc/extraction.rst``). Runs: ``stor_vdd`` and ``bot_vdd`` with ``signoff sim`` on the extracted core at each corner, and ``signoff run signoff/sasskinlog.toml`` on the design of commit 11cfd43 (4.265 um dosing unit).
+Design: the cell's switches hang on two filtered copies of vdd inside the core. ``vdd_sw`` (a 0.91 MOhm res_high_po and 1.8 pF of MIM, 1.6 us) carries the wells of ``in``, ``out`` and ``ref`` and the inverters that drive their dummies, and the p switch of each of those gates now takes its gate from the first inverter, so an open p switch sits on ``vdd_sw`` and not on the driver's vdd. ``vdd_pair`` (0.28 MOhm and 3.4 pF, 0.95 us) does the same for ``share`` and ``empty``, which switch every cycle. Its resistance is kept low because their dummy drives draw about 0.1 uA on average, which sagged a shared filter by 77 mV over the count at ff_hot (``doc/failures.rst``). The charge-return device on ``stor``, whose gate sat on ``ph_out_b`` at vdd through the count, is removed. Half of the vcm decoupling became part of ``vdd_pair``'s filter. The step is re-centred by the plates under the array (``doc/extraction.rst``). Runs: ``stor_vdd`` and ``bot_vdd`` with ``signoff sim`` on the extracted core at each corner, and the ``ripple`` bench in the CI run of commit 91e150a (4.24 um dosing unit). A ``signoff run`` of the design of commit 11cfd43 (4.265 um dosing unit) gave 1 code at every corner too.
 
 .. list-table::
    :header-rows: 1
@@ -90,16 +90,16 @@ Design: the cell's switches hang on two filtered copies of vdd inside the core. 
      - 1.67 fF (1.75, 0.12, 0.16)
      - 2.32 fF (1.83, 0.43, 0.29)
    * - 2 uS codes from starts 0 to 9, quiet code
-     - 12 12 12 12 11 11 11 11 11 12, 11
-     - 16 16 15 16 16 14 15 15 15 15, 15
+     - 12 12 12 12 11 11 11 11 11 12, 12
+     - 16 16 16 16 16 15 15 16 15 16, 16
      - 6 7 6 6 6 5 5 6 5 6, 6
    * - 5 uS codes from starts 4 and 9, quiet code
-     - 56 57, 56
-     - 60 61, 61
-     - 51 52, 51
+     - 56 58, 57
+     - 61 62, 61
+     - 51 52, 52
    * - ripple row
      - 1
      - 1
      - 1
 
-The ``stor`` and ``bot`` figures are from the final layout (4.24 um dosing unit); the coupling does not depend on the dosing unit. ``stor`` is inside its 2 fF and ``bot`` inside its 3 fF at every corner, against 21.1 fF and about 40 fF in effect before, and the ripple row is met at every corner: no start moves the code by more than one. The row is off the pending list. What remains of the coupling is mostly the drivers outside the core, the gates of ``share`` and the n switches, whose lines sit on vdd or vss from the logic.
+All figures are from the layout with the 4.24 um dosing unit. ``stor`` is inside its 2 fF and ``bot`` inside its 3 fF at every corner, against 21.1 fF and about 40 fF in effect before, and the ripple row is met at every corner: no start moves the code by more than one. The row is off the pending list. What remains of the coupling is mostly the drivers outside the core, the gates of ``share`` and the n switches, whose lines sit on vdd or vss from the logic.

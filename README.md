@@ -42,34 +42,34 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit cd4d2de with an empty HOME (rc 0, SIGNOFF PASS for the core, SIGNOFF OPEN for the channel), whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 91e150a with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 11, 56, 171 | 16, 62, 181 | 7, 50, 163 |
-| `codes_typical`, worst distance | 3 codes or less, tt | 2 | | |
-| `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 46 | 43 |
-| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 119 | 113 |
-| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 44 | 46 | **42** |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.991 to 2.017 | 1.940 to 1.950 | 2.023 to 2.059 |
-| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.996 | 1.941 | 2.059 |
-| V* of the cell (design budget 0.2 mV) | | -0.80 mV | -0.63 mV | -0.38 mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.790 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | **-2.57** to 2.13 |
+| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 12, 57, 172 | 16, 61, 178 | 6, 52, 168 |
+| `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
+| `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 45 | 46 |
+| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 117 | 116 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 45 | 44 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.984 to 2.011 | 1.981 to 1.995 | 1.974 to 1.988 |
+| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.983 | 1.981 | 1.989 |
+| V* of the cell (design budget 0.2 mV) | | -0.54 mV | -0.30 mV | -0.13 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.846 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | **-2.69** to 2.41 |
 | `comparator_noise` (stretch, `.noise` estimate) | 150 uV or less | 80.0 | 64.5 | 96.5 |
-| `ripple`, code moved | 1 or less | **3** | **3** | **4** |
-| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.5 | 88.7 | 71.8 |
+| `ripple`, code moved | 1 or less | 1 | 1 | 1 |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 83.5 | 86.6 | 71.8 |
 | `preamp_cm_margin` | 55 deg or more | 69.1 | 70.5 | 67.7 |
 | `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.0 | | |
 | `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
-| `conformance`, model at 2 to 50 uS (`signoff sim` on 6c236f2) | 3 codes or less (stretch 2) | 0.60 | 0.60 | 0.75 |
-| `model_agreement`, model against transistors at 2 and 5 uS (same run) | 1 code or less | 0 | 1 | 0 |
+| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.48 | 0.44 | 0.46 |
+| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 1 | 1 | 1 |
 | `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
-| `flow_violations`, `setup_slack`, `hold_slack` (`make flow` on 127ce35) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
+| `flow_violations`, `setup_slack`, `hold_slack` (`flow/run.sh`) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
 The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.4 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout fault is caught. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
 
-The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed. The new rows of the model, the logic and the flow come from the runs named in the table, not from the CI run of cd4d2de. The `.ci/run` of a clean clone of dca1892 (rc 0 in 35.7 minutes, SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only the ripple, `code_span_offset` and `comparator_offset_3sigma` rows open, and all four planted faults caught) gave the same figure for every row in the table above.
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed.
 
 ## Model
 
@@ -77,7 +77,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at each corner with its sour
 
 ## Layout
 
-`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. The decoupling of vcm is four 20 um MIM units above the cell. `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
+`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
 
 ![sas_core layout](doc/sas_core_layout.png)
 
