@@ -312,14 +312,14 @@ The supply current is 85.4 uA for the channel over a conversion at 5 uS with the
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 91e150a, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``). Over 30 mismatch seeds at tt the step above 200 mV moved by 0.008 % at 3 sigma on the earlier cell (``make mismatch-step_short``, schematic, ``doc/mismatch.rst``); that run has not been repeated on the present cell. The picture is from the records run of the earlier cell (``make model-records``, commit 6c236f2) and has not been redrawn.
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 91e150a, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 91e150a). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep of the earlier cell (commit 6c236f2), which still had the 3 and 4 codes of that cell, and has not been redrawn.
+A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 91e150a). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep from the records run of commit 263984e, which moves the code by one at most at every phase, as the transistor bench does.
 
 .. image:: model_ripple.png
 
@@ -367,4 +367,4 @@ Rows still missed
      - -2.69 mV at ff_hot (extracted core, CI 91e150a)
      - within 2.5 mV
 
-``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the amplifier's offset through sampling), the step's mismatch run not yet repeated on the present cell, and the step at ff, 1.62 V and 70 C (2.159 %, schematic of an earlier cell), a crossing outside the sign-off corners.
+``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the amplifier's offset through sampling), and the step at ff, 1.62 V and 70 C (2.159 %, schematic of an earlier cell), a crossing outside the sign-off corners.

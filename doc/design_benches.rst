@@ -305,6 +305,8 @@ After the cell moved onto its filtered supplies (4.24 um dosing unit, same comma
 
 The error fell by a factor of four to six. The edge 30 ns before ``out`` opens (+70 ns) is still the worst at every corner. At 2 uS a code is 0.36 to 0.43 mV of V0, so the worst instant moves V0 by less than a code, which the ripple row confirms.
 
+``switch_ron`` ran again after the p switches took their gate from their own dummy inverter (``signoff sim signoff/sasskinlog.toml switch_ron --corner tt,ss_cold,ff_hot`` on commit 263984e, the gates from their schematics) and gave the figures of the first table to the digit. An on p switch's gate is pulled to vss by the inverter as before, so its drive does not change. In the core the gate's supply pin is ``vdd_sw``, which sits 0.01 to 0.11 V below vdd from the inverters' leakage through the filter, and the bench feeds it from vdd. A lower well only lowers the p switch's threshold a little, so the bench's figures are the upper bound.
+
 Coupling of bot and stor to vdd
 -------------------------------
 

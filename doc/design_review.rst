@@ -151,7 +151,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The kit's MIM corner moves the units by about +16 and -15 % while the extracted wiring and junctions stay put, so the step spreads from 1.9414 to 2.0590 % over the corners and fills the window.
      - serious
      - The fixed capacitance on ``stor`` raised toward fifty times that on ``dose`` by metal plates of ``stor`` under the array's bottom plates (about 5 fF a unit), and the dosing unit grown to 4.24 um to centre the step. ``model/error_budget.py`` holds the MIM model with the library's ca and dw and reproduces 1.9414, 1.9957 and 2.0590 % of the first drawing within 0.002 % (``tests/test_error_budget.py``).
-     - ``step_high`` in ``signoff/sas_core.toml``: 1.983, 1.981 and 1.989 % at tt, ss_cold and ff_hot; ``step`` bench over the three parts of the range: 1.974 to 2.011 %, a spread of 0.038 % centred 0.008 % below 2.00 % (both CI 91e150a, extracted core); ``doc/extraction.rst``. ``make mismatch-step_short`` is not repeated yet (pending, ``step_mismatch_margin``).
+     - ``step_high`` in ``signoff/sas_core.toml``: 1.983, 1.981 and 1.989 % at tt, ss_cold and ff_hot; ``step`` bench over the three parts of the range: 1.974 to 2.011 %, a spread of 0.038 % centred 0.008 % below 2.00 % (both CI 91e150a, extracted core); ``doc/extraction.rst``. ``make mismatch-step_short`` on 263984e: 0.006 % at 3 sigma (``doc/mismatch.rst``).
    * - 29
      - At ff, 1.62 V and 70 C the step above 200 mV reads 2.159 % on the schematic, and the crossings have not run on the extracted core or on the whole channel.
      - serious

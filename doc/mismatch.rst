@@ -45,3 +45,5 @@ Step over capacitor mismatch
      - 0.075 mV
 
 At 3 sigma the step moves by 0.008 %, much less than the 0.042 % that the review estimated from a 0.70 % sigma of one dosing unit. The run's figure is what the kit's mismatch model gives in this netlist; why the two differ was not traced. Centring the step so that nominal plus and minus 0.008 % stays inside 1.94 to 2.06 % at every corner and over the whole range needs the nominal step within 1.948 to 2.052 %. On the extracted core the step above 200 mV is 1.9414 % at ss_cold and 2.0590 % at ff_hot, so the window cannot hold a 3-sigma part at those corners. The spread over corners comes from the fixed wiring and junction capacitance on ``dose`` (about 11 fF against a 28 fF unit), which the MIM corner does not move while it moves the MIM units by 11.5 %. This is listed in ``signoff/pending`` as ``step_mismatch_margin``.
+
+The run was repeated on the cell with the plates of ``stor`` under the array, its filtered switch supplies and the 4.24 um dosing unit (``make mismatch-step_short`` on commit 263984e, 30 seeds at tt, extracted core). The step above 200 mV ranged over 1.9804 to 1.9881 % with a sigma of 0.0021 %, so 0.006 % at 3 sigma, and V0 sampled on ``stor`` had a sigma of 0.074 mV. The step now lies between 1.974 and 2.011 % over the three corners and the three parts of the range (CI 91e150a), so nominal plus and minus 3 sigma stays inside 1.94 to 2.06 % everywhere with more than 0.03 % to spare, and ``step_mismatch_margin`` is off the pending list.

@@ -135,11 +135,11 @@ Records
 
 ``make model-records`` runs ``sweeps/model_records.toml`` outside CI. It makes the same block runs at each corner and then two records from the model, written as CSV into each run folder and plotted by ``tools/model_plots.py``.
 
-The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. Between 2 and 50 uS its worst distance from its own best-fit line is 1.49, 0.75 and 0.97 codes at tt, ss_cold and ff_hot, and the line's step is 2.025, 1.960 and 2.069 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
+The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. In the records run of commit 263984e (the cell on its filtered supplies, extracted core), its worst distance from its own best-fit line between 2 and 50 uS is 0.53, 0.52 and 0.71 codes at tt, ss_cold and ff_hot, and the line's step is 2.007, 1.991 and 1.987 %. On the earlier cell (6c236f2) they were 1.49, 0.75 and 0.97 codes and 2.025, 1.960 and 2.069 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
 
 .. image:: model_transfer.png
 
-The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. The worst shift is 3 codes at 2 uS at tt (rising edge 500 ns after start, so the falling edge lands 50 ns after ``in`` opens), 1 code at 5 uS at tt, and 2 codes at both sizes at ss_cold and ff_hot. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. The transistor bench reads 3, 3 and 4 codes on the extracted core, and the row is on ``signoff/pending``. In the model the largest single term is h(+50 ns), an edge that lands while ``bot`` floats between the opening of ``in`` and the closing of ``ref``: 0.6 mV for 50 mV at tt, against 0.34 mV from k_strobe.
+The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. In the records run of 263984e no phase moves the code by more than one at either size and corner, as the transistor bench reads (1 code at every corner, CI 91e150a). On the earlier cell the worst shift was 3 codes at 2 uS at tt, from an edge that landed while ``bot`` floated between the opening of ``in`` and the closing of ``ref`` (h(+50 ns), 0.6 mV for 50 mV at tt); the cell's filtered supplies have taken most of that term away. The parameter table above is from the earlier run; the records run's parameters are in ``build/model_records.txt`` when it is made.
 
 .. image:: model_ripple.png
 
