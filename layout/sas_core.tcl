@@ -89,32 +89,17 @@ via 322.2 69.12 metal1 metal3
 vwire metal3 322.2 69.12 120.25 0.4
 via 322.2 120.25 metal1 metal3
 
-# Kit device placed by its centre, with the generator's parameters
+# Kit device placed by its centre, with the generator's parameters; the
+# preamplifier's segment and jumper procedures read its centre from geometry
 proc put {name device x y args} {
-    global centre
+    global geometry
     box 0 0 0 0
     eval magic::gencell sky130::$device $name $args
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$y - ($y2 - $y1) / 2.0}]]
     select clear
-    set centre($name) [list $x $y]
-}
-
-proc segment {name k nx} {
-    global centre
-    return [expr {[lindex $centre($name) 0] + ($k - ($nx - 1) / 2.0) * 0.83}]
-}
-
-proc jumper {name k nx length side} {
-    global centre
-    set y [lindex $centre($name) 1]
-    if {$side eq "top"} {
-        set y1 [expr {$y + $length / 2.0 - 0.055}]
-    } else {
-        set y1 [expr {$y - $length / 2.0 - 2.05}]
-    }
-    rect metal1 [expr {[segment $name $k $nx] - 0.125}] $y1 [expr {[segment $name [expr {$k + 1}] $nx] + 0.125}] [expr {$y1 + 2.105}]
+    set geometry($name) [list $x $y]
 }
 
 # Switch supply filter: four 21 um units on vdd_sw, bottom plates on vss, and
