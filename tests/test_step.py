@@ -241,3 +241,37 @@ def test_read_ramp_samples_each_cycle_and_stops_at_the_floor(tmp_path):
     assert ramp_read[1] / ramp_read[0] == pytest.approx(50 / 51, rel=1e-6)
     # 0.1 V x (50/51)^35 is 50.003 mV, the last share above the floor
     assert ramp_read.min() >= 0.05 and len(ramp_read) == 35
+
+
+def test_a_point_repeated_at_one_printed_time_is_read_once(tmp_path, capsys, monkeypatch):
+    # ngspice can print a breakpoint's two points at the same time; the later one stands
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    lines = (tmp_path / "step.dat").read_text().splitlines()
+    middle = len(lines) // 2
+    time, value = lines[middle].split()
+    lines.insert(middle, f"{time} {float(value) + 0.3}")
+    (tmp_path / "step.dat").write_text("\n".join(lines) + "\n")
+    times, values = step.read_wave(tmp_path / "step.dat")
+    assert np.all(np.diff(times) > 0)
+    assert values[times == float(time)][0] == pytest.approx(float(value))
+    assert step.main(["step.dat"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    values = [float(line.split("=")[1]) for line in printed if line.startswith("step_pct =")]
+    assert len(values) == 3 and all(value == pytest.approx(2.0, abs=1e-3) for value in values)
+
+
+def test_time_going_back_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, ramp(50 / 51, floor=0.001))
+    lines = (tmp_path / "step.dat").read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    (tmp_path / "step.dat").write_text("\n".join(lines) + "\n")
+    assert step.main(["step.dat"]) == 1
+
+
+def test_a_file_of_one_repeated_time_fails(tmp_path):
+    (tmp_path / "step.dat").write_text("1e-6 0.1\n1e-6 0.2\n1e-6 0.3\n")
+    with pytest.raises(step.StepError):
+        step.read_wave(tmp_path / "step.dat")

@@ -190,3 +190,17 @@ def test_rising_ramp_fails():
     rising = np.linspace(0.0, 0.01, len(times))
     with pytest.raises(StepError):
         vstar_parts.parts(run((times, rising, dose)), run((times, stor, dose)), 2.2e-12)
+
+
+def test_a_point_repeated_at_one_printed_time_is_read_once(tmp_path):
+    (tmp_path / "wave.dat").write_text("0 0.001 0 0.002\n1e-9 0.004 1e-9 0.005\n1e-9 0.003 1e-9 0.006\n"
+                                       "2e-9 0.001 2e-9 0.002\n")
+    times, stor, dose = vstar_parts.read_waves(tmp_path / "wave.dat")
+    assert list(times) == [0, 1e-9, 2e-9]
+    assert stor[1] == 0.003 and dose[1] == 0.006
+
+
+def test_time_going_back_fails(tmp_path):
+    (tmp_path / "wave.dat").write_text("0 0.001 0 0.002\n2e-9 0.004 2e-9 0.005\n1e-9 0.003 1e-9 0.006\n")
+    with pytest.raises(StepError):
+        vstar_parts.read_waves(tmp_path / "wave.dat")

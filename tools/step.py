@@ -36,10 +36,23 @@ def read_wave(path):
             raise StepError(f"{path}:{number}: cannot read '{line.strip()}'") from None
     if len(times) < 2:
         raise StepError(f"{path} holds no waveform")
-    times = np.array(times)
-    if np.any(np.diff(times) <= 0):
+    times, values = drop_repeated_times(np.array(times), np.array(values), path)
+    return times, values
+
+
+def drop_repeated_times(times, values, path):
+    """Times that never go back, with a point repeated at one printed time kept once (the later).
+
+    ngspice writes a breakpoint's two points at times that can print alike; a time that goes
+    back is an error.
+    """
+    steps = np.diff(times)
+    if np.any(steps < 0):
         raise StepError(f"{path}: time does not increase")
-    return times, np.array(values)
+    keep = np.append(steps > 0, True)
+    if keep.sum() < 2:
+        raise StepError(f"{path} holds no waveform")
+    return times[keep], values[keep]
 
 
 def read_timing(path):

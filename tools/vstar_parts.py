@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from step import StepError, fit_recurrence
+from step import StepError, drop_repeated_times, fit_recurrence
 
 # Instants within a cycle, in seconds after share closes
 BEFORE_SHARE = -3e-9
@@ -43,9 +43,8 @@ def read_waves(path):
     rows = np.array(rows)
     if not np.all(np.isfinite(rows)):
         raise StepError(f"{path} holds values that are not numbers")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise StepError(f"{path}: time does not increase")
-    return rows[:, 0], rows[:, 1], rows[:, 2]
+    times, values = drop_repeated_times(rows[:, 0], rows[:, 1:], path)
+    return times, values[:, 0], values[:, 1]
 
 
 def read_timing(path):
