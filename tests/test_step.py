@@ -275,3 +275,25 @@ def test_a_file_of_one_repeated_time_fails(tmp_path):
     (tmp_path / "step.dat").write_text("1e-6 0.1\n1e-6 0.2\n1e-6 0.3\n")
     with pytest.raises(step.StepError):
         step.read_wave(tmp_path / "step.dat")
+
+
+def residue_ramp(vstar_high, vstar_low, corner=0.200, zeta=50 / 51):
+    """A ramp whose residue V* changes where it crosses corner volts."""
+    values, value = [], TOP
+    while True:
+        vstar = vstar_high if value >= corner else vstar_low
+        value = zeta * value + (1 - zeta) * vstar
+        if value < FLOOR:
+            return np.array(values)
+        values.append(value)
+
+
+@pytest.mark.parametrize("high, low", [(0.8e-3, -0.3e-3), (-0.3e-3, 0.8e-3)])
+def test_files_give_the_residue_of_each_part(tmp_path, capsys, monkeypatch, high, low):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bench(tmp_path, residue_ramp(high, low))
+    assert step.main(["step.dat"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["vstar_high_mv"]) == pytest.approx(high * 1e3, abs=0.01)
+    assert float(printed["vstar_low_mv"]) == pytest.approx(low * 1e3, abs=0.01)
+    assert float(printed["vstar_middle_mv"]) == pytest.approx(low * 1e3, abs=0.05)

@@ -173,10 +173,16 @@ def main(argv=None):
         print(f"step.py: {error}", file=sys.stderr)
         return 1
 
+    fits = part_fits(ramp)
     for name in steps:
         print(f"step_pct = {steps[name]:.4f}")
         print(f"step_{name}_pct = {steps[name]:.4f}")
     print(f"vstar_mv = {vstar * 1e3:.4f}")
+    # V* of each part's own fit. A code counts the shares from V0 down to the threshold, and a
+    # residue V* near V moves it by V*/((1 - zeta) V^2) per volt of the ramp, so the low part's
+    # V* is the one that moves codes.
+    for name in steps:
+        print(f"vstar_{name}_mv = {fits[name][1] * 1e3:.4f}")
     print(f"shares = {len(ramp)}")
     return 0
 
