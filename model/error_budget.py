@@ -27,7 +27,8 @@ OXIDE_CAPACITANCE = 8.3e-3  # F/m2, nfet_01v8 with toxe 4.15 nm
 # Drawn sizes
 UNIT_SIDE = 4.31          # um, storage unit
 STORAGE_UNITS = 50
-DOSE_SIDE = 3.74          # um, dosing unit, smaller by the fixed capacitance on dose
+DOSE_SIDE = 4.24          # um, dosing unit as drawn now
+FIRST_DOSE_SIDE = 3.74    # um, dosing unit of the first drawing, before the plates under the array
 SWITCH_WIDTH = 0.84       # um, n and p of every transmission gate
 SWITCH_LENGTH = 0.15
 DUMMY_WIDTH = SWITCH_WIDTH / 2
@@ -39,11 +40,15 @@ GRID = 0.005              # um, manufacturing grid of a MIM side
 STEP_LIMITS = (1.94, 2.06)  # %, at every corner
 
 # Fixed capacitance of the extracted core, which the cap corner does not move (signoff run
-# signoff/sas_core.toml). On stor it is the wiring, mostly the MIM fringe to bot, the preamplifier
-# input and junctions. On dose it is 6.75 fF of wiring plus junctions, overlaps and the share
-# switch's charge, set so that the model reads 1.995 % at tt.
-FIXED_STOR = 200.0        # fF
-FIXED_DOSE = 13.4         # fF
+# signoff/sas_core.toml). In the first drawing, on stor it is the wiring, mostly the MIM fringe to
+# bot, the preamplifier input and junctions; on dose it is 6.75 fF of wiring plus junctions,
+# overlaps and the share switch's charge, set so that the model reads 1.995 % at tt. The present
+# drawing adds metal plates of stor under the array; its two values are fitted to the step above
+# 200 mV at the three corners (doc/extraction.rst).
+FIRST_FIXED_STOR = 200.0  # fF
+FIRST_FIXED_DOSE = 13.4   # fF
+FIXED_STOR = 590.0        # fF
+FIXED_DOSE = 12.6         # fF
 
 # Switch charge left after the dummies, as a share of one half channel
 DUMMY_RESIDUE = 0.1
@@ -225,17 +230,18 @@ def main():
     # a: the dosing unit is a storage unit and stor carries 50 times Cp_dose, so the step is 1/50
     # on every corner. b: stor stays as extracted, Cp_dose is cut and the dosing unit re-centred.
     cut_dose = 7.0
-    cut_side = centred_dose_side(UNIT_SIDE, FIXED_STOR, cut_dose)
-    options = [(f"drawn core, dose {DOSE_SIDE:.3f} um", DOSE_SIDE, FIXED_STOR, FIXED_DOSE)]
+    cut_side = centred_dose_side(UNIT_SIDE, FIRST_FIXED_STOR, cut_dose)
+    options = [(f"first drawing, dose {FIRST_DOSE_SIDE:.3f} um", FIRST_DOSE_SIDE, FIRST_FIXED_STOR, FIRST_FIXED_DOSE)]
     for option_dose in (13.4, 14.0, 15.0):
         options.append((f"a: dose {UNIT_SIDE:.3f} um", UNIT_SIDE, balanced_stor(option_dose), option_dose))
-    options.append((f"b: dose {cut_side:.3f} um", cut_side, FIXED_STOR, cut_dose))
+    options.append((f"b: dose {cut_side:.3f} um", cut_side, FIRST_FIXED_STOR, cut_dose))
+    options.append((f"drawn core, dose {DOSE_SIDE:.3f} um", DOSE_SIDE, FIXED_STOR, FIXED_DOSE))
 
     rows = []
     for name, side, option_stor, option_dose in options:
         steps = corner_steps(UNIT_SIDE, side, option_stor, option_dose)
         margin = min(min(value - STEP_LIMITS[0], STEP_LIMITS[1] - value) for value in steps.values())
-        rows.append([name, f"{option_stor:.1f}", f"{option_stor - FIXED_STOR:+.1f}", f"{option_dose:.2f}"]
+        rows.append([name, f"{option_stor:.1f}", f"{option_stor - FIRST_FIXED_STOR:+.1f}", f"{option_dose:.2f}"]
                     + [f"{steps[corner]:.4f}" for corner in CORNERS]
                     + [f"{spread(UNIT_SIDE, side, option_stor, option_dose):.4f}", f"{margin:.4f}"])
     columns("Step at the cap corners (%, fixed capacitance in fF)",
@@ -250,7 +256,7 @@ def main():
 
     rows = []
     for name, side, option_stor, option_dose in [(f"bare units, dose {UNIT_SIDE:.3f} um", UNIT_SIDE, 0.0, 0.0),
-                                                 *options[:2]]:
+                                                 options[0], options[-1]]:
         relative = mismatch_3sigma(UNIT_SIDE, side, option_stor, option_dose)
         points = relative / 100 * corner_step("tt", UNIT_SIDE, side, option_stor, option_dose)
         rows.append([f"{name}, Cp_dose {option_dose:.1f} fF", f"{relative:.3f}", f"{points:.4f}"])

@@ -113,3 +113,18 @@ def test_mismatch_of_fifty_and_one_units():
     bare = budget.mismatch_3sigma(4.31, 4.31, 0.0, 0.0)
     assert bare == pytest.approx(300 * 0.0047 / 4.46 * (1 + 1 / 50) ** 0.5)
     assert budget.mismatch_3sigma(4.31, 4.31, 670.0, 13.4) < bare
+
+
+# step_high of the CI run of 91e150a (signoff/sas_core.toml and the sasskinlog step bench), extracted core
+MEASURED_NOW = {"ss_cold": 1.981, "tt": 1.983, "ff_hot": 1.989}
+
+
+def test_present_drawing_matches_the_extracted_runs():
+    steps = budget.corner_steps(budget.UNIT_SIDE, budget.DOSE_SIDE, budget.FIXED_STOR, budget.FIXED_DOSE)
+    for corner, measured in MEASURED_NOW.items():
+        assert steps[corner] == pytest.approx(measured, abs=0.003)
+    assert budget.spread(budget.UNIT_SIDE, budget.DOSE_SIDE, budget.FIXED_STOR, budget.FIXED_DOSE) < 0.06
+
+
+def test_first_drawing_constants_are_the_runs_above():
+    assert (budget.FIRST_DOSE_SIDE, budget.FIRST_FIXED_STOR, budget.FIRST_FIXED_DOSE) == (3.74, 200.0, 13.4)

@@ -142,8 +142,8 @@ def main(argv=None):
     parser.add_argument("quiet", help="the same with the strobe held low")
     parser.add_argument("--timing", default="parts.timing",
                         help="file with 'first_share_s cycle_s cycles hold_s'")
-    parser.add_argument("--stor-capacitance", type=float, default=2.2e-12,
-                        help="capacitance of stor for the leakage current, F")
+    parser.add_argument("--stor-capacitance", type=float, default=2.58e-12,
+                        help="capacitance of stor for the leakage current, F (50 units and the fixed 590 fF)")
     arguments = parser.parse_args(argv)
 
     # SIGNOFF_DIR is the run folder when signoff calls us

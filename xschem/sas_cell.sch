@@ -77,7 +77,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 -470 0 0 {name=C2 model=cap_mim_m3_1 W=4.
 T {dosing unit, 4.24 um. The fixed capacitance on dose
 (wiring, junctions, share's charge) is balanced by metal
 plates of stor under the array, so the step holds over
-the MIM corner; see model/error_budget.py} 760 -330 0 0 0.2 0.2 {}
+the MIM corner; see model/error_budget.py
+and doc/extraction.rst} 760 -330 0 0 0.2 0.2 {}
 C {sas_tgate_lvt.sym} -200 240 0 0 {name=xin1}
 C {devices/lab_pin.sym} -290 210 0 0 {name=l13 lab=ph_in}
 C {devices/lab_pin.sym} -290 230 0 0 {name=l14 lab=ph_in_b}
@@ -141,7 +142,7 @@ T {shares stor with the dosing unit. A standard gate,
 222 kOhm at worst at ss_cold, still settles the
 40 fF unit in 9 ns. A low-threshold gate would add
 channel charge and junction capacitance on dose,
-where 1 fF moves the step by 2.3%. share and empty
+where 1 fF moves the step by 2% of itself. share and empty
 switch every cycle, so their well and dummy drives
 have a supply filter of their own, vdd_pair.} 760 -560 0 0 0.2 0.2 {}
 C {sas_tgate.sym} 1460 -450 0 0 {name=xempty}
