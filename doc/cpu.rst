@@ -108,3 +108,5 @@ The ss_cold and ff_hot model runs shared the machine with five other simulations
 The ``.ci/run`` of a clean clone of commit dca1892 with an empty HOME, the first whole run with these benches, ended with rc 0 in 35.7 minutes of wall time and 160 minutes of user CPU. ``signoff/sas_core.toml`` took about 3 minutes. In ``signoff/sasskinlog.toml`` the rows took 1091 s and the planted faults, which run after them, 875 s. The ``model`` bench took 9.0, 9.1 and 8.7 minutes at tt, ss_cold and ff_hot, under a third of its 30-minute limit. The run is 5.7 minutes over the 30 minutes that CI aims at. Most of the increase over the 20.1 minutes of cd4d2de is the ``model`` bench and its planted fault, which reruns it at the three corners after the rows have finished, and about half of each model run is the step deck that gives the model its base and V*. The planted faults rerun ``step`` (257 s of wall time) and ``step_short`` (82 s) at the three corners, and since then ``model`` at the three corners and the logic bench once. The longest single pole is the ripple bench at ss_cold, so the whole run is set by the total CPU time spread over the cores rather than by one bench.
 
 The ``.ci/run`` of a clean clone of commit 91e150a with an empty HOME, the cell on its filtered supplies, ended with rc 0 in 42.2 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, and every planted fault caught). ``signoff/sas_core.toml`` took about 4 minutes. In ``signoff/sasskinlog.toml`` the rows took 1246 s and the planted faults 1070 s. Inside that run, from the time each bench's command was written to the time its log was, ``ripple`` took 10.2, 10.8 and 7.3 minutes at tt, ss_cold and ff_hot and ``model`` 11.1, 10.6 and 10.4 minutes, each against a 30-minute limit, ``conversion`` 6.8, 6.7 and 6.6 minutes against 15, and ``step`` 5.4, 4.8 and 5.3 minutes. The run is 12 minutes over the 30 minutes that CI aims at, for the reasons given above: the ``model`` bench and its fault rerun, and the faults rerunning the step benches.
+
+The ``.ci/run`` of a clean clone of commit 3ed7737 with an empty HOME, the same design as 91e150a with the readers of the step benches and the records changed, ended with rc 0 in 40.8 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, every planted fault caught, and every figure of the rows as in 91e150a). ``signoff/sas_core.toml`` took about 3.5 minutes. In ``signoff/sasskinlog.toml`` the rows took 1201 s and the planted faults 1031 s. Measured as above, ``ripple`` took 8.6, 10.0 and 6.9 minutes at tt, ss_cold and ff_hot and ``model`` 10.2, 10.3 and 9.9 minutes, each against a 30-minute limit, ``conversion`` 6.4, 6.7 and 6.1 minutes against 15, ``supply`` 6.3 minutes against 30, and ``step`` 5.4, 5.2 and 5.2 minutes. The run is 11 minutes over the 30 minutes that CI aims at, for the same reasons.

@@ -42,7 +42,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 91e150a with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 3ed7737 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
