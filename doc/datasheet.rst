@@ -318,7 +318,7 @@ The supply current is 85.4 uA for the channel over a conversion at 5 uS with the
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 3ed7737, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.49, -0.16 and -0.54 mV, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``, five attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 3ed7737, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.49, -0.16 and -0.54 mV, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
 
 .. image:: step_range.png
 

@@ -151,10 +151,34 @@ The same run of ``vstar_parts`` at tt (with attempt 2's ``empty``) shows the 31 
 hold falling to 0.94 pA, so that drift is ``vdd_pair`` recovering after the switching stops, not
 leakage.
 
+Attempt 6: more decoupling on vcm
+---------------------------------
+
+Change: 1.6 pF more from vcm to vss inside the core, which doubles the decoupling that the cell's
+supply filters took half of, to see whether the large side of ``empty`` sets its split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vstar_mv``
+     - -0.59
+     - -0.32
+     - -0.19
+   * - ``vstar_low_mv``
+     - -0.56
+     - -0.13
+     - -0.57
+
+No gain: the size of the large side does not set the residue.
+
 Where it stands
 ---------------
 
-After five attempts V* stays on the pending list with its best figure, attempt 1 as drawn:
+After six attempts V* stays on the pending list with its best figure, attempt 1 as drawn:
 ``vstar_low_mv`` -0.49, -0.16 and -0.54 mV at tt, ss_cold and ff_hot (``vstar_mv`` -0.54, -0.30
 and -0.13 mV). The residue is what is left of two charges of about 2.7 mV each (tt) that cancel to
 within a fifth, so a fix has to make ``share`` and ``empty`` more alike or both much smaller, not
