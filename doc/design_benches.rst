@@ -221,7 +221,7 @@ After the cell moved onto its filtered supplies (4.24 um dosing unit, same comma
      - -0.84, -0.86
      - -1.53, -1.60
 
-The pedestal on ``dose`` is still the largest part. The drift in the hold now reads 31 to 36 pA at every corner, against 0.5 pA before. It is ``vdd_pair`` recovering from its 30 to 40 mV of droop once the switching stops, not leakage: with ``vdd_pair`` tied to vdd in the extracted netlist (``doc/attempts/vstar.rst``, attempt 5, a netlist edit at tt) the drift reads 0.94 pA. In a conversion the switching never stops, so this part is the bench's and not the cell's. These pA figures were converted with 2.2 pF on ``stor``; ``tools/vstar_parts.py`` now takes 2.58 pF (fifty units and the fitted 590 fF of ``doc/extraction.rst``) unless told otherwise. This bench fits the bottom of the range only, and its V* differs from the ``step`` bench's whole-ramp ``vstar_mv`` (-0.55, -0.29 and -0.16 mV).
+The pedestal on ``dose`` is still the largest part. The drift in the hold now reads 31 to 36 pA at every corner, against 0.5 pA before. It is ``vdd_pair`` recovering from its 30 to 40 mV of droop once the switching stops, not leakage: with ``vdd_pair`` tied to vdd in the extracted netlist (a netlist edit, run at tt with ``empty`` as in attempt 2 of ``doc/attempts/vstar.rst``) the drift reads 0.94 pA. In a conversion the switching never stops, so this part is the bench's and not the cell's. These pA figures were converted with 2.2 pF on ``stor``; ``tools/vstar_parts.py`` now takes 2.58 pF (fifty units and the fitted 590 fF of ``doc/extraction.rst``) unless told otherwise. This bench fits the bottom of the range only, and its V* differs from the ``step`` bench's whole-ramp ``vstar_mv`` (-0.55, -0.29 and -0.16 mV).
 
 Supply edge in the Transfer window
 ----------------------------------

@@ -214,3 +214,8 @@ Out's charge counted twice by the model
 ---------------------------------------
 
 With the charge-return device gone, the ``model`` bench read 2 codes low at tt and 4 at ff_hot against the transistor conversions (``signoff run`` on 11cfd43). ``cmp_supply_step``, from which the model takes its threshold, charged ``stor`` through ``out`` and reported the threshold as the level before ``out`` opened, so the 1.1 mV that ``out`` leaves on ``stor`` as it opens (ff_hot) was in the threshold and again in the held V0 from ``model_front.sp``. The deck now reads the threshold on ``stor`` itself after ``out`` has opened, and prints that charge as ``out_charge_mv``. The model then agrees within 1 code at every corner.
+
+A breakpoint printed twice
+--------------------------
+
+Trial runs of the ``step`` and ``vstar_parts`` decks failed in their readers with "time does not increase": ngspice had written two points of one breakpoint whose times print alike at nine digits. The readers now keep the later of two points at one printed time and still fail on a time that goes back (``drop_repeated_times`` in ``tools/step.py``, with tests).

@@ -169,11 +169,11 @@ def main(argv=None):
     try:
         ramp = read_ramp(wave, timing, arguments.offset, arguments.floor)
         steps, vstar, zeta = extract(ramp, arguments.parts)
+        fits = part_fits(ramp)
     except StepError as error:
         print(f"step.py: {error}", file=sys.stderr)
         return 1
 
-    fits = part_fits(ramp)
     for name in steps:
         print(f"step_pct = {steps[name]:.4f}")
         print(f"step_{name}_pct = {steps[name]:.4f}")

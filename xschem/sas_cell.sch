@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 850 -670 0 0 {name=l62 lab=ph_share_b}
 C {devices/lab_pin.sym} 1030 -650 0 1 {name=l63 lab=vdd_pair}
 C {devices/lab_pin.sym} 1030 -630 0 1 {name=l64 lab=vss}
 T {shares stor with the dosing unit. A standard gate,
-222 kOhm at worst at ss_cold, still settles the
-40 fF unit in 9 ns. A low-threshold gate would add
+222 kOhm at worst at ss_cold, a 9 ns time constant
+on the dosing unit, eleven of them in the share phase. A low-threshold gate would add
 channel charge and junction capacitance on dose,
 where 1 fF moves the step by 2% of itself. share and empty
 switch every cycle, so their well and dummy drives

@@ -114,7 +114,7 @@ so that main and dummy are the same device at the same voltage and one is exactl
      - ff_hot
    * - ``vstar_mv``
      - -0.52
-     - -0.30
+     - -0.24
      - -0.14
    * - ``vstar_low_mv``
      - -0.45

@@ -53,7 +53,8 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 45 | 44 |
 | `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.984 to 2.011 | 1.981 to 1.995 | 1.974 to 1.988 |
 | `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.983 | 1.981 | 1.989 |
-| V* of the cell (design budget 0.2 mV) | | -0.54 mV | -0.30 mV | -0.13 mV |
+| V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.54** mV | **-0.30** mV | -0.13 mV |
+| V* below 50 mV (`vstar_low_mv`) | | **-0.49** mV | -0.16 mV | **-0.54** mV |
 | `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.846 | | |
 | `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | **-2.69** to 2.41 |
 | `comparator_noise` (stretch, `.noise` estimate) | 150 uV or less | 80.0 | 64.5 | 96.5 |
