@@ -123,11 +123,11 @@ $(MISMATCH_BENCHES:%=mismatch-%): mismatch-%: netlist rtl
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) $* --corner tt --samples 30 -j 4 | tee build/mismatch/$*.txt
 
-# Each block's shortest benches at the crossings of the specification's ranges, outside CI;
-# the figures are recorded in doc/crossings.rst
-CROSSING_BENCHES := loop tia_supply_step step_short offset cmp_supply_step switch_ron
+# Each block's shortest benches and the whole channel's conversion at the crossings of the
+# specification's ranges, on the extracted core, outside CI; the figures are recorded in doc/crossings.rst
+CROSSING_BENCHES := loop tia_supply_step step_short offset cmp_supply_step switch_ron stor_cv conversion
 .PHONY: crossings
-crossings: netlist rtl
+crossings: netlist rtl layout
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings/runs | tee build/crossings/summary.txt
 
