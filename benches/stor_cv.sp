@@ -3,7 +3,7 @@
 .include $ROOT/build/spice/sas_preamp.spice
 .include $ROOT/build/spice/sas_latch.spice
 .include $ROOT/build/spice/sas_tgate.spice
-.include $ROOT/build/spice/sas_tgate_lvt.spice
+.include $ROOT/build/spice/sas_tgate_out.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -37,9 +37,9 @@ xlatch vdd 0 strobe outp outm cmp_part sas_latch
 
 * out, three gates open toward the amplifier output
 vstor_out stor_out 0 dc 0.866 ac 1
-xout1 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_lvt
-xout2 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_lvt
-xout3 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_lvt
+xout1 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_out
+xout2 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_out
+xout3 stor_out tia_out ph_off ph_on vdd_sw 0 sas_tgate_out
 
 * share open, dose emptied to vcm
 vstor_share stor_share 0 dc 0.866 ac 1

@@ -2,6 +2,7 @@
 
 .include $ROOT/build/spice/sas_tgate.spice
 .include $ROOT/build/spice/sas_tgate_lvt.spice
+.include $ROOT/build/spice/sas_tgate_out.spice
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -14,13 +15,13 @@ xin1 a1 b1 on on_b vdd 0 sas_tgate_lvt
 xin2 a1 b1 on on_b vdd 0 sas_tgate_lvt
 xin3 a1 b1 on on_b vdd 0 sas_tgate_lvt
 
-* out: three low-threshold gates from 0.85 to 1.41 V
+* out: three gates from 0.85 to 1.41 V
 va2 n2 0 0.85
 vb2 b2 n2 1e-4
 vt2 a2 n2 0
-xout1 a2 b2 on on_b vdd 0 sas_tgate_lvt
-xout2 a2 b2 on on_b vdd 0 sas_tgate_lvt
-xout3 a2 b2 on on_b vdd 0 sas_tgate_lvt
+xout1 a2 b2 on on_b vdd 0 sas_tgate_out
+xout2 a2 b2 on on_b vdd 0 sas_tgate_out
+xout3 a2 b2 on on_b vdd 0 sas_tgate_out
 
 * share and empty: one gate each
 va3 n3 0 {0.85}

@@ -66,14 +66,15 @@ proc source_to_ring {x w kind} {
 }
 
 # Transmission gate with half-size dummies on both sides and the two
-# inverters that drive the dummy gates
-proc draw_switch {cell nmodel pmodel wn wp lp wd} {
+# inverters that drive the dummy gates. The columns are spaced for a p length
+# of pitch_l, so that gates of shorter p devices keep the same slot in the row.
+proc draw_switch {cell nmodel pmodel wn wp lp wd {pitch_l 0.35}} {
     global switch_height pmos_top nmos_bottom gate_p gate_n switch_pins
     load $cell
     select top cell
     edit
 
-    set half [expr {($lp + 0.29) / 2.0 + 0.655}]
+    set half [expr {(max($lp, $pitch_l) + 0.29) / 2.0 + 0.655}]
     set strip_n 0.22
     set strip_p [expr {($lp + 0.29) / 2.0}]
     set x1 1.075
@@ -273,6 +274,7 @@ proc draw_pair {cell} {
 
 set pair_pitch 2.15
 draw_switch cell_tgate_lvt nfet_01v8_lvt pfet_01v8_lvt 2 2 0.35 1
+draw_switch cell_tgate_out nfet_01v8_lvt pfet_01v8 2 2 0.18 1
 draw_pair cell_dose_pair
 
 load sas_cell
@@ -316,6 +318,9 @@ foreach name $order {
         continue
     }
     set cell cell_tgate_lvt
+    if {$name in {out1 out2 out3}} {
+        set cell cell_tgate_out
+    }
     getcell $cell child 0 0 parent [grid $x] [grid $switch_y]
     identify $name
     select clear

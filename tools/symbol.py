@@ -8,6 +8,7 @@ from pathlib import Path
 BLOCKS = {
     "sas_tgate": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
     "sas_tgate_lvt": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
+    "sas_tgate_out": (["on", "on_b"], ["a", "b", "vdd", "vss"]),
     "sas_cell": (["ph_in", "ph_in_b", "ph_out", "ph_out_b", "ph_ref", "ph_ref_b",
                   "ph_share", "ph_share_b", "ph_empty", "ph_empty_b"],
                  ["vdd", "vss", "vcm", "tia_in", "tia_out", "stor", "vdd_pair"]),
@@ -25,6 +26,7 @@ BLOCKS = {
 ORDER = {
     "sas_tgate": "a b on on_b vdd vss",
     "sas_tgate_lvt": "a b on on_b vdd vss",
+    "sas_tgate_out": "a b on on_b vdd vss",
     "sas_cell": "vdd vss vcm tia_in tia_out stor ph_in ph_in_b ph_out ph_out_b ph_ref ph_ref_b "
                 "ph_share ph_share_b ph_empty ph_empty_b vdd_pair",
     "sas_preamp": "vdd vss ibias inp inm outp outm",

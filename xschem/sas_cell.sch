@@ -98,15 +98,16 @@ C {devices/lab_pin.sym} 470 230 0 0 {name=l26 lab=ph_in_b}
 C {devices/lab_pin.sym} 650 250 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 650 270 0 1 {name=l28 lab=vss}
 T {third of in} 520 360 0 0 0.2 0.2 {}
-C {sas_tgate_lvt.sym} -200 -660 0 0 {name=xout1}
+C {sas_tgate_out.sym} -200 -660 0 0 {name=xout1}
 C {devices/lab_pin.sym} -290 -690 0 0 {name=l31 lab=ph_out}
 C {devices/lab_pin.sym} -290 -670 0 0 {name=l32 lab=ph_out_b}
 C {devices/lab_pin.sym} -110 -650 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -110 -630 0 1 {name=l34 lab=vss}
-T {joins stor to the TIA output, three low-threshold gates,
-3.5 kOhm together at worst over 0.85 to 1.41 V at ss_cold.
-Six standard gates read 37 kOhm near 1.0 V there.} -240 -540 0 0 0.2 0.2 {}
-C {sas_tgate_lvt.sym} 180 -660 0 0 {name=xout2}
+T {joins stor to the TIA output, three gates with a low-threshold
+n and a standard p device, 61 kOhm together at worst over 0.85
+to 1.41 V at ss_cold. A low-threshold p device (3.5 kOhm) leaked
+22 nA into stor at ff, 1.62 V and 70 C while out was open.} -240 -540 0 0 0.2 0.2 {}
+C {sas_tgate_out.sym} 180 -660 0 0 {name=xout2}
 C {devices/lab_pin.sym} 90 -690 0 0 {name=l37 lab=ph_out}
 C {devices/lab_pin.sym} 90 -670 0 0 {name=l38 lab=ph_out_b}
 C {devices/lab_pin.sym} 270 -650 0 1 {name=l39 lab=vdd}
@@ -153,7 +154,7 @@ C {devices/lab_pin.sym} 1550 -420 0 1 {name=l70 lab=vss}
 T {empties the dosing unit to vcm, a standard gate
 for the same reason as share (88 kOhm at ss_cold,
 3.5 ns on 40 fF)} 1380 -330 0 0 0.2 0.2 {}
-C {sas_tgate_lvt.sym} 560 -660 0 0 {name=xout3}
+C {sas_tgate_out.sym} 560 -660 0 0 {name=xout3}
 C {devices/lab_pin.sym} 470 -690 0 0 {name=l73 lab=ph_out}
 C {devices/lab_pin.sym} 470 -670 0 0 {name=l74 lab=ph_out_b}
 C {devices/lab_pin.sym} 650 -650 0 1 {name=l75 lab=vdd}
