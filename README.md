@@ -32,7 +32,8 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 |---|---|---|
 | `sas_tia` | `xschem/sas_tia.sch` | two-stage Miller amplifier, NMOS input pair, 25 kOhm res_high_po feedback, bias diode for `ibias` |
 | `sas_tgate` | `xschem/sas_tgate.sch` | transmission gate with half-size dummies on their own inverters, for `share` and `empty` |
-| `sas_tgate_lvt` | `xschem/sas_tgate_lvt.sch` | the same with nfet_01v8_lvt and pfet_01v8_lvt devices, for `in`, `ref` and `out`, which pass vcm at 1.62 V and -20 C |
+| `sas_tgate_lvt` | `xschem/sas_tgate_lvt.sch` | the same with nfet_01v8_lvt and pfet_01v8_lvt devices, for `in` and `ref`, which pass vcm at 1.62 V and -20 C |
+| `sas_tgate_out` | `xschem/sas_tgate_out.sch` | the same with an nfet_01v8_lvt and a standard pfet_01v8 of L 0.18 um, for `out`, whose open p device must not leak from the amplifier output into `stor` at 1.62 V and 70 C |
 | `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, each its own instance, and five switches (`in`, `out` and `ref` as three gates each) |
 | `sas_preamp` | `xschem/sas_preamp.sch` | preamplifier with nfet_01v8_lvt input followers on `stor` and `vth`, a PMOS gain pair and resistive common-mode feedback with lead capacitors |
 | `sas_latch` | `xschem/sas_latch.sch` | StrongARM latch and SR latch |
