@@ -47,8 +47,6 @@ xshare stor_share vcm ph_off ph_on vdd_pair 0 sas_tgate
 
 .control
 set num_threads=1
-let cmin = 1
-let cmax = 0
 let low = vector(4)*0 + 1
 let high = vector(4)*0
 let leak_max = 0
