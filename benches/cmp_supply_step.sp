@@ -16,6 +16,11 @@ vlevel level 0 0.866
 rlevel level tia_out 1k
 rtia_in vcm tia_in 1k
 
+* Holding source on stor, open while stor floats. Closed, it drives stor through 1 kOhm as rvth
+* drives vth, so both inputs settle alike after the edge and what stays is the comparator's own error.
+vhold hold 0 0.866
+rhold hold xdut.stor 1e12
+
 * Pause phase: ref closed, in, share and empty open, every driver on vdd
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
@@ -46,8 +51,10 @@ xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_2
 set num_threads=1
 save cmp v(xdut.stor)
 
-* threshold at a steady vdd, then after a rising and a falling edge, each by 12 halvings over +-8 mV
+* Threshold at a steady vdd, then after a rising and a falling edge, first with stor floating as in
+* a conversion, each by 12 halvings over +-8 mV of the level that out leaves on stor.
 let thresholds = vector(3)
+let moves = vector(3)
 let case = 0
 foreach sign 0 1 -1
   let after = 25m*$sign
@@ -60,13 +67,16 @@ foreach sign 0 1 -1
     let middle = (low + high)/2
     let level = 0.866 + middle
     alter vlevel dc = $&level
+    alter vhold dc = $&level
     tran 1n 0.2u
     meas tran cmp_end find v(cmp) at=195n
+    meas tran stor_strobe find v(xdut.stor) at=139n
     if cmp_end > 0.9
       let high = middle
     else
       let low = middle
     end
+    let moves[$&case] = stor_strobe - level
     destroy
     let step = step + 1
   end
@@ -87,22 +97,94 @@ end
 let level = 0.866 + thresholds[0]
 alter vstep pwl = [ 0 0 90n 0 91n 0 ]
 alter vlevel dc = $&level
+alter vhold dc = $&level
 tran 1n 0.2u
 meas tran stor_held find v(xdut.stor) at=130n
 set held = $&stor_held
 destroy
 let threshold_mv = ($held - 0.866)*1e3
 let out_charge_mv = ($held - level)*1e3
+
+* Then with stor held, in narrower windows: +-2 mV about the floating threshold on stor at a steady
+* vdd (10 halvings), and +-1 mV about that held threshold after each edge (9 halvings).
+alter rhold r = 1k
+let held_thresholds = vector(3)
+let centre = $held - 0.866
+let width = 2m
+let halvings = 10
+let case = 0
+foreach sign 0 1 -1
+  let after = 25m*$sign
+  let before = -after
+  alter vstep pwl = [ 0 $&before 90n $&before 91n $&after ]
+  let low = centre - width
+  let high = centre + width
+  let step = 0
+  while step < halvings
+    let middle = (low + high)/2
+    let level = 0.866 + middle
+    alter vlevel dc = $&level
+    alter vhold dc = $&level
+    tran 1n 0.2u
+    meas tran cmp_end find v(cmp) at=195n
+    if cmp_end > 0.9
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy
+    let step = step + 1
+  end
+  if high - low > 0.01m
+    echo "error: the held search did not close"
+    quit 1
+  end
+  if abs((low + high)/2 - centre) > width - 0.01m
+    echo "error: the held threshold is outside its search window"
+    quit 1
+  end
+  let held_thresholds[$&case] = (low + high)/2
+  let centre = held_thresholds[0]
+  let width = 1m
+  let halvings = 9
+  let case = case + 1
+end
+alter rhold r = 1e12
+
 let error_rise_mv = (thresholds[1] - thresholds[0])*1e3
 let error_fall_mv = (thresholds[2] - thresholds[0])*1e3
 let error_mv = abs(error_rise_mv)
 if abs(error_fall_mv) > error_mv
   let error_mv = abs(error_fall_mv)
 end
+let held_threshold_mv = held_thresholds[0]*1e3
+let own_rise_mv = (held_thresholds[1] - held_thresholds[0])*1e3
+let own_fall_mv = (held_thresholds[2] - held_thresholds[0])*1e3
+let own_mv = abs(own_rise_mv)
+if abs(own_fall_mv) > own_mv
+  let own_mv = abs(own_fall_mv)
+end
+let stor_part_rise_mv = error_rise_mv - own_rise_mv
+let stor_part_fall_mv = error_fall_mv - own_fall_mv
+let stor_part_mv = abs(stor_part_rise_mv)
+if abs(stor_part_fall_mv) > stor_part_mv
+  let stor_part_mv = abs(stor_part_fall_mv)
+end
+let stor_move_rise_mv = (moves[1] - moves[0])*1e3
+let stor_move_fall_mv = (moves[2] - moves[0])*1e3
 echo "threshold_mv = $&threshold_mv"
 echo "out_charge_mv = $&out_charge_mv"
 echo "error_rise_mv = $&error_rise_mv"
 echo "error_fall_mv = $&error_fall_mv"
 echo "error_mv = $&error_mv"
+echo "held_threshold_mv = $&held_threshold_mv"
+echo "own_rise_mv = $&own_rise_mv"
+echo "own_fall_mv = $&own_fall_mv"
+echo "own_mv = $&own_mv"
+echo "stor_part_rise_mv = $&stor_part_rise_mv"
+echo "stor_part_fall_mv = $&stor_part_fall_mv"
+echo "stor_part_mv = $&stor_part_mv"
+echo "stor_move_rise_mv = $&stor_move_rise_mv"
+echo "stor_move_fall_mv = $&stor_move_fall_mv"
 .endc
 .end
