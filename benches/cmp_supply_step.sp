@@ -16,10 +16,13 @@ vlevel level 0 0.866
 rlevel level tia_out 1k
 rtia_in vcm tia_in 1k
 
-* Holding source on stor, open while stor floats. Closed, it drives stor through 1 kOhm as rvth
-* drives vth, so both inputs settle alike after the edge and what stays is the comparator's own error.
+* Holding sources on stor and on vth behind the core's filter, open while they float. Closed, they
+* drive both inputs through 1 kOhm, so both settle alike after the edge and what stays is the
+* comparator's own error.
 vhold hold 0 0.866
 rhold hold xdut.stor 1e12
+vhold_vth hold_vth 0 0.866
+rhold_vth hold_vth xdut.vth_filt 1e12
 
 * Pause phase: ref closed, in, share and empty open, every driver on vdd
 vhigh high_in 0 {vdd}
@@ -49,12 +52,13 @@ xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save cmp v(xdut.stor)
+save cmp v(xdut.stor) v(xdut.vth_filt)
 
 * Threshold at a steady vdd, then after a rising and a falling edge, first with stor floating as in
 * a conversion, each by 12 halvings over +-8 mV of the level that out leaves on stor.
 let thresholds = vector(3)
 let moves = vector(3)
+let vth_moves = vector(3)
 let case = 0
 foreach sign 0 1 -1
   let after = 25m*$sign
@@ -71,12 +75,14 @@ foreach sign 0 1 -1
     tran 1n 0.2u
     meas tran cmp_end find v(cmp) at=195n
     meas tran stor_strobe find v(xdut.stor) at=139n
+    meas tran vth_strobe find v(xdut.vth_filt) at=139n
     if cmp_end > 0.9
       let high = middle
     else
       let low = middle
     end
     let moves[$&case] = stor_strobe - level
+    let vth_moves[$&case] = vth_strobe
     destroy
     let step = step + 1
   end
@@ -108,6 +114,7 @@ let out_charge_mv = ($held - level)*1e3
 * Then with stor held, in narrower windows: +-2 mV about the floating threshold on stor at a steady
 * vdd (10 halvings), and +-1 mV about that held threshold after each edge (9 halvings).
 alter rhold r = 1k
+alter rhold_vth r = 1k
 let held_thresholds = vector(3)
 let centre = $held - 0.866
 let width = 2m
@@ -150,6 +157,7 @@ foreach sign 0 1 -1
   let case = case + 1
 end
 alter rhold r = 1e12
+alter rhold_vth r = 1e12
 
 let error_rise_mv = (thresholds[1] - thresholds[0])*1e3
 let error_fall_mv = (thresholds[2] - thresholds[0])*1e3
@@ -172,6 +180,8 @@ if abs(stor_part_fall_mv) > stor_part_mv
 end
 let stor_move_rise_mv = (moves[1] - moves[0])*1e3
 let stor_move_fall_mv = (moves[2] - moves[0])*1e3
+let vth_move_rise_mv = (vth_moves[1] - vth_moves[0])*1e3
+let vth_move_fall_mv = (vth_moves[2] - vth_moves[0])*1e3
 echo "threshold_mv = $&threshold_mv"
 echo "out_charge_mv = $&out_charge_mv"
 echo "error_rise_mv = $&error_rise_mv"
@@ -186,5 +196,7 @@ echo "stor_part_fall_mv = $&stor_part_fall_mv"
 echo "stor_part_mv = $&stor_part_mv"
 echo "stor_move_rise_mv = $&stor_move_rise_mv"
 echo "stor_move_fall_mv = $&stor_move_fall_mv"
+echo "vth_move_rise_mv = $&vth_move_rise_mv"
+echo "vth_move_fall_mv = $&vth_move_fall_mv"
 .endc
 .end

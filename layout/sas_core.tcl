@@ -177,9 +177,41 @@ hwire metal3 129.0 133.165 44.3 0.44
 vwire metal3 133.0 44.3 48.36 0.33
 via 133.0 48.36 metal2 metal3
 hwire metal2 133.0 135.8 48.36 0.5
-vwire metal3 134.2 47.16 121.5 0.33
+vwire metal3 134.2 47.16 99.665 0.33
 via 134.2 47.16 metal2 metal3
 hwire metal2 134.2 135.8 47.16 0.5
+
+# vth filter right of the preamplifier, above the latch: two 22.5 um units
+# stacked, bottom plates on vss, the serpentine to their left
+put vth_c_0 sky130_fd_pr__cap_mim_m3_1 306.5 83.0 w 22.5 l 22.5
+put vth_c_1 sky130_fd_pr__cap_mim_m3_1 306.5 107.0 w 22.5 l 22.5
+rect metal3 295.05 71.55 319.41 118.45
+vwire metal4 306.5 83.0 107.0 2.0
+put vth_r sky130_fd_pr__res_high_po_0p35 290.0 95.0 w 0.35 l 34 nx 8
+for {set k 0} {$k < 7} {incr k} {
+    jumper vth_r $k 8 34 [expr {$k % 2 ? "top" : "bottom"}]
+}
+
+# vth enters at the top edge on metal2
+set x [segment vth_r 0 8]
+vwire metal1 $x 112.0 116.0 0.3
+via12 $x 116.0
+vwire metal2 $x 116.0 121.5 0.3
+
+# vth_filt on metal5 across the preamplifier, clear of the vdd rail, down to the old vth wire
+set x [segment vth_r 7 8]
+vwire metal1 $x 112.0 116.5 0.3
+via $x 116.5 metal1 metal5
+vwire metal5 $x 99.5 116.5 1.6
+hwire metal5 132.5 306.5 99.5 1.6
+via45 306.5 99.5
+via 132.5 99.5 metal3 metal5
+hwire metal3 132.5 134.2 99.5 0.33
+
+# vss to the filter's bottom plates, up the right edge under vdd
+vwire metal2 323.5 60.325 75.2 0.4
+hwire metal2 318.0 323.7 75.0 0.4
+via23 318.0 75.0
 
 # ibias
 vwire metal3 132.0 -3.5 27.52 0.33
@@ -213,7 +245,8 @@ pin vdd metal1 -3.5 119.5 -3.0 121 1
 pin vss metal1 -3.5 -3.5 -3.0 -0.5 2
 pin ibias metal3 131.835 -3.5 132.165 -3.0 3
 pin vcm metal5 10.0 95.2 11.0 96.8 4
-pin vth metal3 134.035 121.0 134.365 121.5 5
+set x [segment vth_r 0 8]
+pin vth metal2 [expr {$x - 0.15}] 121.0 [expr {$x + 0.15}] 121.5 5
 pin tia_in metal2 0 13.85 0.5 14.15 6
 pin tia_out metal2 0 15.65 0.5 15.95 7
 set index 8

@@ -8,7 +8,7 @@ C {devices/iopin.sym} -150 -230 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -150 -200 2 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 250 50 0 0 {name=p3 lab=ibias}
 C {devices/iopin.sym} 140 -220 0 0 {name=p4 lab=vcm}
-C {devices/ipin.sym} 250 30 0 0 {name=p5 lab=vth}
+C {devices/ipin.sym} 200 200 0 0 {name=p5 lab=vth}
 C {devices/iopin.sym} 150 -30 0 0 {name=p6 lab=tia_in}
 C {devices/iopin.sym} 150 -10 0 0 {name=p7 lab=tia_out}
 C {devices/ipin.sym} -150 -90 0 0 {name=p8 lab=ph_in}
@@ -66,7 +66,8 @@ N 320 -90 320 -70 {lab=vss}
 N 90 -30 150 -30 {lab=tia_in}
 N 90 -10 150 -10 {lab=tia_out}
 N 90 10 310 10 {lab=stor}
-N 250 30 310 30 {lab=vth}
+N 250 30 310 30 {lab=vth_filt}
+C {devices/lab_pin.sym} 250 30 0 0 {name=l40 lab=vth_filt}
 N 250 50 310 50 {lab=ibias}
 N 490 50 580 50 {lab=outp}
 N 580 50 580 70 {lab=outp}
@@ -127,3 +128,21 @@ N -500 -270 -560 -270 {lab=vdd_pair}
 N -560 -270 -560 -250 {lab=vdd_pair}
 N -560 -270 -620 -270 {lab=vdd_pair}
 N -620 -270 -620 -250 {lab=vdd_pair}
+C {sky130_fd_pr/res_high_po.sym} 200 230 0 0 {name=R3
+W=0.35
+L=272
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 180 230 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 200 260 0 0 {name=l42 lab=vth_filt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 230 0 0 {name=C9 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 230 0 0 {name=C10 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l45 lab=vth_filt}
+C {devices/lab_pin.sym} 380 260 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l43 lab=vth_filt}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l44 lab=vss}
+T {vth filter, 0.25 MOhm and 2.05 pF, 0.5 us. The follower on vth
+then sees the same gate impedance as the one on the floating stor,
+so a supply edge that moves both follower sources stays common
+mode at the strobe instead of showing up as a threshold step} 100 290 0 0 0.2 0.2 {}
