@@ -182,11 +182,12 @@ via 134.2 47.16 metal2 metal3
 hwire metal2 134.2 135.8 47.16 0.5
 
 # vth filter right of the preamplifier, above the latch: two 22.5 um units
-# stacked, bottom plates on vss, the serpentine to their left
-put vth_c_0 sky130_fd_pr__cap_mim_m3_1 306.5 83.0 w 22.5 l 22.5
-put vth_c_1 sky130_fd_pr__cap_mim_m3_1 306.5 107.0 w 22.5 l 22.5
-rect metal3 295.05 71.55 319.41 118.45
-vwire metal4 306.5 83.0 107.0 2.0
+# stacked 4 um apart, bottom plates on vss, the serpentine to their left.
+# The lower plate keeps 1.4 um from the latch's metal3 (capm.2b).
+put vth_c_0 sky130_fd_pr__cap_mim_m3_1 306.5 83.55 w 22.5 l 22.5
+put vth_c_1 sky130_fd_pr__cap_mim_m3_1 306.5 110.05 w 22.5 l 22.5
+rect metal3 295.05 72.1 319.41 121.5
+vwire metal4 306.5 83.55 110.05 2.0
 put vth_r sky130_fd_pr__res_high_po_0p35 290.0 95.0 w 0.35 l 34 nx 8
 for {set k 0} {$k < 7} {incr k} {
     jumper vth_r $k 8 34 [expr {$k % 2 ? "top" : "bottom"}]
