@@ -111,6 +111,13 @@ The comparator's error from a 50 mV vdd edge 50 ns before a strobe was 0.90 mV a
 
 Several other fixes were tried first. A native cascode on the follower flattened ``stor``'s capacitance but sat in deep triode and passed vdd straight onto the follower drains. A shorter, wider gain pair of the same area cut the error to 0.33 mV but dropped the step to 1.85% at tt, from latch kickback through its gate-drain overlap. A 2 pF capacitor from the tail to vss, and a narrower or a longer tail source, each made the error worse. A 2 pF MIM capacitor from the PMOS bias to vdd brought the error at ss_cold down to 0.40 mV, but the comparator's offset at ff_hot grew to 3.20 mV and -2.62 mV at 3 sigma over two seeds of 30 samples (2.23 and -2.27 mV without it), so it was left out.
 
+Comparator supply step through the floating stor
+------------------------------------------------
+
+On the extracted core (commit f52f093) the comparator's threshold moved by -0.19, -0.18 and -0.26 mV at tt, ss_cold and ff_hot after a rising 50 mV vdd edge 50 ns before the strobe, with ``stor`` floating. With ``stor`` held through 1 kOhm, as ``vth`` is by its source, it moved by only 0.021, 0.014 and 0.033 mV. ``stor``'s own coupling to vdd (0.86, -0.27 and 1.58 fF from ``stor_vdd``) accounts for about 0.02, -0.01 and 0.05 mV of the difference, so most of it was neither. The edge kicks the gain stage's tail by about 7 mV, and the PMOS pair's gate capacitance carries the kick onto both follower outputs, which take tens of ns to settle. The gate of the ``vth`` follower is held by its source, so that follower recovers in full. The gate of the ``stor`` follower floats and is tied to the follower's source by a gate capacitance comparable to the storage (``stor`` rose by half of its follower's 5 mV kick), so that follower recovers only in part. At the strobe the two follower outputs differed by 0.2 mV, which the bench read as a threshold step.
+
+``vth`` now reaches its follower through a 0.25 MOhm res_high_po with 2.05 pF of MIM to vss inside the core (0.5 us), so both follower gates see the same impedance over the 50 ns and the disturbance stays common mode. The error with ``stor`` floating is then 0.008, 0.008 and 0.031 mV. A trial with an ideal 10 pF capacitor from the tail to vss brought it only to 0.11 mV at tt.
+
 Planted fault out of date
 -------------------------
 
