@@ -64,9 +64,12 @@ rect metal3 2 84.0 47.86 88.4
 rect metal3 23.5 64 26.5 108.4
 
 # Rails
-rect metal1 -3.5 -3.5 324 -0.5
+# The latch's right end, where its rails, vss, vdd and cmp are met
+set latch_end 336.44
+set rail_end [expr {$latch_end + 4.0}]
+rect metal1 -3.5 -3.5 $rail_end -0.5
 rect metal1 135 -0.5 281.4 0
-rect metal1 -3.5 119.5 324 121
+rect metal1 -3.5 119.5 $rail_end 121
 
 # vss to the cell, the decoupling and the latch
 vwire metal2 -2.8 -2.0 74.0 0.4
@@ -75,19 +78,21 @@ hwire metal2 -2.8 0.5 59.35 0.4
 rect metal3 0.6 73.6 2.5 74.4
 via 1.0 74.0 metal2 metal3
 hwire metal2 -2.8 1.0 74.0 0.4
-rect metal1 319.9 60.085 323.8 60.565
-vwire metal2 323.5 -2.0 60.325 0.4
-via 323.5 -2.0 metal1 metal2
-via 323.5 60.325 metal1 metal2
+set x [expr {$latch_end + 3.43}]
+rect metal1 [expr {$latch_end - 0.17}] 60.085 [expr {$x + 0.3}] 60.565
+vwire metal2 $x -2.0 60.325 0.4
+via $x -2.0 metal1 metal2
+via $x 60.325 metal1 metal2
 
 # vdd_sw down the left edge to the cell's switch row, vdd to the latch
 rect metal1 -1.9 3.2 0.2 3.68
 via -1.5 3.44 metal1 metal3
 vwire metal3 -1.5 3.44 113.0 0.4
-rect metal1 319.9 68.88 322.5 69.36
-via 322.2 69.12 metal1 metal3
-vwire metal3 322.2 69.12 120.25 0.4
-via 322.2 120.25 metal1 metal3
+set x [expr {$latch_end + 2.13}]
+rect metal1 [expr {$latch_end - 0.17}] 68.88 [expr {$x + 0.3}] 69.36
+via $x 69.12 metal1 metal3
+vwire metal3 $x 69.12 120.25 0.4
+via $x 120.25 metal1 metal3
 
 # Kit device placed by its centre, with the generator's parameters; the
 # preamplifier's segment and jumper procedures read its centre from geometry
@@ -187,14 +192,16 @@ via 132.0 27.52 metal2 metal3
 hwire metal2 132.0 136.0 27.52 0.5
 
 # Preamplifier outputs into the latch
+# outp's riser runs on above its turn by the 3.2 um that outm climbs further,
+# so that both wires are equally long and run side by side.
 hwire metal2 281.0 283.0 79.365 0.5
 via 283.0 79.365 metal2 metal3
-vwire metal3 283.0 69.655 79.365 0.33
+vwire metal3 283.0 69.655 82.565 0.33
 hwire metal3 283.0 286.4 69.82 0.33
 hwire metal2 281.0 284.4 83.365 0.5
 via 284.4 83.365 metal2 metal3
-vwire metal3 284.4 70.355 83.365 0.33
-hwire metal3 284.4 286.4 70.52 0.33
+vwire metal3 284.4 70.455 83.365 0.33
+hwire metal3 284.4 286.4 70.62 0.33
 
 # strobe
 vwire metal3 284.0 -3.5 63.875 0.33
@@ -222,7 +229,7 @@ foreach {name x} $phases {
     incr index
 }
 pin strobe metal3 283.835 -3.5 284.165 -3.0 18
-pin cmp metal2 319.57 63.805 320.07 63.945 19
+pin cmp metal2 [expr {$latch_end - 0.5}] 63.805 $latch_end 63.945 19
 
 select top cell
 puts "sas_core bbox [box values]"

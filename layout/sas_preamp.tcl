@@ -244,23 +244,26 @@ foreach name {m2a m2b} {
     via2 $x $inp_track
 }
 
-# Gain pair, common centroid with dummies
+# Gain pair, common centroid with one-finger dummies at the ends
 set yp 85.365
-foreach {name x} {pd1 10.0 m17a 20.85 m18a 31.7 m18b 42.55 m17b 53.4 pd2 64.25} {
-    fet $name sky130_fd_pr__pfet_01v8 $x $yp 21.25 4 2
+foreach {name x nf} {pd1 7.9 1 m17a 20.9 4 m18a 40.33 4 m18b 59.76 4 m17b 79.19 4 pd2 92.19 1} {
+    fet $name sky130_fd_pr__pfet_01v8 $x $yp 21.25 4 $nf
     tie $name 0
-    tap $name {0 2} [expr {$yp + 6}]
+    tap $name [even $nf] [expr {$yp + 6}]
 }
 dummy pd1
 dummy pd2
-rect nwell 4.8 73.9 69.45 97.15
-hwire metal2 [strip pd1 0] 73.5 [expr {$yp + 6}]
+tap pd1 1 [expr {$yp + 6}]
+tap pd2 1 [expr {$yp + 6}]
+rect nwell 4.6 73.9 95.3 97.15
+hwire metal2 [strip pd1 0] [strip pd2 1] [expr {$yp + 6}]
 hwire metal2 [strip m17a 1] $right [expr {$yp - 2}]
-tap m17a 1 [expr {$yp - 2}]
-tap m17b 1 [expr {$yp - 2}]
-hwire metal2 [strip m18a 1] $right [expr {$yp - 6}]
-tap m18a 1 [expr {$yp - 6}]
-tap m18b 1 [expr {$yp - 6}]
+tap m17a [odd 4] [expr {$yp - 2}]
+tap m17b [odd 4] [expr {$yp - 2}]
+# outp starts where outm does, so both tracks cross the same devices
+hwire metal2 [strip m17a 1] $right [expr {$yp - 6}]
+tap m18a [odd 4] [expr {$yp - 6}]
+tap m18b [odd 4] [expr {$yp - 6}]
 set follow_m_track [expr {[top m17a] + 1.2}]
 set follow_p_track [expr {[top m17a] + 2.4}]
 hwire metal2 [lindex [gate m18a] 0] 97.0 $follow_m_track
@@ -296,12 +299,12 @@ tap m15 [even 4] [expr {$yt + 4}]
 tap m16b [even 12] [expr {$yt + 4}]
 vwire metal2 36.165 [expr {$yt + 4}] 120.25
 via1 36.165 120.25
-hwire metal2 [strip m16a 1] 73.5 [expr {$yt - 2}]
+hwire metal2 [strip m16a 1] 75.0 [expr {$yt - 2}]
 tap m16a [odd 12] [expr {$yt - 2}]
 tap m16b [odd 12] [expr {$yt - 2}]
-vwire metal3 73.5 [expr {$yp + 6}] [expr {$yt - 2}]
-via2 73.5 [expr {$yp + 6}]
-via2 73.5 [expr {$yt - 2}]
+vwire metal3 75.0 [expr {$yp + 6}] [expr {$yt - 2}]
+via2 75.0 [expr {$yp + 6}]
+via2 75.0 [expr {$yt - 2}]
 
 # Bias to mirror
 set x [strip m14 1]
@@ -320,8 +323,12 @@ vwire metal3 2.5 $sink_track $follow_p_track
 foreach y [list $sink_track [expr {$yf - 1}] $follow_p_track] { via2 2.5 $y }
 hwire metal2 [strip m10 1] 97.0 $sink_track
 via1 [strip m10 1] $sink_track
-vwire metal3 97.0 $sink_track $follow_m_track
+# follow_m rises on metal4 above its follower, clear of outm's riser at 98.5
+vwire metal3 97.0 $sink_track [expr {$yf - 3}]
+vwire metal3 97.0 $follow_m_track $follow_m_track
 foreach y [list $sink_track [expr {$yf - 3}] $follow_m_track] { via2 97.0 $y }
+foreach y [list [expr {$yf - 3}] $follow_m_track] { via3 97.0 $y }
+vwire metal4 97.0 [expr {$yf - 3}] $follow_m_track 0.6
 
 # Supply to cascode drains
 vwire metal3 95.0 [expr {$yc + 3}] 120.25

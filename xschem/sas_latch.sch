@@ -420,3 +420,35 @@ N 2480 -440 2520 -440 {lab=hold_b}
 C {devices/lab_pin.sym} 2480 -440 0 0 {name=l22 lab=hold_b}
 T {output buffer for one
 standard-cell input} 2690 -525 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 -500 0 0 {name=M24
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -380 0 0 {name=M25
+L=0.15
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 2900 -500 2900 -530 {lab=vdd}
+C {devices/lab_pin.sym} 2900 -530 0 1 {name=l30 lab=vdd}
+N 2900 -470 2900 -410 {lab=hold_spare}
+C {devices/lab_pin.sym} 2900 -440 0 1 {name=l31 lab=hold_spare}
+N 2900 -380 2900 -350 {lab=vss}
+C {devices/lab_pin.sym} 2900 -350 0 1 {name=l32 lab=vss}
+N 2860 -500 2860 -380 {lab=hold}
+C {devices/lab_pin.sym} 2860 -440 0 0 {name=l33 lab=hold}
+T {spare inverter, loads hold
+as M22/M23 load hold_b} 2920 -525 0 0 0.18 0.18 {}

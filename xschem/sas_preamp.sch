@@ -189,7 +189,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -540 0 0 {name=M17
 L=4
-W=85
+W=170
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 -540 0 1 {name=M18
 L=4
-W=85
+W=170
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -388,9 +388,10 @@ left at ss_cold and its current
 holds through a vdd edge} 2340 -725 0 0 0.18 0.18 {}
 C {devices/lab_pin.sym} 1860 -540 0 0 {name=l20 lab=follow_p}
 N 1900 -540 1900 -570 {lab=tail}
-T {gain pair, 340 um2 for
-0.37 mV pair sigma, weak
-inversion for gm} 1990 -565 0 0 0.18 0.18 {}
+T {gain pair, 680 um2 for
+0.32 mV pair sigma, since the
+follower sinks take a share
+the plan left them no room for} 1990 -565 0 0 0.18 0.18 {}
 C {devices/lab_pin.sym} 2640 -540 0 1 {name=l21 lab=follow_m}
 N 2600 -540 2600 -570 {lab=tail}
 T {gain pair,
