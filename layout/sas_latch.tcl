@@ -175,7 +175,7 @@ rect nwell [expr {$column(strobe) - 1.055}] [expr {$pmos_bottom - 1.1}] [expr {[
 # Left-hand devices put their rail source on strip 0 or 1 as listed; the
 # mirrored devices on the other strip.
 foreach {left right strip} {m2 {} 0 m24 m22 0 m14 m18 1 m1 {} 0 m25 m23 0 m17 m21 1 m16 m20 1
-        m9a m9b 1 m8a m8b 1 m10 m11 1 m12 m13 0} {
+        m9a m9b 0 m8a m8b 1 m10 m11 1 m12 m13 0} {
     to_ring $left $strip
     if {$right ne ""} { to_ring $right [expr {1 - $strip}] }
 }
@@ -209,10 +209,16 @@ foreach name {strobe spare nor_hold nor_out cross_b cross_a} {
         rect metal1 [expr {$x - 0.13}] [expr {$gate_n - 0.115}] [expr {$x + 0.13}] [expr {$gate_p + 0.115}]
     }
 }
-foreach {name last} {m3 1 m4a 1 m5a 1 m5b 1 m4b 1} {
+foreach {name last} {m4a 1 m5a 1 m5b 1 m4b 1} {
     rect metal1 [expr {[gate $name 0] - 0.155}] [expr {$gate_p - 0.115}] [expr {[gate $name $last] + 0.155}] [expr {$gate_p + 0.115}]
 }
-rect metal1 [expr {$axis - 0.13}] [expr {$gate_n - 0.13}] [expr {$axis + 0.13}] $gate_p
+# The tail's gate drops to strobe_b on both sides of the axis, leaving the
+# axis itself to the crossings of the out and hold pairs.
+set tail_gate 0.8
+rect metal1 [expr {$axis - $tail_gate - 0.13}] [expr {$gate_p - 0.115}] [expr {$axis + $tail_gate + 0.13}] [expr {$gate_p + 0.115}]
+foreach x [list [expr {$axis - $tail_gate}] [expr {$axis + $tail_gate}]] {
+    rect metal1 [expr {$x - 0.13}] [expr {$gate_n - 0.13}] [expr {$x + 0.13}] $gate_p
+}
 
 # strobe_b
 # The track runs on to the mirror of its left end, so that every net of a
@@ -225,7 +231,8 @@ via23 $x_strobe_b $gate_n
 foreach name {m10 m12 m13 m11} {
     via12 [lindex $device($name) 0] $gate_n h
 }
-via12 $axis $gate_n h
+via12 [expr {$axis - $tail_gate}] $gate_n h
+via12 [expr {$axis + $tail_gate}] $gate_n h
 wire2 $x_strobe_b [mirror $x_strobe_b] $gate_n
 
 # tail
@@ -239,17 +246,18 @@ wire2 [strip m4a 0] [strip m4b 2] $pmos_tail
 # node_a and node_b
 # node_a (M4 drains, M6 sources, M12) takes the lower track left of the axis
 # and node_b (M5 drains, M7 sources, M13) the upper one; they swap at the axis.
+# Both run out past the M7 halves.
 set cross_left [expr {$axis - 0.5}]
 set cross_right [expr {$axis + 0.5}]
 foreach {side a_track b_track} [list left $pmos_node_low $pmos_node_high right $pmos_node_high $pmos_node_low] {
     if {$side eq "left"} {
         set m4 m4a; set m5 m5a; set m6 m6a; set m7 m7a; set m12 m12; set m13 {}
-        set a_end [expr {[strip m7a 1] - 0.4}]; set b_end [strip m7a 1]
-        set source6 1; set source7 1
+        set a_end [expr {[strip m7a 0] - 0.3}]; set b_end $a_end
+        set source6 1; set source7 0
     } else {
         set m4 m4b; set m5 m5b; set m6 m6b; set m7 m7b; set m12 {}; set m13 m13
-        set a_end [expr {[strip m7b 0] + 0.4}]; set b_end [strip m7b 0]
-        set source6 0; set source7 0
+        set a_end [expr {[strip m7b 1] + 0.3}]; set b_end $a_end
+        set source6 0; set source7 1
     }
     via12 [strip $m4 1] $a_track
     via12 [strip $m6 $source6] $a_track
@@ -281,9 +289,10 @@ wire3 $x13 $nmos_mid [expr {$pmos_node_low + 0.165}]
 via23 $x13 $pmos_node_low
 
 # out_a and out_b
-# Drains of each cross column drop on metal3 to their NMOS drain; out_a takes
+# Drains of each cross column drop on metal3 to their NMOS drain, M6 and M7
+# drains facing each other and every node track crossing both; out_a takes
 # the lower track left of the axis, out_b the upper one, and they swap at the axis.
-foreach {name nmos strip_p strip_n} {m6a m8a 0 0 m7a m9a 0 0 m6b m8b 1 1 m7b m9b 1 1} {
+foreach {name nmos strip_p strip_n} {m6a m8a 0 0 m7a m9a 1 1 m6b m8b 1 1 m7b m9b 0 0} {
     set xp [strip $name $strip_p]
     set xn [strip $nmos $strip_n]
     via13 $xp $pmos_drain
@@ -294,7 +303,7 @@ set out_left [expr {$column(nor_out) - 0.5}]
 set out_right [mirror $out_left]
 # left half
 via23 [strip m6a 0] $track_out_low
-via23 [strip m7a 0] $track_out_high
+via23 [strip m7a 1] $track_out_high
 via12 $column(cross_b) $track_out_low h
 via12 $column(cross_a) $track_out_high h
 via12 $column(nor_out) $track_out_low h
@@ -304,7 +313,7 @@ wire3 $x10 $nmos_mid [expr {$track_out_low + 0.165}]
 via23 $x10 $track_out_low
 # right half
 via23 [strip m6b 1] $track_out_high
-via23 [strip m7b 1] $track_out_low
+via23 [strip m7b 0] $track_out_low
 via12 [mirror $column(cross_b)] $track_out_high h
 via12 [mirror $column(cross_a)] $track_out_low h
 via12 [mirror $column(nor_out)] $track_out_low h
@@ -312,19 +321,21 @@ set x11 [strip m11 1]
 via13 $x11 $nmos_mid
 wire3 $x11 $nmos_mid [expr {$track_out_low + 0.165}]
 via23 $x11 $track_out_low
-# out_a: lower track on the left, climbs on metal3 and crosses to the upper track
-wire2 $out_left $cross_left $track_out_low
+# out_a: lower track on the left, climbs on metal3 and crosses to the upper track.
+# out_b's lower run reaches the axis, 0.5 um nearer than out_a's, so out_a's
+# starts 0.5 um further out to give both the same length beside strobe_b.
+wire2 [expr {$out_left - 0.5}] $cross_left $track_out_low
 via23 $cross_left $track_out_low
 wire3 $cross_left [expr {$track_out_low - 0.165}] [expr {$track_out_high + 0.165}]
 rect metal3 [expr {$cross_left - 0.165}] [expr {$track_out_high - 0.165}] [expr {$cross_right + 0.165}] [expr {$track_out_high + 0.165}]
 via23 $cross_right $track_out_high
 wire2 $cross_right [mirror $column(cross_b)] $track_out_high
 # out_b: upper track on the left, drops on metal2 at the axis
-wire2 [strip m7a 0] $axis $track_out_high
+wire2 [strip m7a 1] $axis $track_out_high
 rect metal2 [expr {$axis - 0.07}] [expr {$track_out_low - 0.07}] [expr {$axis + 0.07}] [expr {$track_out_high + 0.07}]
 wire2 $axis $out_right $track_out_low
 # the upper track's ends mirror the lower one's
-wire2 $out_left [strip m7a 0] $track_out_high
+wire2 $out_left [strip m7a 1] $track_out_high
 wire2 [mirror $column(cross_b)] $out_right $track_out_high
 
 # SR latch, left half: hold = NOR(out_a, hold_b)

@@ -260,8 +260,7 @@ hwire metal2 [strip pd1 0] [strip pd2 1] [expr {$yp + 6}]
 hwire metal2 [strip m17a 1] $right [expr {$yp - 2}]
 tap m17a [odd 4] [expr {$yp - 2}]
 tap m17b [odd 4] [expr {$yp - 2}]
-# outp starts where outm does, so both tracks cross the same devices
-hwire metal2 [strip m17a 1] $right [expr {$yp - 6}]
+hwire metal2 [strip m18a 1] $right [expr {$yp - 6}]
 tap m18a [odd 4] [expr {$yp - 6}]
 tap m18b [odd 4] [expr {$yp - 6}]
 set follow_m_track [expr {[top m17a] + 1.2}]
@@ -376,11 +375,13 @@ via1 [segment r2 9 10] 32.5
 hwire metal2 100.0 [segment r2 9 10] 32.5
 
 # Outputs down to the load pair
+# outm's wires run on past M19 and below its turn by what outp needs to reach
+# M20, so the two outputs carry equal wiring to vss
 via1 [strip m19 1] [expr {$ys + 4}]
-hwire metal2 98.5 [strip m19 1] [expr {$ys + 4}]
+hwire metal2 98.5 [expr {98.5 + [strip m20 1] - 100.0}] [expr {$ys + 4}]
 via1 [strip m20 1] $sink_track
 hwire metal2 100.0 [strip m20 1] $sink_track
-vwire metal3 98.5 [expr {$ys + 4}] [expr {$yp - 2}]
+vwire metal3 98.5 $sink_track [expr {$yp - 2}]
 foreach y [list [expr {$ys + 4}] 31.5 [expr {$yp - 2}]] { via2 98.5 $y }
 vwire metal3 100.0 $sink_track [expr {$yp - 6}]
 foreach y [list $sink_track 32.5 [expr {$yp - 6}]] { via2 100.0 $y }
