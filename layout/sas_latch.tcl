@@ -133,13 +133,15 @@ place m21 nfet_01v8 0.5 0.15 1 [mirror $column(nor_hold)]
 place m23 nfet_01v8 0.5 0.15 1 [mirror $column(spare)]
 
 # Tracks
-# Between the rows: strobe_b on the NMOS gates' line, then out and hold pairs.
+# Between the rows: the out pair on the NMOS gates' line and above it, then
+# strobe_b, which keeps the hold pair off the out pair, then the hold pair.
 # Each pair swaps tracks at the axis, so that both nets of a pair see the same
 # neighbours over the same length.
 set gate_n [expr {$nmos_top + 0.275}]
 set gate_p [expr {$pmos_bottom - 0.32}]
-set track_out_low [expr {$gate_n + 0.45}]
-set track_out_high [expr {$gate_n + 0.9}]
+set track_out_low $gate_n
+set track_out_high [expr {$gate_n + 0.45}]
+set track_strobe_b [expr {$gate_n + 0.9}]
 set track_hold_low [expr {$gate_n + 1.35}]
 set track_hold_high [expr {$gate_n + 1.8}]
 set pmos_tail [expr {$pmos_bottom + 0.25}]
@@ -227,13 +229,15 @@ set x_strobe_b [strip m2 1]
 via13 $x_strobe_b $pmos_mid
 via13 $x_strobe_b $nmos_mid
 wire3 $x_strobe_b $nmos_mid $pmos_mid
-via23 $x_strobe_b $gate_n
+via23 $x_strobe_b $track_strobe_b
 foreach name {m10 m12 m13 m11} {
-    via12 [lindex $device($name) 0] $gate_n h
+    set x [lindex $device($name) 0]
+    rect metal1 [expr {$x - 0.13}] [expr {$gate_n - 0.115}] [expr {$x + 0.13}] [expr {$track_strobe_b + 0.13}]
+    via12 $x $track_strobe_b h
 }
-via12 [expr {$axis - $tail_gate}] $gate_n h
-via12 [expr {$axis + $tail_gate}] $gate_n h
-wire2 $x_strobe_b [mirror $x_strobe_b] $gate_n
+via12 [expr {$axis - $tail_gate}] $track_strobe_b h
+via12 [expr {$axis + $tail_gate}] $track_strobe_b h
+wire2 $x_strobe_b [mirror $x_strobe_b] $track_strobe_b
 
 # tail
 foreach name {m4a m5a m5b m4b} {
@@ -321,10 +325,8 @@ set x11 [strip m11 1]
 via13 $x11 $nmos_mid
 wire3 $x11 $nmos_mid [expr {$track_out_low + 0.165}]
 via23 $x11 $track_out_low
-# out_a: lower track on the left, climbs on metal3 and crosses to the upper track.
-# out_b's lower run reaches the axis, 0.5 um nearer than out_a's, so out_a's
-# starts 0.5 um further out to give both the same length beside strobe_b.
-wire2 [expr {$out_left - 0.5}] $cross_left $track_out_low
+# out_a: lower track on the left, climbs on metal3 and crosses to the upper track
+wire2 $out_left $cross_left $track_out_low
 via23 $cross_left $track_out_low
 wire3 $cross_left [expr {$track_out_low - 0.165}] [expr {$track_out_high + 0.165}]
 rect metal3 [expr {$cross_left - 0.165}] [expr {$track_out_high - 0.165}] [expr {$cross_right + 0.165}] [expr {$track_out_high + 0.165}]
@@ -336,7 +338,9 @@ rect metal2 [expr {$axis - 0.07}] [expr {$track_out_low - 0.07}] [expr {$axis + 
 wire2 $axis $out_right $track_out_low
 # the upper track's ends mirror the lower one's
 wire2 $out_left [strip m7a 1] $track_out_high
-wire2 [mirror $column(cross_b)] $out_right $track_out_high
+# out_b's upper run reaches the axis, 0.5 um nearer than out_a's, so out_a's
+# ends 0.5 um further out to give both the same length beside strobe_b.
+wire2 [mirror $column(cross_b)] [expr {$out_right + 0.5}] $track_out_high
 
 # SR latch, left half: hold = NOR(out_a, hold_b)
 # M15 drain (strip 0) and M16, M17 drains (strip 0) are hold; M14 drain (strip 0)
