@@ -28,3 +28,77 @@ The kit's MIM corner moves every unit by about +16 and -15 % (ca (w + dw)^2, ``m
 A femtofarad on ``dose`` moves the step by about 0.037 % now, against 0.046 % before, and a femtofarad on ``stor`` by 0.0007 %. A metal5 strap of ``stor`` drawn across the dosing unit, about 1.2 fF, raised the step by 0.04 to 0.05 % and stayed inside the row, which is why the layout fault of ``signoff/sas_core.toml`` is now the plates left floating.
 
 ``bot`` and ``stor`` see vdd only through the switch gates' drivers outside the cell and the two filtered supplies (``doc/design_benches.rst``). Their wiring to vdd itself is 0 and 0.015 fF.
+
+Matched pairs of the comparator
+-------------------------------
+
+The comparator's systematic offset comes from any wiring that one half of the preamplifier or the latch carries and the other does not. The latch is sensitive to it: on the latch alone, 0.07 fF more from ``out_b`` to ``strobe_b`` moves its threshold by 2.7 mV, which the gain stage divides to about 0.11 mV at ``stor``. The latch is now drawn as a mirror image about its tail. The input pair is split into halves in the order M4 M5 tail M5 M4, and the cross-coupled pairs into halves in the order M7 M6 ... M6 M7, each pair sharing one centre, with a dummy at each end of the row. Each net of a pair crosses to the other side of the axis on the other's track, so that both see the same neighbours over the same length. The SR latch is split into its two NOR gates, one on each side, and a spare inverter on ``hold`` loads it as the output inverter loads ``hold_b``. Between the rows the out pair takes the lowest tracks and ``strobe_b`` runs between it and the hold pair.
+
+The table gives the wiring capacitance of each pair from ``signoff extract signoff/sas_core.toml sas_core``, before (commit bdd7e51) and after (commit 00efe13), with the largest difference between the two nets of a pair. The device junctions are not part of it; they are equal in both halves of both drawings except the followers' sources, where the two dummy followers sit on ``follow_p``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - After
+     - Largest difference, after
+   * - ``outp``, ``outm`` (gain stage outputs, latch inputs)
+     - 68.73, 66.02 fF
+     - 85.19, 83.45 fF
+     - 23.54 against 19.14 fF to vss, mostly the route from ``outp`` to its load and lead capacitor
+   * - ``follow_p``, ``follow_m``
+     - 177.05, 126.52 fF
+     - 204.06, 149.42 fF
+     - 115.25 against 58.48 fF to ``vdd_filt``, the p-wells of the dummy followers on ``follow_p``
+   * - ``drain_p``, ``drain_m``
+     - 106.70, 103.33 fF
+     - 106.70, 103.53 fF
+     - 4.18 against 3.00 fF to ``stor`` and ``vth``
+   * - ``out_a``, ``out_b``
+     - 9.46, 9.60 fF
+     - 13.70, 13.58 fF
+     - 1.62 against 1.70 fF to vdd
+   * - ``node_a``, ``node_b``
+     - 4.86, 4.85 fF
+     - 9.73, 9.60 fF
+     - 2.22 against 2.15 fF to the tail
+   * - ``nor_a``, ``nor_b``
+     - 0.89, 0.89 fF
+     - 0.90, 0.90 fF
+     -
+   * - ``hold``, ``hold_b``
+     - 2.89, 4.05 fF
+     - 10.81, 10.79 fF
+     - 2.04 against 2.15 fF to ``strobe_b``
+
+Before, ``hold_b`` coupled 0.56 fF to ``out_b`` against 0.13 fF from ``hold`` to ``out_a``. After, the four couplings between the out pair and the hold pair are 0.29 to 0.33 fF. The preamplifier's changes are the gain pair of twice the width with one-finger dummies, ``outm``'s wires to its load lengthened to match ``outp``'s, and ``follow_m`` rising on metal4 above its follower, away from ``outm``.
+
+The systematic offset with mismatch off (``signoff sim signoff/sasskinlog.toml offset --corner tt,ss_cold,ff_hot --samples 0``, and the same with ``--schematic``) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, bdd7e51
+     - Extracted, bdd7e51
+     - Schematic, 00efe13
+     - Extracted, 00efe13
+   * - tt
+     - +0.003 mV
+     - -0.037 mV
+     - -0.037 mV
+     - -0.021 mV
+   * - ss_cold
+     - +0.024 mV
+     - +0.042 mV
+     - +0.024 mV
+     - +0.002 mV
+   * - ff_hot
+     - -0.100 mV
+     - -0.060 mV
+     - -0.122 mV
+     - -0.061 mV
+
+The bench ramps ``stor`` by 0.04 mV a strobe from a start that its search sets on a 0.06 mV grid, so two runs that differ by one strobe differ by 0.04 to 0.06 mV. The drawing agrees with the schematic within 0.025 mV at tt and ss_cold, and to 0.061 mV at ff_hot, about one step of the bench.
+

@@ -219,3 +219,14 @@ A breakpoint printed twice
 --------------------------
 
 Trial runs of the ``step`` and ``vstar_parts`` decks failed in their readers with "time does not increase": ngspice had written two points of one breakpoint whose times print alike at nine digits. The readers now keep the later of two points at one printed time and still fail on a time that goes back (``drop_repeated_times`` in ``tools/step.py``, with tests).
+
+Systematic offset of the mirrored latch
+---------------------------------------
+
+The first drawing of the latch as a mirror image about its tail read +0.19, +0.13 and +0.29 mV of offset at tt, ss_cold and ff_hot on the extracted core with mismatch off, against -0.04, +0.02 and -0.12 mV on the schematic. The old latch with the new preamplifier read -0.06 and -0.12 mV at tt and ff_hot, and the new latch with the old preamplifier +0.21 mV at tt, so the latch was the cause. Its extracted wiring had 0.45 fF more from ``out_a`` to the two node nets than from ``out_b``, since both node tracks crossed the drains of M6 and neither crossed those of M7, and 0.07 fF more from ``out_b`` to ``strobe_b``, where ``out_b`` changed tracks over the tail's gate on the axis. On the latch alone 0.07 fF from ``out_b`` to ``strobe_b`` moves its threshold by 2.7 mV, about 0.11 mV at ``stor``. M7's drains now face M6's, the node tracks run past both M7 halves, and the tail's gate drops to ``strobe_b`` 0.8 um either side of the axis. The drawing now reads -0.021, +0.002 and -0.061 mV (``doc/extraction.rst``).
+
+Threshold search lost in two mismatch samples
+---------------------------------------------
+
+With the out pair and the hold pair on neighbouring tracks between the rows, 1.77 fF from ``out_a`` to ``hold_b`` and from ``out_b`` to ``hold``, 2 of the 60 runs of the offset bench at tt and ff_hot (commit 4271a8c) found no crossing in their ramp. A rerun of one of them with a wider ramp gave a different first search decision from the same deck, a search result of +0.53 mV against -1.22 mV, and its ramp crossed at +0.64 mV. The single-strobe decision thus depended on the state in which the operating point left the latch, and the SR latch swings the hold pair from rail to rail beside the out pair. This path was not isolated further. ``strobe_b`` now runs between the two pairs, which brings each coupling between them to 0.29 to 0.33 fF, and none of the 60 runs on commit 00efe13 failed.
+
