@@ -112,4 +112,4 @@ The 30-sample runs on the extracted core (``signoff sim signoff/sasskinlog.toml 
      - 0.654 mV
      - -2.11 to 1.81 mV
 
-With the wider pair the gain stage's bandwidth falls from 1.92 to 1.50 MHz at tt and its input noise from 79.6 to 68.4 uV rms (``noise`` bench, schematic). ``stor``'s capacitance swings over 10.6, 20.8 and 6.7 fF at tt, ss_cold and ff_hot (``stor_cv``, against 9.8, 20.6 and 5.7 fF before), and its fixed part rises by about 4 fF. No run of 60 failed to find its threshold.
+With the wider pair the gain stage's bandwidth falls from 1.92 to 1.50 MHz at tt and its input noise from 79.6 to 68.4 uV rms (``noise`` bench, schematic). ``stor``'s capacitance swings over 10.6, 20.8 and 6.7 fF at tt, ss_cold and ff_hot (``stor_cv``, against 9.8, 20.6 and 5.7 fF before), and its fixed part rises by about 4 fF. The margin of the gain stage's common-mode loop is 65.3, 67.0 and 63.5 degrees at tt, ss_cold and ff_hot on the extracted core (``loop`` bench, against 69.1, 70.5 and 67.7 before), and ``code_span_offset`` still reads 44 at ff_hot. No run of 60 failed to find its threshold.
