@@ -233,3 +233,14 @@ Out leaking into stor at the low supply
 At ff, 1.62 V and 70 C the step above 200 mV read 2.388 % on the extracted core, and the local step fell along the ramp from 1.69 % at the top to 1.12 % near 280 mV, so ``stor`` was being charged from somewhere. Its capacitance was not the cause. ``stor_cv`` put the whole of ``stor`` within 7.3 fF over 0.85 to 1.41 V at that corner, and the input follower was saturated at 1.41 V (Vds 0.43 V against a Vdsat of 0.15 V). The charge came from the amplifier output, which stays at the sampled voltage while the cell counts, through the open ``out`` gates. Their low-threshold p devices have their gates on ``vdd_sw``, which sits 64 mV below vdd from leakage at that corner and dips by about 100 mV more just after Sample. That left the gate only 0.05 to 0.15 V above a 1.41 V source, and the three devices passed 7.5 to 14 nA into ``stor`` during the ramp and 22 nA at the operating point. When the stand-in amplifier output was made to follow ``stor`` after Sample (a netlist edit), the local step was flat at 1.98 to 2.01 %.
 
 ``out`` is now three ``sas_tgate_out`` gates. Each keeps the low-threshold n device and has a standard pfet_01v8 of L 0.18 um with dummies of the same type, drawn in the slot of the old gate. A device of L 0.18 um leaks 11 pA with its gate at the dipped ``vdd_sw`` (L 0.15 um leaks 680 pA), and the DC current into ``stor`` is now -22 pA. The step above 200 mV reads 1.964 % at ff, 1.62 V and 70 C, and ``stor`` spans 8.0 fF there and 19.8 fF at ss, 1.62 V, -20 C with res and cap low. The cost is on-resistance at ss_cold. Near 0.93 V neither device is far above threshold, and three gates read 61 kOhm at worst against 3.5 kOhm before. At ss_cold ``sample_hold`` now holds V0 0.41, 0.64 and 0.06 % lower than before at 2, 5 and 50 uS, (a netlist edit with L 0.15 um put about half of the 5 uS loss in the charge that ``out`` leaves as it opens and most of the rest in the amplifier's V0 at the end of Sample), and the span from 5 to 50 uS moves by 0.44 code from sampling alone against 0.14 code before. The amplifier's phase margin at ss_cold is unchanged (86.4 degrees at worst).
+
+Systematic offset of the mirrored latch
+---------------------------------------
+
+The first drawing of the latch as a mirror image about its tail read +0.19, +0.13 and +0.29 mV of offset at tt, ss_cold and ff_hot on the extracted core with mismatch off, against -0.04, +0.02 and -0.12 mV on the schematic. The old latch with the new preamplifier read -0.06 and -0.12 mV at tt and ff_hot, and the new latch with the old preamplifier +0.21 mV at tt, so the latch was the cause. Its extracted wiring had 0.45 fF more from ``out_a`` to the two node nets than from ``out_b``, since both node tracks crossed the drains of M6 and neither crossed those of M7, and 0.07 fF more from ``out_b`` to ``strobe_b``, where ``out_b`` changed tracks over the tail's gate on the axis. On the latch alone 0.07 fF from ``out_b`` to ``strobe_b`` moves its threshold by 2.7 mV, about 0.11 mV at ``stor``. M7's drains now face M6's, the node tracks run past both M7 halves, and the tail's gate drops to ``strobe_b`` 0.8 um either side of the axis. The drawing now reads -0.021, +0.002 and -0.061 mV (``doc/extraction.rst``).
+
+Threshold search lost in two mismatch samples
+---------------------------------------------
+
+With the out pair and the hold pair on neighbouring tracks between the rows, 1.77 fF from ``out_a`` to ``hold_b`` and from ``out_b`` to ``hold``, 2 of the 60 runs of the offset bench at tt and ff_hot (commit 4271a8c) found no crossing in their ramp. A rerun of one of them with a wider ramp gave a different first search decision from the same deck, a search result of +0.53 mV against -1.22 mV, and its ramp crossed at +0.64 mV. The single-strobe decision thus depended on the state in which the operating point left the latch, and the SR latch swings the hold pair from rail to rail beside the out pair. This path was not isolated further. ``strobe_b`` now runs between the two pairs, which brings each coupling between them to 0.29 to 0.33 fF, and none of the 60 runs on commit 00efe13 failed.
+
