@@ -12,7 +12,12 @@ vth vth_src 0 0.866
 rth vth_src vth 1k
 vstrobe strobe 0 0
 
-xpre vdd 0 ibias stor vth outp outm sas_preamp
+* vth filter of the core, whose resistor noise reaches the threshold
+xfilter vth_filt vth 0 sky130_fd_pr__res_high_po W=0.35 L=272 mult=1 m=1
+xfilter_c1 vth_filt 0 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 MF=1 m=1
+xfilter_c2 vth_filt 0 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 MF=1 m=1
+
+xpre vdd 0 ibias stor vth_filt outp outm sas_preamp
 xlatch vdd 0 strobe outp outm cmp sas_latch
 
 .control
