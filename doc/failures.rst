@@ -234,6 +234,10 @@ At ff, 1.62 V and 70 C the step above 200 mV read 2.388 % on the extracted core,
 
 ``out`` is now three ``sas_tgate_out`` gates. Each keeps the low-threshold n device and has a standard pfet_01v8 of L 0.18 um with dummies of the same type, drawn in the slot of the old gate. A device of L 0.18 um leaks 11 pA with its gate at the dipped ``vdd_sw`` (L 0.15 um leaks 680 pA), and the DC current into ``stor`` is now -22 pA. The step above 200 mV reads 1.964 % at ff, 1.62 V and 70 C, and ``stor`` spans 8.0 fF there and 19.8 fF at ss, 1.62 V, -20 C with res and cap low. The cost is on-resistance at ss_cold. Near 0.93 V neither device is far above threshold, and three gates read 61 kOhm at worst against 3.5 kOhm before. At ss_cold ``sample_hold`` now holds V0 0.41, 0.64 and 0.06 % lower than before at 2, 5 and 50 uS, (a netlist edit with L 0.15 um put about half of the 5 uS loss in the charge that ``out`` leaves as it opens and most of the rest in the amplifier's V0 at the end of Sample), and the span from 5 to 50 uS moves by 0.44 code from sampling alone against 0.14 code before. The amplifier's phase margin at ss_cold is unchanged (86.4 degrees at worst).
 
+Widening the gate does not win that back. The standard pfet's threshold rises with its length, so a longer device is slower for its width. In a sweep of the bare devices at ss_cold, three gates of W 8 um at L 0.25 um read 84 kOhm at worst, and W 12 um at L 0.18 um still 26 kOhm. The switch row also takes a device of at most 2.4 um, because its height is shared by every switch and the preamplifier starts 5.5 um to the right of the cell. Gates of W 2.4 um with dummies of 1.2 um read 52 kOhm at worst at ss_cold, passed the core's sign-off and kept the DC current into ``stor`` at -22 pA, but the model still read 14 against 16 on transistors at 2 uS (sample gain 0.9816), so we kept W 2 um.
+
+Most of the loss at 2 and 5 uS is charge, not settling. At 0.87 V the three gates read 13 kOhm, a time constant of 35 ns. On the schematic at ss_cold, ``sample_hold`` held V0 2.45 % low at 2 uS with the present gate, 2.54 % with W 2.4 um, 4.1 % with an n device of W 8 um and 5.6 % with both devices at W 8 um (netlist edits), against 2.16 % with the old low-threshold gate. A wider n device leaves more charge on ``stor`` as ``out`` opens, and a standard p device near its threshold carries too little channel charge to balance it.
+
 Systematic offset of the mirrored latch
 ---------------------------------------
 
@@ -243,8 +247,3 @@ Threshold search lost in two mismatch samples
 ---------------------------------------------
 
 With the out pair and the hold pair on neighbouring tracks between the rows, 1.77 fF from ``out_a`` to ``hold_b`` and from ``out_b`` to ``hold``, 2 of the 60 runs of the offset bench at tt and ff_hot (commit 4271a8c) found no crossing in their ramp. A rerun of one of them with a wider ramp gave a different first search decision from the same deck, a search result of +0.53 mV against -1.22 mV, and its ramp crossed at +0.64 mV. The single-strobe decision thus depended on the state in which the operating point left the latch, and the SR latch swings the hold pair from rail to rail beside the out pair. This path was not isolated further. ``strobe_b`` now runs between the two pairs, which brings each coupling between them to 0.29 to 0.33 fF, and none of the 60 runs on commit 00efe13 failed.
-
-
-Widening the gate does not win that back. The standard pfet's threshold rises with its length, so a longer device is slower for its width. In a sweep of the bare devices at ss_cold, three gates of W 8 um at L 0.25 um read 84 kOhm at worst, and W 12 um at L 0.18 um still 26 kOhm. The switch row also takes a device of at most 2.4 um, because its height is shared by every switch and the preamplifier starts 5.5 um to the right of the cell. Gates of W 2.4 um with dummies of 1.2 um read 52 kOhm at worst at ss_cold, passed the core's sign-off and kept the DC current into ``stor`` at -22 pA, but the model still read 14 against 16 on transistors at 2 uS (sample gain 0.9816), so we kept W 2 um.
-
-Most of the loss at 2 and 5 uS is charge, not settling. At 0.87 V the three gates read 13 kOhm, a time constant of 35 ns. On the schematic at ss_cold, ``sample_hold`` held V0 2.45 % low at 2 uS with the present gate, 2.54 % with W 2.4 um, 4.1 % with an n device of W 8 um and 5.6 % with both devices at W 8 um (netlist edits), against 2.16 % with the old low-threshold gate. A wider n device leaves more charge on ``stor`` as ``out`` opens, and a standard p device near its threshold carries too little channel charge to balance it.
