@@ -91,7 +91,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - A wide follower's gate-drain overlap on vdd puts ripple on ``stor``.
      - serious
      - Follower drains cascoded, cascode gates and deep n-wells on an RC-filtered copy of vdd.
-     - ``ripple`` bench; ``stor_cv``; ``cmp_supply_step`` design bench (0.62 mV at ss_cold against 0.1 mV, pending), whose remaining error comes from the cell's switches rather than the follower.
+     - ``ripple`` bench; ``stor_cv``; ``cmp_supply_step`` design bench, which also holds both inputs to show the comparator's own part. The supply edge kicked the gain stage's tail, and the follower on the floating ``stor`` recovered only in part while the one on ``vth``, held by its source, recovered fully. ``vth`` now reaches its follower through a 250 kOhm, 2.05 pF filter inside the core, so both followers see the same gate impedance, and the error is 0.008, 0.012 and 0.020 mV at tt, ss_cold and ff_hot on the extracted core (own part 0.021, 0.014 and 0.025 mV; ``signoff sim`` on 09bccc5 and c524e90).
    * - 17
      - At 170 um2 a device the followers and the PMOS pair count in full and systematic plus 3 sigma reaches 3.0 mV.
      - serious
@@ -155,13 +155,13 @@ The plan of the channel was reviewed three times by reading and calculation befo
    * - 29
      - At ff, 1.62 V and 70 C the step above 200 mV reads 2.159 % on the schematic, and the crossings have not run on the extracted core or on the whole channel.
      - serious
-     - Not made yet: ``stor``'s capacitance held at 1.62 V at every crossing, crossings on the extracted core.
-     - ``make crossings`` (schematic, ``doc/crossings.rst``); pending, ``crossing_step_ff_hot_lv``.
+     - On the extracted core the same crossing read 2.388 % and a 50 uS code of 190. ``stor``'s capacitance was not the cause (7.3 fF over 0.85 to 1.41 V, the follower saturated at 1.41 V). The open ``out`` gates' low-threshold p devices, whose gates sit on the filtered ``vdd_sw`` just above a 1.41 V source, passed up to 22 nA from the amplifier output into ``stor``. ``out`` is now ``sas_tgate_out`` with a standard p device of L 0.18 um (about 20 pA). The crossings run on the extracted core, and the whole channel converts at each of them. The fix costs charge balance at ss_cold, and at ss, 1.62 V, -20 C with res and cap low the 2 uS code reads 0, which is listed.
+     - ``make crossings`` on 8401b05 (``doc/crossings.rst``): step above 200 mV 1.971 % at ff_hot_lv, the whole of ``stor`` within 7.2 to 25.8 fF of span at the four crossings, spans 44 to 48 and 114 to 117; ``stor_cv`` now shows the whole of ``stor``, its parts, the DC current into it and the follower's operating point; pending ``crossing_code_2_ss_cold_rc_low``.
    * - 30
      - The own rows on the comparator's 3-sigma offset and on the span with a 3-sigma comparator are missed at ff_hot on the extracted core (-2.57 mV, 42 codes), and a 30-sample mean cannot show a layout cause.
      - serious
-     - Not made yet: schematic and extracted core compared with mismatch off, the latch drawn symmetric, a lower sigma.
-     - ``offset`` bench (30 samples) and ``span_offset`` bench, both missed and pending.
+     - The latch is drawn as a mirror image about its tail, with the input pair split M4 M5 M5 M4, the cross-coupled pairs split about the same centre, end dummies, a spare inverter loading ``hold`` as the output inverter loads ``hold_b``, and each matched pair crossing over at the axis. The preamplifier's outputs into the latch run as equal pairs. The gain pair is doubled to 680 um2 a device, which takes the stage from 0.45 to 0.32 mV of sigma and the total from 0.72 to 0.64 mV by the per-stage budget (``doc/mismatch.rst``). With mismatch off the drawing agrees with the schematic within 0.025 mV at tt and ss_cold and 0.061 mV at ff_hot; the dummy followers still load ``follow_p`` more than ``follow_m``, which is listed.
+     - ``offset`` bench with ``--samples 0`` on the schematic and the extracted core at three corners, and the extracted capacitance of each matched pair (``doc/extraction.rst``); ``offset`` with 30 samples (sigma 0.643 mV at tt, -2.11 to 1.81 mV at ff_hot on 00efe13) and the rows ``comparator_offset``, ``comparator_offset_3sigma`` and ``code_span_offset`` in CI; pending ``comparator_drawn_symmetric``.
    * - 31
      - V* is -0.80 mV at tt against 0.2 mV, which bends the low end of the transfer curve and costs about 1.2 codes of the 2 to 5 uS span.
      - serious
