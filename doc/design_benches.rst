@@ -101,6 +101,53 @@ These benches have no row of the specification. They are run while designing wit
 
 The channel starts from a dead supply within the 10 us ramp. The 47 nF of the electrode model is a different matter: it starts uncharged and must reach 0.4 V through the amplifier, whose output current limits the charging, so V0 takes about a millisecond to settle. The whole-channel ``powerup`` runs therefore leave the skin capacitance out, and ``powerup_tia`` measures the electrode's settling on the amplifier alone.
 
+Comparator, ``stor`` and ``out`` after the comparator and low-supply work
+-------------------------------------------------------------------------
+
+Three of the benches above changed with the drawing and were run again on the extracted core with ``signoff sim signoff/sasskinlog.toml BENCH --corner tt,ss_cold,ff_hot``. ``cmp_supply_step`` now repeats its search with both comparator inputs held through 1 kOhm, which gives the comparator's own part beside the floating figure that the model uses. ``stor_cv`` now drives the whole of ``stor`` inside the extracted core and shows the preamplifier, ``out`` and ``share`` as their own lines, with the DC current into ``stor`` and the follower's operating point at 1.41 V. ``out`` is now the ``sas_tgate_out`` gate with a standard p device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``cmp_supply_step``
+     - threshold error from a 50 mV edge 50 ns before a strobe, ``stor`` floating (commits 09bccc5 and c524e90)
+     - 0.1 mV
+     - 0.008 mV
+     - 0.012 mV
+     - 0.020 mV
+   * - ``cmp_supply_step``
+     - the comparator's own part, both inputs held
+     - 0.05 mV
+     - 0.021 mV
+     - 0.014 mV
+     - 0.025 mV
+   * - ``stor_cv``
+     - span of the whole of ``stor`` from 0.85 to 1.41 V (commit 89f7e86)
+     - 30 fF
+     - 9.9 fF
+     - 20.3 fF
+     - 5.9 fF
+   * - ``stor_cv``
+     - span of the preamplifier's input, loaded by the latch (commit 00efe13, the wider gain pair)
+     - 30 fF
+     - 10.6 fF
+     - 20.8 fF
+     - 6.7 fF
+   * - ``switch_ron``
+     - ``out``, three gates, worst from 0.85 to 1.41 V (commit c91f722)
+     -
+     - 2.4 kOhm
+     - 61 kOhm
+     - 0.90 kOhm
+
+The supply edge kicks the gain stage's tail through the wide tail device and its bias, and the PMOS pair's gates pass the kick to both follower outputs. The follower on a floating ``stor`` recovers only in part, since its gate is tied to its source by a capacitance comparable to the storage, while the one on ``vth`` recovered fully through its 1 kOhm source. The core therefore filters ``vth`` (250 kOhm res_high_po and 2.05 pF of MIM, 0.5 us), so that both followers see the same gate impedance over the 50 ns, and the error fell from 0.19, 0.18 and 0.26 mV to the figures above. Its resistor adds about 45 uV rms at the threshold (kT/C), which the ``noise`` bench now carries. The 61 kOhm of ``out`` at ss_cold is near 0.93 V, where neither device is far above threshold. At 0.87 V the three gates read 13 kOhm, so Sample still settles, but the charge that ``out`` leaves as it opens holds V0 about 0.3 % lower at ss_cold than the old low-threshold gate did (``doc/failures.rst``).
+
 Ceiling and repeated conversions
 --------------------------------
 
