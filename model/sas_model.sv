@@ -6,7 +6,9 @@
 // and every share multiplies the stored voltage by zeta and pulls it towards
 // V*. The latch compares it with the threshold at each strobe. Supply steps
 // reach the sample through a window table and the strobe through the supply
-// moved since stor was frozen. Every figure is read from a parameter file
+// moved since stor was frozen. After Transfer the switch supply vdd_sw recovers
+// from the dip that the opening of in and out and the closing of ref leave on
+// it, and stor follows it through its coupling. Every figure is read from a parameter file
 // written from block runs at one corner; the defaults are the ideal design.
 
 `timescale 1ns / 1ps
@@ -23,6 +25,13 @@ module sas_model (
 
   localparam int WINDOW_POINTS = 16;
 
+  // The front deck reads V0 90 ns after ref closes. At 10 MHz sas_ctrl shares 10 ns after that
+  // reading and every 400 ns, and strobes 150 ns after each share.
+  localparam real HOLD_READ = 90.0;
+  localparam real FIRST_SHARE = 10.0;
+  localparam real CYCLE = 400.0;
+  localparam real STROBE_AFTER_SHARE = 150.0;
+
   // Electrode and amplifier
   real conductance = 5e-6;
   real drive = 0.4;
@@ -38,6 +47,13 @@ module sas_model (
   real zeta_low = 50.0 / 51.0, zeta_middle = 50.0 / 51.0, zeta_high = 50.0 / 51.0;
   real vstar_low = 0.0, vstar_middle = 0.0, vstar_high = 0.0;
 
+  // After Transfer: stor follows vdd_sw as it recovers,
+  // recovery x (1 - exp(-t / recovery_tau)) from the front deck's reading of V0,
+  // and gains settling once by the first strobe
+  real recovery = 0.0;
+  real recovery_tau = 2000.0;
+  real settling = 0.0;
+
   // Comparator, referred to stor - vcm
   real threshold = 0.016;
   real offset = 0.0;
@@ -52,7 +68,8 @@ module sas_model (
   real v0, held, stored;
   real supply = 0.0, supply_at_hold = 0.0;
   real in_opened = -1e9;
-  bit  holding = 1'b0;
+  real read_time = 0.0, recovered = 0.0;
+  bit  holding = 1'b0, first_share = 1'b0;
   real edge_time[$];
   real edge_size[$];
 
@@ -85,6 +102,11 @@ module sas_model (
     return zeta_low * value + (1.0 - zeta_low) * vstar_low;
   endfunction
 
+  // Recovery on stor since the reading of V0, t in ns after it
+  function automatic real recovery_at(real t);
+    return t > 0.0 ? recovery * (1.0 - $exp(-t / recovery_tau)) : 0.0;
+  endfunction
+
   function automatic real level_at_strobe();
     return threshold + offset + strobe_supply_gain * (supply - supply_at_hold);
   endfunction
@@ -92,15 +114,19 @@ module sas_model (
   // Code that the recurrence gives on a quiet supply, for the logic bench. The 224th strobe
   // decides between 223 and over-range, as in sas_ctrl.
   function automatic int quiet_code();
-    real value;
+    real value, last, time_now;
     int n;
-    value = share(sample_gain * conductance * drive * transimpedance + injection);
+    time_now = FIRST_SHARE;
+    value = share(sample_gain * conductance * drive * transimpedance + injection + recovery_at(time_now)) + settling;
+    last = recovery_at(time_now);
     n = 0;
-    while (value > threshold + offset && n < 223) begin
-      value = share(value);
+    while (value + recovery_at(time_now + STROBE_AFTER_SHARE) - last > threshold + offset && n < 223) begin
+      time_now += CYCLE;
+      value = share(value + recovery_at(time_now) - last);
+      last = recovery_at(time_now);
       n++;
     end
-    quiet_code = value > threshold + offset ? 255 : n;
+    quiet_code = value + recovery_at(time_now + STROBE_AFTER_SHARE) - last > threshold + offset ? 255 : n;
   endfunction
 
   // Sample: the amplifier's V0 across its feedback resistor
@@ -122,6 +148,9 @@ module sas_model (
   always @(posedge ph_ref) begin
     if (holding) begin
       foreach (edge_time[i]) stored += edge_size[i] * window(edge_time[i] - in_opened);
+      read_time = $realtime + HOLD_READ;
+      recovered = 0.0;
+      first_share = 1'b1;
     end
   end
 
@@ -132,11 +161,15 @@ module sas_model (
       holding = 1'b0;
       stored  = 0.0;
     end else if (holding) begin
-      stored = share(stored);
+      stored = share(stored + recovery_at($realtime - read_time) - recovered);
+      recovered = recovery_at($realtime - read_time);
+      if (first_share) stored += settling;
+      first_share = 1'b0;
     end
   end
 
-  always @(posedge strobe) cmp <= #5 (stored > level_at_strobe());
+  always @(posedge strobe)
+    cmp <= #5 (stored + recovery_at($realtime - read_time) - recovered > level_at_strobe());
 
   // Parameters: one 'name value' a line, and 'window time_ns gain' lines in time order
   task automatic load(string path);
@@ -164,6 +197,9 @@ module sas_model (
         "threshold": threshold = value;
         "offset": offset = value;
         "strobe_supply_gain": strobe_supply_gain = value;
+        "recovery": recovery = value;
+        "recovery_tau": recovery_tau = value;
+        "settling": settling = value;
         "window": begin
           if ($fscanf(file, "%f", gain) != 1 || window_points == WINDOW_POINTS)
             $fatal(1, "sas_model: bad window line in %s", path);

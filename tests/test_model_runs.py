@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -24,23 +25,37 @@ def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3):
 
 STROBE = {"threshold_mv": -0.3, "error_rise_mv": -0.34, "error_fall_mv": 0.33}
 
+ZETA = 50 / 51
+CYCLE = 4e-7
+
+
+def count(vstar=-0.4e-3, coupling=6e-3, dip=0.1, tau=2.2e-6, settling=0.15e-3, shares=48, held=0.045):
+    """Count deck figures of a cell whose stor follows vdd_sw recovering as 1.8 - dip exp(-t / tau)."""
+    hold_to_first = 0.16e-6
+    supply = lambda t: 1.8 - dip * np.exp(-t / tau)
+    times = hold_to_first + CYCLE * np.arange(shares)
+    ramp = [ZETA * held + (1 - ZETA) * vstar + coupling * (supply(times[0]) - supply(0)) + settling]
+    for before, after in zip(times[:-1], times[1:]):
+        ramp.append(ZETA * ramp[-1] + (1 - ZETA) * vstar + coupling * (supply(after) - supply(before)))
+    return (held, supply(0)), np.array(ramp), supply(times), CYCLE
+
 
 def test_sampling_gain_and_injection():
-    values, _ = model_runs.parameters(front(), FITS, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["sample_gain"] == pytest.approx(0.99, abs=1e-9)
     assert values["injection"] == pytest.approx(0.3e-3, abs=1e-9)
     assert values["offset"] == pytest.approx(-0.3e-3)
 
 
 def test_strobe_gain_follows_the_sign_of_the_edge():
-    values, _ = model_runs.parameters(front(), FITS, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["strobe_supply_gain"] == pytest.approx(-0.0067)
     swapped = {"threshold_mv": -0.3, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
-    assert model_runs.parameters(front(), FITS, swapped)[0]["strobe_supply_gain"] == pytest.approx(0.0067)
+    assert model_runs.parameters(front(), FITS, swapped, count())[0]["strobe_supply_gain"] == pytest.approx(0.0067)
 
 
 def test_window_gains_by_time_and_sign():
-    _, window = model_runs.parameters(front(), FITS, STROBE)
+    _, window = model_runs.parameters(front(), FITS, STROBE, count())
     gains = dict(window)
     assert gains[-950] == 0.0 and gains[251] == 0.0
     assert gains[-50] == pytest.approx(0.001)
@@ -51,15 +66,15 @@ def test_window_gains_by_time_and_sign():
 
 
 def test_parts_fall_back_to_the_part_below():
-    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, STROBE)
+    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, STROBE, count())
     assert values["zeta_middle"] == values["zeta_high"] == 0.98
     with pytest.raises(model_runs.ModelError):
-        model_runs.parameters(front(), {"high": (0.98, 0.0)}, STROBE)
+        model_runs.parameters(front(), {"high": (0.98, 0.0)}, STROBE, count())
 
 
 def test_a_wild_sampling_gain_fails():
     with pytest.raises(model_runs.ModelError, match="gain"):
-        model_runs.parameters(front(gain=2.0), FITS, STROBE)
+        model_runs.parameters(front(gain=2.0), FITS, STROBE, count())
 
 
 def test_echoed_figures():

@@ -23,6 +23,7 @@ MODEL = "build/model/sas_channel_run"
 FRONT_DECK = "benches/model_front.sp"
 STEP_DECK = "benches/step.sp"
 STROBE_DECK = "benches/cmp_supply_step.sp"
+COUNT_DECK = "benches/model_count.sp"
 
 CONFORMANCE_SIEMENS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6)
 AGREEMENT_SIEMENS = (2e-6, 5e-6)
@@ -38,6 +39,14 @@ STEP_TIMES = {"m450": -450, "m150": -150, "m50": -50, "p50": 50, "p150": 150}
 OUT_OPENS_NS = 100
 REF_CLOSES_NS = 250
 SETTLED_NS = -950
+
+# Count deck: held V0 read as the front deck reads it (90 ns after ref closes, where the model's
+# recovery starts), then stor and vdd_sw just before each strobe, 150 ns into the cycle. Later in
+# the cycle stor still rings from the latch's kickback.
+COUNT_HOLD_S = 1.49e-6
+COUNT_OFFSET_S = 0.145e-6
+COUNT_SHARES = 40
+RECOVERY_FIT_SHARES = 12
 
 # Records
 CURVE_POINTS = 200
@@ -73,7 +82,71 @@ def echoed(log, names):
     return found
 
 
-def parameters(front, fits, strobe):
+def read_count(wave, timing):
+    """Held V0 and vdd_sw at the hold, then stor - vcm and vdd_sw before each strobe, from the count deck."""
+    wave = Path(wave)
+    if not wave.is_file():
+        raise ModelError(f"no count waveform {wave}")
+    rows = []
+    for number, line in enumerate(wave.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(fields[0]), float(fields[1]), float(fields[3])])
+        except (IndexError, ValueError):
+            raise ModelError(f"{wave}:{number}: cannot read '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise ModelError(f"{wave} holds no waveform")
+    rows = np.array(rows)
+    try:
+        times, ramp = step.drop_repeated_times(rows[:, 0], rows[:, 1], wave)
+        _, supply = step.drop_repeated_times(rows[:, 0], rows[:, 2], wave)
+        start, cycle = step.read_timing(timing)
+        ramp_at = step.sample(times, ramp, start, cycle, COUNT_OFFSET_S)
+        supply_at = step.sample(times, supply, start, cycle, COUNT_OFFSET_S)
+    except step.StepError as error:
+        raise ModelError(f"count: {error}") from None
+    if times[0] > COUNT_HOLD_S:
+        raise ModelError("the count waveform starts after the hold")
+    held = (float(np.interp(COUNT_HOLD_S, times, ramp)), float(np.interp(COUNT_HOLD_S, times, supply)))
+    return held, ramp_at, supply_at, cycle
+
+
+def count_fit(held, ramp, supply, cycle, zeta):
+    """V*, the switch supply's recovery on stor and the settling after the hold, from the count deck.
+
+    Before each strobe V(n+1) = zeta V(n) + (1 - zeta) V* + k (s(n+1) - s(n)), where s is vdd_sw
+    recovering from Transfer as s_end - D exp(-t / tau). zeta is the step ramp's, so only V* and
+    k are fitted here. Returns V*, the recovery k D from the hold onwards and tau in ns, and what
+    stor gains between the hold and the first strobe beyond the share and the recovery.
+    """
+    ramp, supply = np.asarray(ramp, dtype=float), np.asarray(supply, dtype=float)
+    if len(ramp) < COUNT_SHARES or len(supply) != len(ramp):
+        raise ModelError(f"the count has {len(ramp)} strobes, at least {COUNT_SHARES} are needed")
+    if not (np.all(np.isfinite(ramp)) and np.all(np.isfinite(supply)) and all(map(math.isfinite, held))):
+        raise ModelError("the count holds values that are not numbers")
+    if np.any(np.diff(ramp) >= 0) or held[0] <= ramp[0]:
+        raise ModelError("the count does not decay at every share")
+    rises = np.diff(supply)
+    if np.any(rises[:RECOVERY_FIT_SHARES] <= 0):
+        raise ModelError("vdd_sw does not recover after Transfer")
+
+    ratio = math.exp(np.polyfit(np.arange(RECOVERY_FIT_SHARES), np.log(rises[:RECOVERY_FIT_SHARES]), 1)[0])
+    if not 0 < ratio < 1:
+        raise ModelError(f"vdd_sw recovers by a ratio of {ratio:.4f} a cycle")
+    tau_ns = cycle * 1e9 / math.log(1 / ratio)
+    end, _ = np.linalg.lstsq(np.column_stack([np.ones(len(supply)), -ratio ** np.arange(len(supply))]),
+                             supply, rcond=None)[0]
+
+    (intercept, gain), *_ = np.linalg.lstsq(np.column_stack([np.ones(len(rises)), rises]),
+                                            ramp[1:] - zeta * ramp[:-1], rcond=None)
+    settling = ramp[0] - (zeta * held[0] + intercept + gain * (supply[0] - held[1]))
+    return {"vstar": float(intercept / (1 - zeta)), "recovery": float(gain * (end - held[1])),
+            "recovery_tau": tau_ns, "settling": float(settling)}
+
+
+def parameters(front, fits, strobe, count):
     """Model parameters from the block runs' figures.
 
     front: transimpedance, drive and the held V0 of the front deck, in ohm and V.
@@ -81,6 +154,8 @@ def parameters(front, fits, strobe):
     strobe: from the comparator deck, with stor floating as it does at a strobe in a conversion,
     threshold_mv (against vth, on a steady supply), and error_rise_mv and error_fall_mv 50 ns
     after a +-50 mV supply edge.
+    count: held V0 and vdd_sw at the hold, stor and vdd_sw before each strobe and the cycle, from
+    the count deck (read_count).
     """
     quiet = {2e-6: front["held_q2"], 5e-6: front["held_q5"], 50e-6: front["held_q50"]}
     ideal = {g: g * front["drive"] * front["transimpedance"] for g in quiet}
@@ -110,6 +185,11 @@ def parameters(front, fits, strobe):
     fits = {"high": fits["middle"], **fits}
     for part in ("low", "middle", "high"):
         values[f"zeta_{part}"], values[f"vstar_{part}"] = fits[part]
+
+    # The low part's V* as the strobes see it, and the switch supply's recovery, from the count
+    found = count_fit(*count, values["zeta_low"])
+    values["vstar_low"] = found.pop("vstar")
+    values |= found
     return values, window
 
 
@@ -142,7 +222,9 @@ def block_runs(root, folder, header, netlist, pdk):
     except step.StepError as error:
         raise ModelError(f"step ramp: {error}") from None
     strobe = echoed(run("strobe", STROBE_DECK), ["threshold_mv", "error_rise_mv", "error_fall_mv"])
-    return parameters(front, fits, strobe)
+    run("count", COUNT_DECK)
+    count = read_count(Path(folder, "count.dat"), Path(folder, "count.timing"))
+    return parameters(front, fits, strobe, count)
 
 
 def run_model(root, folder, parameter_file, runs):
