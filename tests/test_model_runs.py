@@ -125,3 +125,101 @@ def test_unknown_parameter_fails(tmp_path):
     parameter_file.write_text("transimpedence 25000\n")
     with pytest.raises(model_runs.ModelError):
         model_runs.run_model(ROOT, tmp_path, parameter_file, [(2e-6, 0, 0)])
+
+
+def test_count_fit_recovers_a_known_cell():
+    found = model_runs.count_fit(*count(), ZETA)
+    assert found["vstar"] == pytest.approx(-0.4e-3, abs=1e-6)
+    assert found["recovery"] == pytest.approx(6e-3 * 0.1, rel=1e-3)
+    assert found["recovery_tau"] == pytest.approx(2200, rel=1e-3)
+    assert found["settling"] == pytest.approx(0.15e-3, abs=1e-6)
+
+
+def test_count_fit_follows_the_sign_of_the_coupling_and_of_vstar():
+    found = model_runs.count_fit(*count(vstar=0.4e-3, coupling=-6e-3), ZETA)
+    assert found["vstar"] == pytest.approx(0.4e-3, abs=1e-6)
+    assert found["recovery"] == pytest.approx(-6e-3 * 0.1, rel=1e-3)
+
+
+def test_count_fit_takes_the_low_part_from_the_count():
+    fits = {**FITS, "low": (ZETA, -0.6e-3)}
+    values, _ = model_runs.parameters(front(), fits, STROBE, count(vstar=-0.2e-3))
+    assert values["zeta_low"] == ZETA
+    assert values["vstar_low"] == pytest.approx(-0.2e-3, abs=1e-6)
+    assert values["vstar_middle"] == FITS["middle"][1]
+    assert values["recovery"] > 0 and values["settling"] > 0
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "rising", "supply_sags", "supply_flat", "unequal"])
+def test_count_fit_fails_on_a_bad_count(change):
+    held, ramp, supply, cycle = count()
+    if change == "short":
+        ramp, supply = ramp[:20], supply[:20]
+    elif change == "nan":
+        ramp[5] = float("nan")
+    elif change == "rising":
+        ramp = ramp[::-1]
+    elif change == "supply_sags":
+        supply = 2 * supply[0] - supply
+    elif change == "supply_flat":
+        supply = np.full_like(supply, 1.8)
+    else:
+        supply = supply[:-1]
+    with pytest.raises(model_runs.ModelError):
+        model_runs.count_fit(held, ramp, supply, cycle, ZETA)
+
+
+def write_count(folder, rows):
+    (folder / "count.timing").write_text("1.5e-6 4e-7\n")
+    (folder / "count.dat").write_text("".join(f" {t:.10e} {v:.10e} {t:.10e} {s:.10e}\n" for t, v, s in rows))
+    return folder / "count.dat", folder / "count.timing"
+
+
+def test_read_count_samples_before_each_strobe(tmp_path):
+    # stor falls by 1 mV a microsecond from 50 mV, vdd_sw rises by 10 mV a microsecond
+    times = np.arange(0, 21e-6, 1e-8)
+    wave, timing = write_count(tmp_path, [(t, 0.05 - 1e3 * t * 1e-3, 1.7 + 1e4 * t * 1e-3) for t in times])
+    (held, held_supply), ramp, supply, cycle = model_runs.read_count(wave, timing)
+    assert held == pytest.approx(0.05 - 1.49e-6 * 1e3 * 1e-3)
+    assert held_supply == pytest.approx(1.7 + 1.49e-6 * 10)
+    assert ramp[0] == pytest.approx(0.05 - 1.645e-6)
+    assert ramp[1] - ramp[0] == pytest.approx(-0.4e-6)
+    assert supply[1] - supply[0] == pytest.approx(4e-6)
+    assert cycle == 4e-7
+
+
+@pytest.mark.parametrize("text", ["", " 1.0e-9 0.05\n 2.0e-9 0.05\n", " 1.0e-9 0.05 1.0e-9 x\n 2.0e-9 0.05 2.0e-9 1.8\n"])
+def test_read_count_fails_on_a_missing_or_garbled_wave(tmp_path, text):
+    (tmp_path / "count.timing").write_text("1.5e-6 4e-7\n")
+    (tmp_path / "count.dat").write_text(text)
+    with pytest.raises(model_runs.ModelError):
+        model_runs.read_count(tmp_path / "count.dat", tmp_path / "count.timing")
+    with pytest.raises(model_runs.ModelError):
+        model_runs.read_count(tmp_path / "none.dat", tmp_path / "count.timing")
+
+
+def recurrence_code(conductance, recovery, tau, settling, zeta=ZETA, threshold=0.016):
+    """The model's equations written out: shares 10 ns after the reading of V0 and every 400 ns, strobes 150 ns later."""
+    recovered = lambda t: recovery * (1 - np.exp(-t / tau))
+    value = zeta * (conductance * 0.4 * 25e3 + recovered(10)) + settling
+    n, last, share_time = 0, recovered(10), 10
+    while value + recovered(share_time + 150) - last > threshold and n < 223:
+        share_time += 400
+        value = zeta * (value + recovered(share_time) - last)
+        last = recovered(share_time)
+        n += 1
+    return n
+
+
+@pytest.mark.parametrize("recovery, settling", [(0.7e-3, 0.0), (-0.7e-3, 0.0), (0.0, 0.4e-3), (0.7e-3, 0.15e-3)])
+def test_model_follows_the_recovery_and_the_settling(tmp_path, recovery, settling):
+    parameter_file = tmp_path / "recovery.params"
+    parameter_file.write_text(f"transimpedance 25000\nrecovery {recovery}\nrecovery_tau 2200\nsettling {settling}\n")
+    siemens = (2e-6, 2.2e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    assert codes == [recurrence_code(g, recovery, 2200, settling) for g in siemens]
+    ideal = [channel_runs.ideal_code(g) for g in siemens]
+    if recovery + settling > 0:
+        assert codes[0] > ideal[0]
+    else:
+        assert codes[0] < ideal[0]
