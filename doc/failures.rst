@@ -244,3 +244,16 @@ Threshold search lost in two mismatch samples
 
 With the out pair and the hold pair on neighbouring tracks between the rows, 1.77 fF from ``out_a`` to ``hold_b`` and from ``out_b`` to ``hold``, 2 of the 60 runs of the offset bench at tt and ff_hot (commit 4271a8c) found no crossing in their ramp. A rerun of one of them with a wider ramp gave a different first search decision from the same deck, a search result of +0.53 mV against -1.22 mV, and its ramp crossed at +0.64 mV. The single-strobe decision thus depended on the state in which the operating point left the latch, and the SR latch swings the hold pair from rail to rail beside the out pair. This path was not isolated further. ``strobe_b`` now runs between the two pairs, which brings each coupling between them to 0.29 to 0.33 fF, and none of the 60 runs on commit 00efe13 failed.
 
+
+Switch supply's recovery missing from the model
+-----------------------------------------------
+
+After the core gained its ``vth`` filter and the split switch supplies, the ``model`` bench read 10 and 56 at 2 and 5 uS at tt against 12 and 57 from the transistors (commit c524e90, extracted core). We ran a copy of the channel deck by hand that saved ``stor``, ``vth_filt``, ``vcm``, ``vdd_sw`` and ``vdd_pair`` and read them 2 ns before every strobe of the 2 and 5 uS conversions.
+
+The held V0 and the threshold were not the cause. 90 ns after ``ref`` closed ``stor`` held 19.606 and 49.144 mV above ``vcm``, against 19.611 and 49.148 mV from ``model_front.sp``. ``vcm`` sat at 0.85000 V, and ``vth_filt`` was within 7 uV of 16 mV above it at the last strobes (151 uV low at the first strobe of the 5 uS conversion, recovered within ten strobes).
+
+The ramp was. The first shares left ``stor`` well above zeta x V(n) (a ratio of 0.9874 against zeta = 0.9804 at 2 uS), and the excess shrank through the count. ``vdd_sw`` loses about 30 mV at each of the opening of ``in``, the opening of ``out`` and the closing of ``ref``, and then recovers with a time constant of 2.2 us, and the excess in each cycle followed its rise at 6 to 7 uV a millivolt (about 14 fF from ``stor`` to ``vdd_sw``). Over a 2 uS conversion that adds about 0.6 mV to ``stor``, two codes at the threshold. The model had no such term, and in the step ramp the recovery is over long before the ramp reaches the low part.
+
+Two smaller terms pointed the same way. The step ramp reads V(n) 380 ns into each cycle, 130 ns after the strobe, where ``stor`` still rings from the latch's kickback and lies about 0.25 mV below its level at the next strobe. So its V* below 50 mV (-0.64 mV) was 0.25 mV more negative than the channel's before the strobes (-0.39 mV over shares 40 to 57 at 5 uS). Also, ``stor`` is still settling when V0 is read 90 ns after ``ref`` closes, and it gains another 0.10 to 0.14 mV by the first strobe.
+
+``benches/model_count.sp`` now runs the core with the amplifier stand-in held at 45 mV, as the amplifier holds its output at the sampled level while the cell counts, for 48 shares that all end above the threshold. ``tools/model_runs.py`` takes from it the recovery of ``vdd_sw`` on ``stor`` (its size and time constant), V* below 50 mV before the strobes and the settling after the reading of V0, and the model adds the recovery as it comes (``doc/model.rst``). At tt the deck gives a recovery of 0.71 mV with a time constant of 2.18 us, a settling of 0.14 mV and V* of -0.43 mV. Written out in Python with these parameters, the model's equations put ``stor`` at 15.973 and 15.666 mV at the last two strobes of the 2 uS conversion, where the channel has 15.973 and 15.666 mV. The ``step`` bench and its printed V* are unchanged.

@@ -18,7 +18,11 @@ with the sampling gain and the charge that ``in``, ``out`` and ``ref`` add once.
 
     V(n+1) = zeta V(n) + (1 - zeta) V*
 
-with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, above 200 mV) that V(n) lies in. At each strobe the latch reports whether V(n) lies above
+with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, above 200 mV) that V(n) lies in. While the cell counts, ``stor`` also follows the switch supply ``vdd_sw``, which the opening of ``in`` and ``out`` and the closing of ``ref`` pull down by about 100 mV and which then recovers through its filter. The model adds
+
+    r(t) = recovery x (1 - exp(-t / tau))
+
+to ``stor`` as it comes, t counted from the reading of V(0), so each share takes in what has been added since the last one and the strobe sees what has come since. ``stor`` is still settling when V(0) is read, 90 ns after ``ref`` closes, and the first share adds what it gains by the first strobe (settling) once. At each strobe the latch reports whether V(n) lies above
 
     16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
 
@@ -27,7 +31,7 @@ A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is
 Parameters from block runs
 --------------------------
 
-``tools/model_runs.py`` runs three decks at the corner, on the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the parameter file that the model reads.
+``tools/model_runs.py`` runs four decks at the corner, one after another, on the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the parameter file that the model reads.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +50,15 @@ Parameters from block runs
      - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
    * - zeta, V* by part
      - ``benches/step.sp``
-     - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``)
+     - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``); V* below 50 mV comes from the count deck
+   * - V* below 50 mV, recovery, tau, settling
+     - ``benches/model_count.sp``
+     - 48 shares from 45 mV with the amplifier stand-in held at the sampled level, ``stor`` and ``vdd_sw`` read 2 ns before each strobe. tau from the ratio of successive rises of ``vdd_sw``, V* and the coupling k from V(n+1) - zeta V(n) = (1 - zeta) V* + k x (rise of ``vdd_sw``) with the step ramp's zeta, recovery = k x (final ``vdd_sw`` less its value at the reading of V(0))
    * - offset, k_strobe
      - ``benches/cmp_supply_step.sp``
      - threshold read on ``stor`` itself after ``out`` opens, so that the charge ``out`` leaves is counted once, in the held V0; on a steady supply and 50 ns after a rising and a falling 50 mV edge
+
+V* below 50 mV is read before the strobes because the step ramp samples ``stor`` 380 ns into each cycle, 130 ns after the strobe, where ``stor`` still rings from the latch's kickback and sits about 0.25 mV below its level at the next strobe (``doc/failures.rst``). The step ramp's V* keeps that meaning for the ``step`` bench, and the model's middle and high parts still take it.
 
 The offset comes from the comparator deck and not from the ``offset`` bench, because ``stor`` floats at every strobe of a conversion while the ``offset`` bench holds it from a source through ``out`` (``doc/failures.rst``).
 
