@@ -37,8 +37,9 @@ module sas_model (
   real drive = 0.4;
   real transimpedance = 25e3;
 
-  // Sample and Transfer: held = sample_gain x V0 + injection
+  // Sample and Transfer: held = sample_gain x V0 + sample_curvature x V0^2 + injection
   real sample_gain = 1.0;
+  real sample_curvature = 0.0;
   real injection = 0.0;
 
   // Serial cell by part of the range: V(n+1) = zeta V(n) + (1 - zeta) V*
@@ -102,6 +103,10 @@ module sas_model (
     return zeta_low * value + (1.0 - zeta_low) * vstar_low;
   endfunction
 
+  function automatic real held_level(real sampled);
+    return sample_gain * sampled + sample_curvature * sampled * sampled + injection;
+  endfunction
+
   // Recovery on stor since the reading of V0, t in ns after it
   function automatic real recovery_at(real t);
     return t > 0.0 ? recovery * (1.0 - $exp(-t / recovery_tau)) : 0.0;
@@ -117,7 +122,7 @@ module sas_model (
     real value, last, time_now;
     int n;
     time_now = FIRST_SHARE;
-    value = share(sample_gain * conductance * drive * transimpedance + injection + recovery_at(time_now)) + settling;
+    value = share(held_level(conductance * drive * transimpedance) + recovery_at(time_now)) + settling;
     last = recovery_at(time_now);
     n = 0;
     while (value + recovery_at(time_now + STROBE_AFTER_SHARE) - last > threshold + offset && n < 223) begin
@@ -138,7 +143,7 @@ module sas_model (
   always @(negedge ph_in) in_opened = $realtime;
 
   always @(negedge ph_out) begin
-    held = sample_gain * v0 + injection;
+    held = held_level(v0);
     stored = held;
     supply_at_hold = supply;
     holding = 1'b1;
@@ -187,6 +192,7 @@ module sas_model (
         "transimpedance": transimpedance = value;
         "drive": drive = value;
         "sample_gain": sample_gain = value;
+        "sample_curvature": sample_curvature = value;
         "injection": injection = value;
         "zeta_low": zeta_low = value;
         "zeta_middle": zeta_middle = value;

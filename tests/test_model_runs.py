@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 FITS = {"low": (0.98, 0.0), "middle": (0.981, 0.0001), "high": (0.982, -0.0002)}
 
 
-def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3):
+def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3, curvature=0.0):
     ideal = {g: g * 0.4 * 25e3 for g in (2e-6, 5e-6, 50e-6)}
     figures = {"drive": 0.4, "transimpedance": 25e3, "held_qh": 0.0201}
-    figures |= {f"held_q{g * 1e6:g}": gain * v + injection for g, v in ideal.items()}
+    figures |= {f"held_q{g * 1e6:g}": gain * v + curvature * v * v + injection for g, v in ideal.items()}
     figures |= {"held_m450": 0.0201, "held_m150": 0.0201, "held_m50": 0.0201 + 0.05e-3,
                 "held_p50": 0.0201 + p50, "held_p150": 0.0201 + p150}
     return figures
@@ -43,8 +43,17 @@ def count(vstar=-0.4e-3, coupling=6e-3, dip=0.1, tau=2.2e-6, settling=0.15e-3, s
 def test_sampling_gain_and_injection():
     values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["sample_gain"] == pytest.approx(0.99, abs=1e-9)
+    assert values["sample_curvature"] == pytest.approx(0.0, abs=1e-9)
     assert values["injection"] == pytest.approx(0.3e-3, abs=1e-9)
     assert values["offset"] == pytest.approx(-0.3e-3)
+
+
+@pytest.mark.parametrize("curvature", [0.02, -0.02])
+def test_held_v0_on_a_parabola(curvature):
+    values, _ = model_runs.parameters(front(gain=0.97, injection=0.1e-3, curvature=curvature), FITS, STROBE, count())
+    assert values["sample_curvature"] == pytest.approx(curvature, rel=1e-6)
+    assert values["sample_gain"] == pytest.approx(0.97, abs=1e-9)
+    assert values["injection"] == pytest.approx(0.1e-3, abs=1e-9)
 
 
 def test_strobe_gain_follows_the_sign_of_the_edge():
@@ -198,10 +207,11 @@ def test_read_count_fails_on_a_missing_or_garbled_wave(tmp_path, text):
         model_runs.read_count(tmp_path / "none.dat", tmp_path / "count.timing")
 
 
-def recurrence_code(conductance, recovery, tau, settling, zeta=ZETA, threshold=0.016):
+def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, zeta=ZETA, threshold=0.016):
     """The model's equations written out: shares 10 ns after the reading of V0 and every 400 ns, strobes 150 ns later."""
     recovered = lambda t: recovery * (1 - np.exp(-t / tau))
-    value = zeta * (conductance * 0.4 * 25e3 + recovered(10)) + settling
+    sampled = conductance * 0.4 * 25e3
+    value = zeta * (sampled + curvature * sampled ** 2 + recovered(10)) + settling
     n, last, share_time = 0, recovered(10), 10
     while value + recovered(share_time + 150) - last > threshold and n < 223:
         share_time += 400
@@ -223,3 +233,12 @@ def test_model_follows_the_recovery_and_the_settling(tmp_path, recovery, settlin
         assert codes[0] > ideal[0]
     else:
         assert codes[0] < ideal[0]
+
+
+def test_model_holds_v0_on_its_parabola(tmp_path):
+    parameter_file = tmp_path / "curved.params"
+    parameter_file.write_text("transimpedance 25000\nsample_curvature 2.0\n")
+    siemens = (2e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    # 2 V^-1 puts 0.8 mV on 20 mV and 5 mV on 50 mV
+    assert codes == [recurrence_code(g, 0.0, 2200, 0.0, curvature=2.0) for g in siemens] == [13, 62]

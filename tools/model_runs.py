@@ -159,7 +159,9 @@ def parameters(front, fits, strobe, count):
     """
     quiet = {2e-6: front["held_q2"], 5e-6: front["held_q5"], 50e-6: front["held_q50"]}
     ideal = {g: g * front["drive"] * front["transimpedance"] for g in quiet}
-    gain, injection = np.polyfit(list(ideal.values()), list(quiet.values()), 1)
+    # The held V0 is not a straight line in V0 (0.9818, 0.9842 and 0.9895 of it at 2, 5 and 50 uS at
+    # tt), so the three points give a parabola, and the model meets each of them.
+    curvature, gain, injection = np.polyfit(list(ideal.values()), list(quiet.values()), 2)
     if not 0.9 < gain < 1.1:
         raise ModelError(f"the sampling gain is {gain:.4f}")
 
@@ -177,7 +179,7 @@ def parameters(front, fits, strobe, count):
     window += [(REF_CLOSES_NS, window[-1][1]), (REF_CLOSES_NS + 1, 0.0)]
 
     values = {"transimpedance": front["transimpedance"], "drive": front["drive"],
-              "sample_gain": gain, "injection": injection,
+              "sample_gain": gain, "sample_curvature": curvature, "injection": injection,
               "threshold": THRESHOLD, "offset": strobe["threshold_mv"] * 1e-3, "strobe_supply_gain": strobe_gain}
     if "low" not in fits:
         raise ModelError("the step ramp has no low part")
