@@ -257,3 +257,5 @@ The ramp was. The first shares left ``stor`` well above zeta x V(n) (a ratio of 
 Two smaller terms pointed the same way. The step ramp reads V(n) 380 ns into each cycle, 130 ns after the strobe, where ``stor`` still rings from the latch's kickback and lies about 0.25 mV below its level at the next strobe. So its V* below 50 mV (-0.64 mV) was 0.25 mV more negative than the channel's before the strobes (-0.39 mV over shares 40 to 57 at 5 uS). Also, ``stor`` is still settling when V0 is read 90 ns after ``ref`` closes, and it gains another 0.10 to 0.14 mV by the first strobe.
 
 ``benches/model_count.sp`` now runs the core with the amplifier stand-in held at 45 mV, as the amplifier holds its output at the sampled level while the cell counts, for 48 shares that all end above the threshold. ``tools/model_runs.py`` takes from it the recovery of ``vdd_sw`` on ``stor`` (its size and time constant), V* below 50 mV before the strobes and the settling after the reading of V0, and the model adds the recovery as it comes (``doc/model.rst``). At tt the deck gives a recovery of 0.71 mV with a time constant of 2.18 us, a settling of 0.14 mV and V* of -0.43 mV. Written out in Python with these parameters, the model's equations put ``stor`` at 15.973 and 15.666 mV at the last two strobes of the 2 uS conversion, where the channel has 15.973 and 15.666 mV. The ``step`` bench and its printed V* are unchanged.
+
+The last part of the miss was in the model's V(0). The held V0 of the front deck is 0.9818, 0.9842 and 0.9895 of G x drive x Rt at 2, 5 and 50 uS at tt (0.9755, 0.9726 and 0.9815 at ss_cold), and the straight line through the three points, which the 50 uS point sets, put V(0) at 2 uS 0.06 mV low at tt and 0.18 mV low at ss_cold. The model now holds V0 on the parabola through the three points. The shortfall itself comes from Sample. Connecting the storage capacitor pulls the amplifier's V0 about 9 % down, and it recovers with a time constant of about 450 ns, so when ``in`` opens after 1 us it is still 0.3 mV short at 2 uS and tt (19.67 against 20.03 mV before Sample).

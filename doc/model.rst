@@ -12,7 +12,7 @@ The amplifier sources G x drive into its feedback resistor, so the voltage acros
 
 where drive is the voltage across the electrode (vcm less the far electrode, 0.4 V) and Rt the transimpedance at the corner. The storage capacitor samples V0 across Rf, which takes out the amplifier's offset, and Transfer leaves
 
-    V(0) = gain x V0 + injection
+    V(0) = gain x V0 + curvature x V0^2 + injection
 
 with the sampling gain and the charge that ``in``, ``out`` and ``ref`` add once. Every share then gives
 
@@ -42,9 +42,9 @@ Parameters from block runs
    * - Rt, drive
      - ``benches/model_front.sp``
      - amplifier and core at 5 uS with the electrode, settled before Sample
-   * - gain, injection
+   * - gain, curvature, injection
      - ``benches/model_front.sp``
-     - straight line through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS
+     - parabola through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS, since a straight line missed the held V0 at 2 uS by 0.06 mV at tt and 0.18 mV at ss_cold
    * - h(t)
      - ``benches/model_front.sp``
      - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
