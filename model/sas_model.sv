@@ -8,8 +8,9 @@
 // reach the sample through a window table and the strobe through the supply
 // moved since stor was frozen. After Transfer the switch supply vdd_sw recovers
 // from the dip that the opening of in and out and the closing of ref leave on
-// it, and stor follows it through its coupling. Every figure is read from a parameter file
-// written from block runs at one corner; the defaults are the ideal design.
+// it, and stor follows it through its coupling. Every figure is read from a
+// parameter file written from block runs at one corner; the defaults are the
+// ideal design.
 
 `timescale 1ns / 1ps
 
@@ -217,6 +218,7 @@ module sas_model (
       endcase
     end
     $fclose(file);
+    if (recovery_tau <= 0.0) $fatal(1, "sas_model: recovery_tau %g in %s is not positive", recovery_tau, path);
   endtask
 
 endmodule

@@ -129,9 +129,10 @@ def test_model_sees_a_lower_base(tmp_path):
     assert codes == [84]
 
 
-def test_unknown_parameter_fails(tmp_path):
+@pytest.mark.parametrize("text", ["transimpedence 25000\n", "recovery 0.7e-3\nrecovery_tau 0\n"])
+def test_unknown_or_wild_parameter_fails(tmp_path, text):
     parameter_file = tmp_path / "bad.params"
-    parameter_file.write_text("transimpedence 25000\n")
+    parameter_file.write_text(text)
     with pytest.raises(model_runs.ModelError):
         model_runs.run_model(ROOT, tmp_path, parameter_file, [(2e-6, 0, 0)])
 
