@@ -61,6 +61,9 @@ module sas_model (
   real offset = 0.0;
   real strobe_supply_gain = 0.0;
 
+  // Part of the last share's drop on stor that the preamplifier has not followed by the strobe
+  real strobe_lag = 0.0;
+
   // Sampled error per volt of supply step, against the step's time after in opens (ns)
   int  window_points = 0;
   real window_time[WINDOW_POINTS];
@@ -70,7 +73,7 @@ module sas_model (
   real v0, held, stored;
   real supply = 0.0, supply_at_hold = 0.0;
   real in_opened = -1e9;
-  real read_time = 0.0, recovered = 0.0;
+  real read_time = 0.0, recovered = 0.0, drop = 0.0;
   bit  holding = 1'b0, first_share = 1'b0;
   real edge_time[$];
   real edge_size[$];
@@ -120,19 +123,26 @@ module sas_model (
   // Code that the recurrence gives on a quiet supply, for the logic bench. The 224th strobe
   // decides between 223 and over-range, as in sas_ctrl.
   function automatic int quiet_code();
-    real value, last, time_now;
+    real value, last, time_now, previous, fall;
     int n;
     time_now = FIRST_SHARE;
-    value = share(held_level(conductance * drive * transimpedance) + recovery_at(time_now)) + settling;
+    previous = held_level(conductance * drive * transimpedance) + recovery_at(time_now);
+    value = share(previous);
+    fall = previous - value;
+    value += settling;
     last = recovery_at(time_now);
     n = 0;
-    while (value + recovery_at(time_now + STROBE_AFTER_SHARE) - last > threshold + offset && n < 223) begin
+    while (value + recovery_at(time_now + STROBE_AFTER_SHARE) - last + strobe_lag * fall > threshold + offset
+           && n < 223) begin
       time_now += CYCLE;
-      value = share(value + recovery_at(time_now) - last);
+      previous = value + recovery_at(time_now) - last;
+      value = share(previous);
+      fall = previous - value;
       last = recovery_at(time_now);
       n++;
     end
-    quiet_code = value + recovery_at(time_now + STROBE_AFTER_SHARE) - last > threshold + offset ? 255 : n;
+    quiet_code = value + recovery_at(time_now + STROBE_AFTER_SHARE) - last + strobe_lag * fall > threshold + offset
+                 ? 255 : n;
   endfunction
 
   // Sample: the amplifier's V0 across its feedback resistor
@@ -167,7 +177,9 @@ module sas_model (
       holding = 1'b0;
       stored  = 0.0;
     end else if (holding) begin
-      stored = share(stored + recovery_at($realtime - read_time) - recovered);
+      drop = stored + recovery_at($realtime - read_time) - recovered;
+      stored = share(drop);
+      drop -= stored;
       recovered = recovery_at($realtime - read_time);
       if (first_share) stored += settling;
       first_share = 1'b0;
@@ -175,7 +187,7 @@ module sas_model (
   end
 
   always @(posedge strobe)
-    cmp <= #5 (stored + recovery_at($realtime - read_time) - recovered > level_at_strobe());
+    cmp <= #5 (stored + recovery_at($realtime - read_time) - recovered + strobe_lag * drop > level_at_strobe());
 
   // Parameters: one 'name value' a line, and 'window time_ns gain' lines in time order
   task automatic load(string path);
@@ -204,6 +216,7 @@ module sas_model (
         "threshold": threshold = value;
         "offset": offset = value;
         "strobe_supply_gain": strobe_supply_gain = value;
+        "strobe_lag": strobe_lag = value;
         "recovery": recovery = value;
         "recovery_tau": recovery_tau = value;
         "settling": settling = value;

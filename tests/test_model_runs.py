@@ -23,7 +23,8 @@ def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3, curvature=0.0):
     return figures
 
 
-STROBE = {"threshold_mv": -0.3, "error_rise_mv": -0.34, "error_fall_mv": 0.33}
+STROBE = {"threshold_mv": -0.3, "held_threshold_mv": 0.02, "out_charge_mv": -0.64,
+          "error_rise_mv": -0.34, "error_fall_mv": 0.33}
 
 ZETA = 50 / 51
 CYCLE = 4e-7
@@ -45,7 +46,8 @@ def test_sampling_gain_and_injection():
     assert values["sample_gain"] == pytest.approx(0.99, abs=1e-9)
     assert values["sample_curvature"] == pytest.approx(0.0, abs=1e-9)
     assert values["injection"] == pytest.approx(0.3e-3, abs=1e-9)
-    assert values["offset"] == pytest.approx(-0.3e-3)
+    assert values["offset"] == pytest.approx(0.02e-3)
+    assert values["strobe_lag"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("curvature", [0.02, -0.02])
@@ -56,10 +58,16 @@ def test_held_v0_on_a_parabola(curvature):
     assert values["injection"] == pytest.approx(0.1e-3, abs=1e-9)
 
 
+@pytest.mark.parametrize("change", [{"out_charge_mv": 0.0}, {"out_charge_mv": 0.64}, {"threshold_mv": -1.5}])
+def test_a_lag_that_cannot_be_read_fails(change):
+    with pytest.raises(model_runs.ModelError, match="lag"):
+        model_runs.parameters(front(), FITS, {**STROBE, **change}, count())
+
+
 def test_strobe_gain_follows_the_sign_of_the_edge():
     values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["strobe_supply_gain"] == pytest.approx(-0.0067)
-    swapped = {"threshold_mv": -0.3, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
+    swapped = {**STROBE, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
     assert model_runs.parameters(front(), FITS, swapped, count())[0]["strobe_supply_gain"] == pytest.approx(0.0067)
 
 
@@ -208,15 +216,20 @@ def test_read_count_fails_on_a_missing_or_garbled_wave(tmp_path, text):
         model_runs.read_count(tmp_path / "none.dat", tmp_path / "count.timing")
 
 
-def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, zeta=ZETA, threshold=0.016):
+def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, lag=0.0, zeta=ZETA, threshold=0.016):
     """The model's equations written out: shares 10 ns after the reading of V0 and every 400 ns, strobes 150 ns later."""
     recovered = lambda t: recovery * (1 - np.exp(-t / tau))
     sampled = conductance * 0.4 * 25e3
-    value = zeta * (sampled + curvature * sampled ** 2 + recovered(10)) + settling
+    previous = sampled + curvature * sampled ** 2 + recovered(10)
+    value = zeta * previous
+    fall = previous - value
+    value += settling
     n, last, share_time = 0, recovered(10), 10
-    while value + recovered(share_time + 150) - last > threshold and n < 223:
+    while value + recovered(share_time + 150) - last + lag * fall > threshold and n < 223:
         share_time += 400
-        value = zeta * (value + recovered(share_time) - last)
+        previous = value + recovered(share_time) - last
+        value = zeta * previous
+        fall = previous - value
         last = recovered(share_time)
         n += 1
     return n
@@ -243,3 +256,14 @@ def test_model_holds_v0_on_its_parabola(tmp_path):
     codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
     # 2 V^-1 puts 0.8 mV on 20 mV and 5 mV on 50 mV
     assert codes == [recurrence_code(g, 0.0, 2200, 0.0, curvature=2.0) for g in siemens] == [13, 62]
+
+
+def test_model_strobes_a_lagging_stor(tmp_path):
+    parameter_file = tmp_path / "lag.params"
+    parameter_file.write_text("transimpedance 25000\nstrobe_lag 0.5\n")
+    siemens = (2e-6, 2.1e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    assert codes == [recurrence_code(g, 0.0, 2200, 0.0, lag=0.5) for g in siemens]
+    # Half a share's drop at the threshold is half a code, so 13.73 ideal codes at 2.1 uS become
+    # 14 and 11.27 at 2 uS stays 11
+    assert codes[:2] == [channel_runs.ideal_code(2e-6), channel_runs.ideal_code(2.1e-6) + 1] == [11, 14]

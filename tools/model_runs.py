@@ -31,6 +31,9 @@ AGREEMENT_SIEMENS = (2e-6, 5e-6)
 # Threshold of the channel, vth less vcm at their sources
 THRESHOLD = 0.016
 
+# Least step that out must leave on stor in the comparator deck for its lag to be read, mV
+MIN_OUT_CHARGE_MV = 0.05
+
 # Supply step of the front and comparator benches, V
 SUPPLY_STEP = 0.050
 
@@ -152,8 +155,9 @@ def parameters(front, fits, strobe, count):
     front: transimpedance, drive and the held V0 of the front deck, in ohm and V.
     fits: (zeta, V*) by part of the range, from the step ramp.
     strobe: from the comparator deck, with stor floating as it does at a strobe in a conversion,
-    threshold_mv (against vth, on a steady supply), and error_rise_mv and error_fall_mv 50 ns
-    after a +-50 mV supply edge.
+    threshold_mv (against vth, on a steady supply) and out_charge_mv, the step that out left on
+    stor 120 ns before the strobe, with stor held held_threshold_mv, and error_rise_mv and
+    error_fall_mv 50 ns after a +-50 mV supply edge.
     count: held V0 and vdd_sw at the hold, stor and vdd_sw before each strobe and the cycle, from
     the count deck (read_count).
     """
@@ -178,9 +182,20 @@ def parameters(front, fits, strobe, count):
         window.append((time, gain_here))
     window += [(REF_CLOSES_NS, window[-1][1]), (REF_CLOSES_NS + 1, 0.0)]
 
+    # The comparator deck's floating threshold lies off its held one by about half the step that out
+    # leaves on stor 120 ns before the strobe, the part of the step that the preamplifier has not yet
+    # followed. The model takes the held threshold and that lag, which in a conversion applies to the
+    # drop of the last share.
+    if abs(strobe["out_charge_mv"]) < MIN_OUT_CHARGE_MV:
+        raise ModelError(f"out leaves {strobe['out_charge_mv']:.3f} mV on stor, too little to read the lag")
+    lag = (strobe["threshold_mv"] - strobe["held_threshold_mv"]) / strobe["out_charge_mv"]
+    if not 0 <= lag <= 1:
+        raise ModelError(f"the comparator's lag reads {lag:.3f}")
+
     values = {"transimpedance": front["transimpedance"], "drive": front["drive"],
               "sample_gain": gain, "sample_curvature": curvature, "injection": injection,
-              "threshold": THRESHOLD, "offset": strobe["threshold_mv"] * 1e-3, "strobe_supply_gain": strobe_gain}
+              "threshold": THRESHOLD, "offset": strobe["held_threshold_mv"] * 1e-3, "strobe_lag": lag,
+              "strobe_supply_gain": strobe_gain}
     if "low" not in fits:
         raise ModelError("the step ramp has no low part")
     fits = {"middle": fits["low"], **fits}
@@ -223,7 +238,8 @@ def block_runs(root, folder, header, netlist, pdk):
         fits = step.part_fits(step.read_ramp(Path(folder, "step.dat"), Path(folder, "step.timing")))
     except step.StepError as error:
         raise ModelError(f"step ramp: {error}") from None
-    strobe = echoed(run("strobe", STROBE_DECK), ["threshold_mv", "error_rise_mv", "error_fall_mv"])
+    strobe = echoed(run("strobe", STROBE_DECK),
+                    ["threshold_mv", "held_threshold_mv", "out_charge_mv", "error_rise_mv", "error_fall_mv"])
     run("count", COUNT_DECK)
     count = read_count(Path(folder, "count.dat"), Path(folder, "count.timing"))
     return parameters(front, fits, strobe, count)
