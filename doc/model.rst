@@ -22,9 +22,11 @@ with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, ab
 
     r(t) = recovery x (1 - exp(-t / tau))
 
-to ``stor`` as it comes, t counted from the reading of V(0), so each share takes in what has been added since the last one and the strobe sees what has come since. ``stor`` is still settling when V(0) is read, 90 ns after ``ref`` closes, and the first share adds what it gains by the first strobe (settling) once. At each strobe the latch reports whether V(n) lies above
+to ``stor`` as it comes, t counted from the reading of V(0), so each share takes in what has been added since the last one and the strobe sees what has come since. ``stor`` is still settling when V(0) is read, 90 ns after ``ref`` closes, and the first share adds what it gains by the first strobe (settling) once. At each strobe the latch reports whether
 
-    16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
+    V(n) + lag x (V(n-1) - V(n)) > 16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
+
+The lag term is the part of the last share's drop that the preamplifier has not yet followed when the strobe comes.
 
 A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
 
@@ -54,13 +56,13 @@ Parameters from block runs
    * - V* below 50 mV, recovery, tau, settling
      - ``benches/model_count.sp``
      - 48 shares from 45 mV with the amplifier stand-in held at the sampled level, ``stor`` and ``vdd_sw`` read 2 ns before each strobe. tau from the ratio of successive rises of ``vdd_sw``, V* and the coupling k from V(n+1) - zeta V(n) = (1 - zeta) V* + k x (rise of ``vdd_sw``) with the step ramp's zeta, recovery = k x (final ``vdd_sw`` less its value at the reading of V(0))
-   * - offset, k_strobe
+   * - offset, lag, k_strobe
      - ``benches/cmp_supply_step.sp``
-     - threshold read on ``stor`` itself after ``out`` opens, so that the charge ``out`` leaves is counted once, in the held V0; on a steady supply and 50 ns after a rising and a falling 50 mV edge
+     - offset is the threshold with ``stor`` held (``held_threshold_mv``). lag is the floating threshold (read on ``stor`` itself after ``out`` opens) less the held one, over the step that ``out`` leaves on ``stor`` 120 ns before the strobe (``out_charge_mv``). k_strobe from the floating threshold 50 ns after a rising and a falling 50 mV edge
 
 V* below 50 mV is read before the strobes because the step ramp samples ``stor`` 380 ns into each cycle, 130 ns after the strobe, where ``stor`` still rings from the latch's kickback and sits about 0.25 mV below its level at the next strobe (``doc/failures.rst``). The step ramp's V* keeps that meaning for the ``step`` bench, and the model's middle and high parts still take it.
 
-The offset comes from the comparator deck and not from the ``offset`` bench, because ``stor`` floats at every strobe of a conversion while the ``offset`` bench holds it from a source through ``out`` (``doc/failures.rst``).
+The floating threshold was the model's offset until the lag term came in. It lies off the held threshold by 0.49 to 0.56 of the step that ``out`` leaves 120 ns before the strobe at the three corners, so it depends on that step. In a conversion the last step before a strobe is the share's drop, about 0.31 mV near the threshold, and the lag carries it (``doc/failures.rst``).
 
 The parameters of the records run (``make model-records`` on commit 6c236f2, extracted core) are:
 
