@@ -106,6 +106,40 @@ The parameters of the records run (``make model-records`` on commit 6c236f2, ext
      - -10.8, +3.1
      - -13.6, +7.6
 
+The parameters that the count deck and the lag brought in, with the parabola's terms and the offset, read as follows on the extracted core (block runs of the ``model`` bench, the parameters recomputed from them with commit 0acae6f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain, curvature (1/V), injection (mV)
+     - 0.9851, 0.0091, -0.071
+     - 0.9689, 0.0224, +0.134
+     - 0.9905, 0.0110, -0.192
+   * - offset, held (mV)
+     - +0.012
+     - -0.004
+     - +0.049
+   * - lag
+     - 0.547
+     - 0.492
+     - 0.560
+   * - V* below 50 mV, before the strobes (mV)
+     - -0.43
+     - -0.24
+     - -0.07
+   * - recovery (mV), tau (us)
+     - 0.71, 2.18
+     - 0.45, 2.63
+     - 0.89, 1.37
+   * - settling (mV)
+     - 0.143
+     - 0.098
+     - 0.192
+
 Conformance and agreement
 -------------------------
 
