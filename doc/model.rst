@@ -12,22 +12,28 @@ The amplifier sources G x drive into its feedback resistor, so the voltage acros
 
 where drive is the voltage across the electrode (vcm less the far electrode, 0.4 V) and Rt the transimpedance at the corner. The storage capacitor samples V0 across Rf, which takes out the amplifier's offset, and Transfer leaves
 
-    V(0) = gain x V0 + injection
+    V(0) = gain x V0 + curvature x V0^2 + injection
 
 with the sampling gain and the charge that ``in``, ``out`` and ``ref`` add once. Every share then gives
 
     V(n+1) = zeta V(n) + (1 - zeta) V*
 
-with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, above 200 mV) that V(n) lies in. At each strobe the latch reports whether V(n) lies above
+with zeta and V* taken from the part of the range (below 50 mV, 50 to 200 mV, above 200 mV) that V(n) lies in. While the cell counts, ``stor`` also follows the switch supply ``vdd_sw``, which the opening of ``in`` and ``out`` and the closing of ``ref`` pull down by about 100 mV and which then recovers through its filter. The model adds
 
-    16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
+    r(t) = recovery x (1 - exp(-t / tau))
+
+to ``stor`` as it comes, t counted from the reading of V(0), so each share takes in what has been added since the last one and the strobe sees what has come since. ``stor`` is still settling when V(0) is read, 90 ns after ``ref`` closes, and the first share adds what it gains by the first strobe (settling) once. At each strobe the latch reports whether
+
+    V(n) + lag x (V(n-1) - V(n)) > 16 mV + offset + k_strobe x (vdd at the strobe - vdd when out opened)
+
+The lag term is the part of the last share's drop that the preamplifier has not yet followed when the strobe comes.
 
 A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
 
 Parameters from block runs
 --------------------------
 
-``tools/model_runs.py`` runs three decks at the corner, on the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the parameter file that the model reads.
+``tools/model_runs.py`` runs four decks at the corner, one after another, on the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the parameter file that the model reads.
 
 .. list-table::
    :header-rows: 1
@@ -38,20 +44,25 @@ Parameters from block runs
    * - Rt, drive
      - ``benches/model_front.sp``
      - amplifier and core at 5 uS with the electrode, settled before Sample
-   * - gain, injection
+   * - gain, curvature, injection
      - ``benches/model_front.sp``
-     - straight line through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS
+     - parabola through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS, since a straight line missed the held V0 at 2 uS by 0.06 mV at tt and 0.18 mV at ss_cold
    * - h(t)
      - ``benches/model_front.sp``
      - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
    * - zeta, V* by part
      - ``benches/step.sp``
-     - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``)
-   * - offset, k_strobe
+     - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``); V* below 50 mV comes from the count deck
+   * - V* below 50 mV, recovery, tau, settling
+     - ``benches/model_count.sp``
+     - 48 shares from 45 mV with the amplifier stand-in held at the sampled level, ``stor`` and ``vdd_sw`` read 2 ns before each strobe. tau from the ratio of successive rises of ``vdd_sw``, V* and the coupling k from V(n+1) - zeta V(n) = (1 - zeta) V* + k x (rise of ``vdd_sw``) with the step ramp's zeta, recovery = k x (final ``vdd_sw`` less its value at the reading of V(0))
+   * - offset, lag, k_strobe
      - ``benches/cmp_supply_step.sp``
-     - threshold read on ``stor`` itself after ``out`` opens, so that the charge ``out`` leaves is counted once, in the held V0; on a steady supply and 50 ns after a rising and a falling 50 mV edge
+     - offset is the threshold with ``stor`` held (``held_threshold_mv``). lag is the floating threshold (read on ``stor`` itself after ``out`` opens) less the held one, over the step that ``out`` leaves on ``stor`` 120 ns before the strobe (``out_charge_mv``). k_strobe from the floating threshold 50 ns after a rising and a falling 50 mV edge
 
-The offset comes from the comparator deck and not from the ``offset`` bench, because ``stor`` floats at every strobe of a conversion while the ``offset`` bench holds it from a source through ``out`` (``doc/failures.rst``).
+V* below 50 mV is read before the strobes because the step ramp samples ``stor`` 380 ns into each cycle, 130 ns after the strobe, where ``stor`` still rings from the latch's kickback and sits about 0.25 mV below its level at the next strobe (``doc/failures.rst``). The step ramp's V* keeps that meaning for the ``step`` bench, and the model's middle and high parts still take it.
+
+The floating threshold was the model's offset until the lag term came in. It lies off the held threshold by 0.49 to 0.56 of the step that ``out`` leaves 120 ns before the strobe at the three corners, so it depends on that step. In a conversion the last step before a strobe is the share's drop, about 0.31 mV near the threshold, and the lag carries it (``doc/failures.rst``).
 
 The parameters of the records run (``make model-records`` on commit 6c236f2, extracted core) are:
 
@@ -94,6 +105,40 @@ The parameters of the records run (``make model-records`` on commit 6c236f2, ext
      - -11.9, +6.8
      - -10.8, +3.1
      - -13.6, +7.6
+
+The parameters that the count deck and the lag brought in, with the parabola's terms and the offset, read as follows on the extracted core (block runs of the ``model`` bench, the parameters recomputed from them with commit 0acae6f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain, curvature (1/V), injection (mV)
+     - 0.9851, 0.0091, -0.071
+     - 0.9689, 0.0224, +0.134
+     - 0.9905, 0.0110, -0.192
+   * - offset, held (mV)
+     - +0.012
+     - -0.004
+     - +0.049
+   * - lag
+     - 0.547
+     - 0.492
+     - 0.560
+   * - V* below 50 mV, before the strobes (mV)
+     - -0.43
+     - -0.24
+     - -0.07
+   * - recovery (mV), tau (us)
+     - 0.71, 2.18
+     - 0.45, 2.63
+     - 0.89, 1.37
+   * - settling (mV)
+     - 0.143
+     - 0.098
+     - 0.192
 
 Conformance and agreement
 -------------------------

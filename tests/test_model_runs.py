@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -13,34 +14,65 @@ ROOT = Path(__file__).resolve().parents[1]
 FITS = {"low": (0.98, 0.0), "middle": (0.981, 0.0001), "high": (0.982, -0.0002)}
 
 
-def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3):
+def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3, curvature=0.0):
     ideal = {g: g * 0.4 * 25e3 for g in (2e-6, 5e-6, 50e-6)}
     figures = {"drive": 0.4, "transimpedance": 25e3, "held_qh": 0.0201}
-    figures |= {f"held_q{g * 1e6:g}": gain * v + injection for g, v in ideal.items()}
+    figures |= {f"held_q{g * 1e6:g}": gain * v + curvature * v * v + injection for g, v in ideal.items()}
     figures |= {"held_m450": 0.0201, "held_m150": 0.0201, "held_m50": 0.0201 + 0.05e-3,
                 "held_p50": 0.0201 + p50, "held_p150": 0.0201 + p150}
     return figures
 
 
-STROBE = {"threshold_mv": -0.3, "error_rise_mv": -0.34, "error_fall_mv": 0.33}
+STROBE = {"threshold_mv": -0.3, "held_threshold_mv": 0.02, "out_charge_mv": -0.64,
+          "error_rise_mv": -0.34, "error_fall_mv": 0.33}
+
+ZETA = 50 / 51
+CYCLE = 4e-7
+
+
+def count(vstar=-0.4e-3, coupling=6e-3, dip=0.1, tau=2.2e-6, settling=0.15e-3, shares=48, held=0.045):
+    """Count deck figures of a cell whose stor follows vdd_sw recovering as 1.8 - dip exp(-t / tau)."""
+    hold_to_first = 0.16e-6
+    supply = lambda t: 1.8 - dip * np.exp(-t / tau)
+    times = hold_to_first + CYCLE * np.arange(shares)
+    ramp = [ZETA * held + (1 - ZETA) * vstar + coupling * (supply(times[0]) - supply(0)) + settling]
+    for before, after in zip(times[:-1], times[1:]):
+        ramp.append(ZETA * ramp[-1] + (1 - ZETA) * vstar + coupling * (supply(after) - supply(before)))
+    return (held, supply(0)), np.array(ramp), supply(times), CYCLE
 
 
 def test_sampling_gain_and_injection():
-    values, _ = model_runs.parameters(front(), FITS, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["sample_gain"] == pytest.approx(0.99, abs=1e-9)
+    assert values["sample_curvature"] == pytest.approx(0.0, abs=1e-9)
     assert values["injection"] == pytest.approx(0.3e-3, abs=1e-9)
-    assert values["offset"] == pytest.approx(-0.3e-3)
+    assert values["offset"] == pytest.approx(0.02e-3)
+    assert values["strobe_lag"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("curvature", [0.02, -0.02])
+def test_held_v0_on_a_parabola(curvature):
+    values, _ = model_runs.parameters(front(gain=0.97, injection=0.1e-3, curvature=curvature), FITS, STROBE, count())
+    assert values["sample_curvature"] == pytest.approx(curvature, rel=1e-6)
+    assert values["sample_gain"] == pytest.approx(0.97, abs=1e-9)
+    assert values["injection"] == pytest.approx(0.1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"out_charge_mv": 0.0}, {"out_charge_mv": 0.64}, {"threshold_mv": -1.5}])
+def test_a_lag_that_cannot_be_read_fails(change):
+    with pytest.raises(model_runs.ModelError, match="lag"):
+        model_runs.parameters(front(), FITS, {**STROBE, **change}, count())
 
 
 def test_strobe_gain_follows_the_sign_of_the_edge():
-    values, _ = model_runs.parameters(front(), FITS, STROBE)
+    values, _ = model_runs.parameters(front(), FITS, STROBE, count())
     assert values["strobe_supply_gain"] == pytest.approx(-0.0067)
-    swapped = {"threshold_mv": -0.3, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
-    assert model_runs.parameters(front(), FITS, swapped)[0]["strobe_supply_gain"] == pytest.approx(0.0067)
+    swapped = {**STROBE, "error_rise_mv": 0.33, "error_fall_mv": -0.34}
+    assert model_runs.parameters(front(), FITS, swapped, count())[0]["strobe_supply_gain"] == pytest.approx(0.0067)
 
 
 def test_window_gains_by_time_and_sign():
-    _, window = model_runs.parameters(front(), FITS, STROBE)
+    _, window = model_runs.parameters(front(), FITS, STROBE, count())
     gains = dict(window)
     assert gains[-950] == 0.0 and gains[251] == 0.0
     assert gains[-50] == pytest.approx(0.001)
@@ -51,15 +83,15 @@ def test_window_gains_by_time_and_sign():
 
 
 def test_parts_fall_back_to_the_part_below():
-    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, STROBE)
+    values, _ = model_runs.parameters(front(), {"low": (0.98, 0.001)}, STROBE, count())
     assert values["zeta_middle"] == values["zeta_high"] == 0.98
     with pytest.raises(model_runs.ModelError):
-        model_runs.parameters(front(), {"high": (0.98, 0.0)}, STROBE)
+        model_runs.parameters(front(), {"high": (0.98, 0.0)}, STROBE, count())
 
 
 def test_a_wild_sampling_gain_fails():
     with pytest.raises(model_runs.ModelError, match="gain"):
-        model_runs.parameters(front(gain=2.0), FITS, STROBE)
+        model_runs.parameters(front(gain=2.0), FITS, STROBE, count())
 
 
 def test_echoed_figures():
@@ -105,8 +137,133 @@ def test_model_sees_a_lower_base(tmp_path):
     assert codes == [84]
 
 
-def test_unknown_parameter_fails(tmp_path):
+@pytest.mark.parametrize("text", ["transimpedence 25000\n", "recovery 0.7e-3\nrecovery_tau 0\n"])
+def test_unknown_or_wild_parameter_fails(tmp_path, text):
     parameter_file = tmp_path / "bad.params"
-    parameter_file.write_text("transimpedence 25000\n")
+    parameter_file.write_text(text)
     with pytest.raises(model_runs.ModelError):
         model_runs.run_model(ROOT, tmp_path, parameter_file, [(2e-6, 0, 0)])
+
+
+def test_count_fit_recovers_a_known_cell():
+    found = model_runs.count_fit(*count(), ZETA)
+    assert found["vstar"] == pytest.approx(-0.4e-3, abs=1e-6)
+    assert found["recovery"] == pytest.approx(6e-3 * 0.1, rel=1e-3)
+    assert found["recovery_tau"] == pytest.approx(2200, rel=1e-3)
+    assert found["settling"] == pytest.approx(0.15e-3, abs=1e-6)
+
+
+def test_count_fit_follows_the_sign_of_the_coupling_and_of_vstar():
+    found = model_runs.count_fit(*count(vstar=0.4e-3, coupling=-6e-3), ZETA)
+    assert found["vstar"] == pytest.approx(0.4e-3, abs=1e-6)
+    assert found["recovery"] == pytest.approx(-6e-3 * 0.1, rel=1e-3)
+
+
+def test_count_fit_takes_the_low_part_from_the_count():
+    fits = {**FITS, "low": (ZETA, -0.6e-3)}
+    values, _ = model_runs.parameters(front(), fits, STROBE, count(vstar=-0.2e-3))
+    assert values["zeta_low"] == ZETA
+    assert values["vstar_low"] == pytest.approx(-0.2e-3, abs=1e-6)
+    assert values["vstar_middle"] == FITS["middle"][1]
+    assert values["recovery"] > 0 and values["settling"] > 0
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "rising", "supply_sags", "supply_flat", "unequal"])
+def test_count_fit_fails_on_a_bad_count(change):
+    held, ramp, supply, cycle = count()
+    if change == "short":
+        ramp, supply = ramp[:20], supply[:20]
+    elif change == "nan":
+        ramp[5] = float("nan")
+    elif change == "rising":
+        ramp = ramp[::-1]
+    elif change == "supply_sags":
+        supply = 2 * supply[0] - supply
+    elif change == "supply_flat":
+        supply = np.full_like(supply, 1.8)
+    else:
+        supply = supply[:-1]
+    with pytest.raises(model_runs.ModelError):
+        model_runs.count_fit(held, ramp, supply, cycle, ZETA)
+
+
+def write_count(folder, rows):
+    (folder / "count.timing").write_text("1.5e-6 4e-7\n")
+    (folder / "count.dat").write_text("".join(f" {t:.10e} {v:.10e} {t:.10e} {s:.10e}\n" for t, v, s in rows))
+    return folder / "count.dat", folder / "count.timing"
+
+
+def test_read_count_samples_before_each_strobe(tmp_path):
+    # stor falls by 1 mV a microsecond from 50 mV, vdd_sw rises by 10 mV a microsecond
+    times = np.arange(0, 21e-6, 1e-8)
+    wave, timing = write_count(tmp_path, [(t, 0.05 - 1e3 * t * 1e-3, 1.7 + 1e4 * t * 1e-3) for t in times])
+    (held, held_supply), ramp, supply, cycle = model_runs.read_count(wave, timing)
+    assert held == pytest.approx(0.05 - 1.49e-6 * 1e3 * 1e-3)
+    assert held_supply == pytest.approx(1.7 + 1.49e-6 * 10)
+    assert ramp[0] == pytest.approx(0.05 - 1.645e-6)
+    assert ramp[1] - ramp[0] == pytest.approx(-0.4e-6)
+    assert supply[1] - supply[0] == pytest.approx(4e-6)
+    assert cycle == 4e-7
+
+
+@pytest.mark.parametrize("text", ["", " 1.0e-9 0.05\n 2.0e-9 0.05\n", " 1.0e-9 0.05 1.0e-9 x\n 2.0e-9 0.05 2.0e-9 1.8\n"])
+def test_read_count_fails_on_a_missing_or_garbled_wave(tmp_path, text):
+    (tmp_path / "count.timing").write_text("1.5e-6 4e-7\n")
+    (tmp_path / "count.dat").write_text(text)
+    with pytest.raises(model_runs.ModelError):
+        model_runs.read_count(tmp_path / "count.dat", tmp_path / "count.timing")
+    with pytest.raises(model_runs.ModelError):
+        model_runs.read_count(tmp_path / "none.dat", tmp_path / "count.timing")
+
+
+def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, lag=0.0, zeta=ZETA, threshold=0.016):
+    """The model's equations written out: shares 10 ns after the reading of V0 and every 400 ns, strobes 150 ns later."""
+    recovered = lambda t: recovery * (1 - np.exp(-t / tau))
+    sampled = conductance * 0.4 * 25e3
+    previous = sampled + curvature * sampled ** 2 + recovered(10)
+    value = zeta * previous
+    fall = previous - value
+    value += settling
+    n, last, share_time = 0, recovered(10), 10
+    while value + recovered(share_time + 150) - last + lag * fall > threshold and n < 223:
+        share_time += 400
+        previous = value + recovered(share_time) - last
+        value = zeta * previous
+        fall = previous - value
+        last = recovered(share_time)
+        n += 1
+    return n
+
+
+@pytest.mark.parametrize("recovery, settling", [(0.7e-3, 0.0), (-0.7e-3, 0.0), (0.0, 0.4e-3), (0.7e-3, 0.15e-3)])
+def test_model_follows_the_recovery_and_the_settling(tmp_path, recovery, settling):
+    parameter_file = tmp_path / "recovery.params"
+    parameter_file.write_text(f"transimpedance 25000\nrecovery {recovery}\nrecovery_tau 2200\nsettling {settling}\n")
+    siemens = (2e-6, 2.2e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    assert codes == [recurrence_code(g, recovery, 2200, settling) for g in siemens]
+    ideal = [channel_runs.ideal_code(g) for g in siemens]
+    if recovery + settling > 0:
+        assert codes[0] > ideal[0]
+    else:
+        assert codes[0] < ideal[0]
+
+
+def test_model_holds_v0_on_its_parabola(tmp_path):
+    parameter_file = tmp_path / "curved.params"
+    parameter_file.write_text("transimpedance 25000\nsample_curvature 2.0\n")
+    siemens = (2e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    # 2 V^-1 puts 0.8 mV on 20 mV and 5 mV on 50 mV
+    assert codes == [recurrence_code(g, 0.0, 2200, 0.0, curvature=2.0) for g in siemens] == [13, 62]
+
+
+def test_model_strobes_a_lagging_stor(tmp_path):
+    parameter_file = tmp_path / "lag.params"
+    parameter_file.write_text("transimpedance 25000\nstrobe_lag 0.5\n")
+    siemens = (2e-6, 2.1e-6, 5e-6)
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(g, 0, 0) for g in siemens])
+    assert codes == [recurrence_code(g, 0.0, 2200, 0.0, lag=0.5) for g in siemens]
+    # Half a share's drop at the threshold is half a code, so 13.73 ideal codes at 2.1 uS become
+    # 14 and 11.27 at 2 uS stays 11
+    assert codes[:2] == [channel_runs.ideal_code(2e-6), channel_runs.ideal_code(2.1e-6) + 1] == [11, 14]
