@@ -347,6 +347,7 @@ Each block is one xschem schematic. The pictures are written by ``make schematic
 .. image:: schematics/sas_tia.png
 .. image:: schematics/sas_cell.png
 .. image:: schematics/sas_tgate_lvt.png
+.. image:: schematics/sas_tgate_out.png
 .. image:: schematics/sas_tgate.png
 .. image:: schematics/sas_preamp.png
 .. image:: schematics/sas_latch.png

@@ -248,8 +248,6 @@ Threshold search lost in two mismatch samples
 
 With the out pair and the hold pair on neighbouring tracks between the rows, 1.77 fF from ``out_a`` to ``hold_b`` and from ``out_b`` to ``hold``, 2 of the 60 runs of the offset bench at tt and ff_hot (commit 4271a8c) found no crossing in their ramp. A rerun of one of them with a wider ramp gave a different first search decision from the same deck, a search result of +0.53 mV against -1.22 mV, and its ramp crossed at +0.64 mV. The single-strobe decision thus depended on the state in which the operating point left the latch, and the SR latch swings the hold pair from rail to rail beside the out pair. This path was not isolated further. ``strobe_b`` now runs between the two pairs, which brings each coupling between them to 0.29 to 0.33 fF, and none of the 60 runs on commit 00efe13 failed.
 
-
-
 Switch supply's recovery missing from the model
 -----------------------------------------------
 

@@ -75,7 +75,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at each corner with its sour
 
 ## Model
 
-`model/sas_model.sv` is a timed real-number model of the analog channel under the same `rtl/sas_ctrl.sv`. The `model` bench takes its parameters (transimpedance, sampling gain and injection, zeta and V* of each part of the range, the comparator's threshold and the supply's effect at the sampling instant and at the strobe) from three decks run on the extracted core at the same corner, runs it at 2, 5, 10, 20 and 50 uS, and converts at 2 and 5 uS on transistors in the same bench. `make model-records` writes the 200-point transfer curve and the ripple sweep at the three corners. The equations, parameters and records are in `doc/model.rst`.
+`model/sas_model.sv` is a timed real-number model of the analog channel under the same `rtl/sas_ctrl.sv`. The `model` bench takes its parameters (transimpedance, sampling gain and injection, zeta and V* of each part of the range, the comparator's threshold and the supply's effect at the sampling instant and at the strobe) from four decks run on the extracted core at the same corner (the fourth counts shares as a conversion does and gives the switch supply's recovery, V* before the strobes and the comparator's lag), runs it at 2, 5, 10, 20 and 50 uS, and converts at 2 and 5 uS on transistors in the same bench. `make model-records` writes the 200-point transfer curve and the ripple sweep at the three corners. The equations, parameters and records are in `doc/model.rst`.
 
 ## Layout
 
