@@ -148,7 +148,7 @@ The ``powerup`` design bench ramps the supply, references and bias from 0 V over
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI 3ed7737" is the ``.ci/run`` of a clean clone of commit 3ed7737 with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI 7fd9898" is the ``.ci/run`` of a clean clone of commit 7fd9898 with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -164,120 +164,120 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 11, 57, 173 ideal
      - 12, 57, 172
      - 16, 61, 178
-     - 6, 52, 168
-     - extracted core, CI 3ed7737
+     - 6, 51, 168
+     - extracted core, CI 7fd9898
    * - ``codes_typical``, worst distance from ideal
      - 3 codes, tt
      - 1
      -
      -
-     - extracted core, CI 3ed7737
+     - extracted core, CI 7fd9898
    * - ``code_span``, 5 uS minus 2 uS
      - 43 to 49
      - 45
      - 45
-     - 46
-     - extracted core, CI 3ed7737
+     - 45
+     - extracted core, CI 7fd9898
    * - ``span_upper``, 50 uS minus 5 uS
      - 111 to 121
      - 115
      - 117
-     - 116
-     - extracted core, CI 3ed7737
+     - 117
+     - extracted core, CI 7fd9898
    * - ``code_span_offset``, vth 2.7 mV high (own row)
      - 43 or more
      - 46
      - 45
      - 44
-     - extracted core, CI 3ed7737
+     - extracted core, CI 7fd9898
    * - ``step``, three parts of the range
      - 1.94 to 2.06 %
-     - 1.984 to 2.011
-     - 1.981 to 1.995
-     - 1.974 to 1.988
-     - extracted core, CI 3ed7737
+     - 1.988 to 2.012
+     - 1.978 to 2.000
+     - 1.974 to 2.004
+     - extracted core, CI 7fd9898
    * - ``step_high`` (``signoff/sas_core.toml``)
      - 1.94 to 2.06 %
-     - 1.983
-     - 1.981
      - 1.989
-     - extracted core alone, CI 3ed7737
+     - 1.978
+     - 1.997
+     - extracted core alone, CI 7fd9898
    * - V* of the cell, ``step`` bench, whole ramp (design budget 0.2 mV)
      -
-     - **-0.54** mV
-     - **-0.30** mV
-     - -0.13 mV
-     - extracted core, CI 3ed7737
+     - **-0.77** mV
+     - **-0.50** mV
+     - **-0.62** mV
+     - extracted core, CI 7fd9898
    * - V* below 50 mV, ``step`` bench (``vstar_low_mv``)
      -
-     - **-0.49** mV
-     - -0.16 mV
-     - **-0.54** mV
-     - extracted core, CI 3ed7737
+     - **-0.64** mV
+     - **-0.23** mV
+     - **-0.76** mV
+     - extracted core, CI 7fd9898
    * - ``comparator_offset``, sigma of 30 samples
      - 1.5 mV
-     - 0.846
+     - 0.498
      -
      -
-     - extracted core, CI 3ed7737
+     - extracted core, CI 7fd9898
    * - ``comparator_offset_3sigma``, mean and 3 sigma (own row)
      - within 2.5 mV
      -
      -
-     - **-2.69** to 2.41
-     - extracted core, CI 3ed7737
+     - -1.45 to 1.66
+     - extracted core, CI 7fd9898
    * - ``comparator_noise`` (stretch), ``.noise`` estimate
      - 150 uV
-     - 80.0
-     - 64.5
-     - 96.5
-     - schematic, CI 3ed7737
+     - 90.2
+     - 74.1
+     - 106.8
+     - preamplifier, latch and the core's vth filter from their schematics, CI 7fd9898
    * - ``ripple``, code moved at 2 and 5 uS
      - 1 code
      - 1
      - 1
      - 1
-     - extracted core, CI 3ed7737
+     - extracted core, CI 7fd9898
    * - ``phase_margin``, worst of 2 and 50 uS
      - 55 deg
-     - 83.5
-     - 86.6
-     - 71.8
-     - amplifier schematic, CI 3ed7737
+     - 82.7
+     - 85.4
+     - 71.9
+     - amplifier schematic, CI 7fd9898
    * - ``preamp_cm_margin``
      - 55 deg
-     - 69.1
-     - 70.5
-     - 67.7
-     - extracted core, CI 3ed7737
+     - 65.3
+     - 66.9
+     - 63.5
+     - extracted core, CI 7fd9898
    * - ``supply_current`` at 5 uS, sensor excluded
      - 130 uA, tt
-     - 91.0
+     - 91.1
      -
      -
-     - extracted core and gate-level logic, CI 3ed7737
+     - extracted core and gate-level logic, CI 7fd9898
    * - ``over_range`` (own row), vth 30 mV below vcm
      - exactly 255
      - 255
      -
      -
-     - extracted core, CI 3ed7737
+     - extracted core, CI 7fd9898
    * - ``conformance``, model at 2, 5, 10, 20, 50 uS
      - 3 codes
-     - 0.48
-     - 0.44
-     - 0.46
-     - model from extracted-core block runs, CI 3ed7737
+     - 0.60
+     - 0.64
+     - 0.86
+     - model from extracted-core block runs, CI 7fd9898
    * - ``conformance_tight`` (stretch)
      - 2 codes
-     - 0.48
-     - 0.44
-     - 0.46
+     - 0.60
+     - 0.64
+     - 0.86
      - the same run
    * - ``model_agreement`` at 2 and 5 uS
      - 1 code
-     - 1
-     - 1
+     - 0
+     - 0
      - 1
      - model against the extracted-core channel, the same run
    * - ``logic_bench``, failures
@@ -285,7 +285,7 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 0
      -
      -
-     - ``sas_ctrl`` around the model in Icarus, CI 3ed7737
+     - ``sas_ctrl`` around the model in Icarus, CI 7fd9898
    * - ``logic_reset``, unknown outputs
      - 0
      - 0
@@ -297,7 +297,7 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 0
      -
      -
-     - ``flow/run.sh`` in CI 3ed7737 (routing, antenna and electrical)
+     - ``flow/run.sh`` in CI 7fd9898 (routing, antenna and electrical)
    * - ``setup_slack``, slow and fast corners, 5 % derate
      - 0 ns or more
      - 17.215
@@ -311,28 +311,28 @@ Every row of the specification and the project's own rows, at each corner. The s
      -
      - the same run
 
-The supply current is 85.4 uA for the channel over a conversion at 5 uS with the logic in ``d_cosim``, plus 5.6 uA for the synthesised logic as the kit's transistor-level cells in a short run of its own. It leaves out the skin current, which the amplifier's output sources.
+The supply current is 85.5 uA for the channel over a conversion at 5 uS with the logic in ``d_cosim``, plus 5.6 uA for the synthesised logic as the kit's transistor-level cells in a short run of its own. It leaves out the skin current, which the amplifier's output sources.
 
 .. image:: model_transfer.png
 
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.011 % (CI 3ed7737, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.49, -0.16 and -0.54 mV, against the design budget of 0.2 mV, so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.012 % (CI 7fd9898, extracted core), a spread of 0.038 % centred 0.007 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.77, -0.50 and -0.62 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.64, -0.23 and -0.76 mV, against the design budget of 0.2 mV (CI 7fd9898; -0.54, -0.30 and -0.13 mV over the whole ramp in CI 3ed7737, before the changes to the comparator, ``vth`` and ``out``). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 3ed7737). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep from the records run of commit 263984e, which moves the code by one at most at every phase, as the transistor bench does.
+A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 7fd9898). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep from the records run of commit 263984e, which moves the code by one at most at every phase, as the transistor bench does.
 
 .. image:: model_ripple.png
 
 Comparator noise
 ----------------
 
-The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees: 80.0, 64.5 and 96.5 uV rms at tt, ss_cold and ff_hot (schematic, CI 3ed7737). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
+The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees, with the core's ``vth`` filter in front of the reference follower: 90.2, 74.1 and 106.8 uV rms at tt, ss_cold and ff_hot (schematic, CI 7fd9898). The filter's 250 kOhm resistor makes about 45 uV of it (kT/C on its 2.05 pF). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
 
 Repeated conversions
 --------------------
@@ -364,14 +364,4 @@ The control logic is taken through the OpenROAD flow on sky130hd by ``flow/run.s
 Rows still missed
 -----------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Best figure
-     - Limit
-   * - ``comparator_offset_3sigma`` (own row)
-     - -2.69 mV at ff_hot (extracted core, CI 3ed7737)
-     - within 2.5 mV
-
-``signoff/pending`` also lists design budgets that the rows do not hold (V*, the comparator's error after a supply edge, the amplifier's offset through sampling), and the step at ff, 1.62 V and 70 C (2.159 %, schematic of an earlier cell), a crossing outside the sign-off corners.
+Every row of the specification and every own row is met in CI 7fd9898. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.77, -0.50 and -0.62 mV over the whole ramp against 0.2 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).
