@@ -110,3 +110,5 @@ The ``.ci/run`` of a clean clone of commit dca1892 with an empty HOME, the first
 The ``.ci/run`` of a clean clone of commit 91e150a with an empty HOME, the cell on its filtered supplies, ended with rc 0 in 42.2 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, and every planted fault caught). ``signoff/sas_core.toml`` took about 4 minutes. In ``signoff/sasskinlog.toml`` the rows took 1246 s and the planted faults 1070 s. Inside that run, from the time each bench's command was written to the time its log was, ``ripple`` took 10.2, 10.8 and 7.3 minutes at tt, ss_cold and ff_hot and ``model`` 11.1, 10.6 and 10.4 minutes, each against a 30-minute limit, ``conversion`` 6.8, 6.7 and 6.6 minutes against 15, and ``step`` 5.4, 4.8 and 5.3 minutes. The run is 12 minutes over the 30 minutes that CI aims at, for the reasons given above: the ``model`` bench and its fault rerun, and the faults rerunning the step benches.
 
 The ``.ci/run`` of a clean clone of commit 3ed7737 with an empty HOME, the same design as 91e150a with the readers of the step benches and the records changed, ended with rc 0 in 40.8 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, every planted fault caught, and every figure of the rows as in 91e150a). ``signoff/sas_core.toml`` took about 3.5 minutes. In ``signoff/sasskinlog.toml`` the rows took 1201 s and the planted faults 1031 s. Measured as above, ``ripple`` took 8.6, 10.0 and 6.9 minutes at tt, ss_cold and ff_hot and ``model`` 10.2, 10.3 and 9.9 minutes, each against a 30-minute limit, ``conversion`` 6.4, 6.7 and 6.1 minutes against 15, ``supply`` 6.3 minutes against 30, and ``step`` 5.4, 5.2 and 5.2 minutes. The run is 11 minutes over the 30 minutes that CI aims at, for the same reasons.
+
+The ``.ci/run`` of a clean clone of commit 7fd9898 with an empty HOME (the symmetric latch and wider gain pair, the core's ``vth`` filter, ``out`` with standard p devices and the model's count deck) ended with rc 0 in 48.6 minutes of wall time and 219 minutes of user CPU (SIGNOFF PASS for the core and for the channel, every row met and every planted fault caught). ``signoff/sas_core.toml`` took about 5 minutes. In ``signoff/sasskinlog.toml`` the rows took 1399 s and the planted faults 1237 s. Measured from the first to the last file of each run folder, ``model`` took 12.9, 13.7 and 12.3 minutes at tt, ss_cold and ff_hot against its 30-minute limit, ``ripple`` 10.7, 11.6 and 8.0 against 30, ``conversion`` 8.3, 7.9 and 7.1, ``supply`` 7.3 and ``over_range`` 6.4 against 30, ``step`` 6.3, 6.2 and 6.4, and ``span_offset`` 1.6 to 2.1 against 15. The ``model`` bench grew by its count deck and the ``cmp_supply_step`` deck inside it by its held search. The conversion bench's limit is raised from 15 to 20 minutes after this run, so that it stays at least twice its time in a whole run. The run is 19 minutes over the 30 minutes of wall time that CI aims at, and its CPU time is nearly twice the 120 minutes aimed at, for the reasons given above: the ``model`` bench and its fault rerun, and the faults rerunning the step benches.
