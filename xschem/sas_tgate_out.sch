@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 500 -230 0 1 {name=l7 lab=dummy_n}
 C {devices/lab_pin.sym} 500 -40 0 1 {name=l8 lab=vdd}
 T {standard-threshold p switch. Off, its gate is only 0.05 to
 0.2 V above a 1.41 V source on a 1.62 V supply, where a
-low-threshold device leaked 5 to 40 nA into stor at 70 C.
+low-threshold device leaked into stor at 70 C (7.5 to 22 nA, three gates).
 L 0.18 leaks 11 pA there (L 0.15, 680 pA), and three gates
 read 61 kOhm at worst at ss_cold (L 0.2, 83 kOhm).
 Its gate is dummy_n, so that when off it sits on the
