@@ -10,7 +10,7 @@
 .include $ROOT/build/spice/sasskinlog.top.spice
 
 * Supply, with a 50 mVpp 1 MHz square centred on vdd when ripple=1.
-* Its edges fall on rising clock edges; delay k clocks puts them at (k - 9) x 100 ns.
+* Delay k clocks puts its edges at (k - 9) x 100 ns, on rising clock edges; k + 0.5 puts them on falling ones.
 vdd vdd vdd_ramp pulse({-25m*ripple} {25m*ripple} {(delay - 9)*100n} 1n 1n 499n 1000n)
 vramp vdd_ramp 0 pwl(0 {vdd*(1 - powerup)} {ramp} {vdd})
 .csparam vsupply = {vdd}

@@ -28,20 +28,48 @@ def test_span_is_five_minus_two_not_reversed():
     assert channel_runs.figures("span_offset", {"2": 3, "5": 47})["span_2_5_offset"] == 44
 
 
-def ripple_codes(shift_2=0, at_2=0, shift_5=0, at_5=4):
-    codes = {f"r2_{delay}": 11 for delay in range(10)} | {"q2": 11, "r5_4": 57, "r5_9": 57, "q5": 57}
-    codes[f"r2_{at_2}"] += shift_2
-    codes[f"r5_{at_5}"] += shift_5
+def ripple_codes(shifts_2=(), shifts_5=()):
+    codes = ({f"r2_{delay}": 11 for delay in range(10)} | {f"r2_{edge}{position}": 11 for edge in "fe"
+                                                            for position in range(10)}
+             | {"q2": 11, "r5_4": 57, "r5_9": 57, "r5_e0": 57, "r5_e9": 57, "q5": 57})
+    for name, shift in shifts_2:
+        codes[f"r2_{name}"] += shift
+    for name, shift in shifts_5:
+        codes[f"r5_{name}"] += shift
     return codes
 
 
-@pytest.mark.parametrize("shift_2, at_2, shift_5, at_5, worst",
-                         [(2, 4, -1, 4, 2), (1, 9, -3, 9, 3), (0, 0, 0, 4, 0), (-2, 0, 1, 9, 2)])
-def test_ripple_shift_is_the_worst_of_both_sizes(shift_2, at_2, shift_5, at_5, worst):
-    figures = channel_runs.figures("ripple", ripple_codes(shift_2, at_2, shift_5, at_5))
+@pytest.mark.parametrize("shifts_2, shifts_5, worst", [
+    ([("4", 2)], [("4", -1)], 2), ([("9", 1)], [("9", -3)], 3), ([], [], 0), ([("0", -2)], [("9", 1)], 2)])
+def test_ripple_shift_is_the_worst_of_both_sizes(shifts_2, shifts_5, worst):
+    figures = channel_runs.figures("ripple", ripple_codes(shifts_2, shifts_5))
     assert figures["code_shift"] == worst
-    assert figures["code_shift_2"] == abs(shift_2)
-    assert figures["code_shift_5"] == abs(shift_5)
+    assert figures["code_shift_2"] == max([abs(shift) for _, shift in shifts_2], default=0)
+    assert figures["code_shift_5"] == max([abs(shift) for _, shift in shifts_5], default=0)
+
+
+@pytest.mark.parametrize("shifts_2, shifts_5, rising, falling", [
+    ([("e0", -5), ("3", 1)], [], 1, 5), ([("3", 1), ("e0", -5)], [], 1, 5),
+    ([("f7", 2)], [("4", -3)], 3, 2), ([], [("e9", 4), ("9", 1)], 1, 4), ([("f9", -1)], [("e0", 2)], 0, 2)])
+def test_ripple_shift_on_falling_edges_is_its_own_figure(shifts_2, shifts_5, rising, falling):
+    figures = channel_runs.figures("ripple", ripple_codes(shifts_2, shifts_5))
+    assert figures["code_shift_rising"] == rising
+    assert figures["code_shift_falling"] == falling
+    assert figures["code_shift"] == max(rising, falling)
+
+
+def test_ripple_delays_put_edges_on_and_before_falling_clock_edges():
+    runs = channel_runs.RUNS["ripple"]
+    assert runs["r2_f3"]["delay"] == 3.5 and runs["r2_e3"]["delay"] == 3.45
+    assert runs["r5_e9"] == {"g": 5e-6, "ripple": 1, "delay": 9.45}
+    assert len([name for name in runs if name.startswith("r2_")]) == 30
+
+
+def test_ripple_without_a_falling_edge_run_fails():
+    codes = ripple_codes()
+    del codes["r2_e5"]
+    with pytest.raises(ValueError, match="r2_e5"):
+        channel_runs.figures("ripple", codes)
 
 
 def test_missing_code_fails():
