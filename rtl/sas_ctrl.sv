@@ -8,8 +8,9 @@
 //
 // Switch phases that close or open on the rising edge come from rising-edge
 // flops. The openings of `in` and `out` and both edges of the strobe come from
-// falling-edge flops, so those charge-freezing edges sit half a clock away from
-// the edges on which this logic and the supply ripple switch.
+// falling-edge flops, half a clock away from the rising edges of the other
+// flops. The supply is shared with logic that switches on either clock edge,
+// so a supply edge can fall on or just before these edges too.
 
 `timescale 1ns / 1ps
 
