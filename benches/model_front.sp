@@ -62,12 +62,28 @@ xqh vqh vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 vm450 vm450 0 pwl(0 {low} {t_open - 450n} {low} {t_open - 449n} {top})
 vm150 vm150 0 pwl(0 {low} {t_open - 150n} {low} {t_open - 149n} {top})
 vm50 vm50 0 pwl(0 {low} {t_open - 50n} {low} {t_open - 49n} {top})
+vm5 vm5 0 pwl(0 {low} {t_open - 5n} {low} {t_open - 4n} {top})
+vm2 vm2 0 pwl(0 {low} {t_open - 2n} {low} {t_open - 1n} {top})
+vp0 vp0 0 pwl(0 {low} {t_open} {low} {t_open + 1n} {top})
+vp2 vp2 0 pwl(0 {low} {t_open + 2n} {low} {t_open + 3n} {top})
 vp50 vp50 0 pwl(0 {low} {t_open + 50n} {low} {t_open + 51n} {top})
+vp95 vp95 0 pwl(0 {low} {t_open + 95n} {low} {t_open + 96n} {top})
+vp98 vp98 0 pwl(0 {low} {t_open + 98n} {low} {t_open + 99n} {top})
+vp100 vp100 0 pwl(0 {low} {t_open + 100n} {low} {t_open + 101n} {top})
+vp102 vp102 0 pwl(0 {low} {t_open + 102n} {low} {t_open + 103n} {top})
 vp150 vp150 0 pwl(0 {low} {t_open + 150n} {low} {t_open + 151n} {top})
 xm450 vm450 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 xm150 vm150 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 xm50 vm50 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xm5 vm5 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xm2 vm2 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp0 vp0 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp2 vp2 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 xp50 vp50 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp95 vp95 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp98 vp98 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp100 vp100 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
+xp102 vp102 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 xp150 vp150 vss in_logic out_logic ref_logic share_logic empty_logic front gs=2e-6
 
 .options method=gear reltol=1e-4 vntol=1u abstol=1p
@@ -77,7 +93,10 @@ set num_threads=1
 save v(xq5.out) v(xq5.elec)
 + v(xq2.xcore.stor) v(xq2.vcm) v(xq5.xcore.stor) v(xq5.vcm) v(xq50.xcore.stor) v(xq50.vcm)
 + v(xqh.xcore.stor) v(xqh.vcm) v(xm450.xcore.stor) v(xm450.vcm) v(xm150.xcore.stor) v(xm150.vcm)
-+ v(xm50.xcore.stor) v(xm50.vcm) v(xp50.xcore.stor) v(xp50.vcm) v(xp150.xcore.stor) v(xp150.vcm)
++ v(xm50.xcore.stor) v(xm50.vcm) v(xm5.xcore.stor) v(xm5.vcm) v(xm2.xcore.stor) v(xm2.vcm)
++ v(xp0.xcore.stor) v(xp0.vcm) v(xp2.xcore.stor) v(xp2.vcm) v(xp50.xcore.stor) v(xp50.vcm)
++ v(xp95.xcore.stor) v(xp95.vcm) v(xp98.xcore.stor) v(xp98.vcm) v(xp100.xcore.stor) v(xp100.vcm)
++ v(xp102.xcore.stor) v(xp102.vcm) v(xp150.xcore.stor) v(xp150.vcm)
 tran 1n 1.5u 0 2n
 
 * Transimpedance and drive at 5 uS from the settled front before Sample
@@ -104,8 +123,24 @@ let held_m150_wave = v(xm150.xcore.stor) - v(xm150.vcm)
 meas tran held_m150 find held_m150_wave at=1.49u
 let held_m50_wave = v(xm50.xcore.stor) - v(xm50.vcm)
 meas tran held_m50 find held_m50_wave at=1.49u
+let held_m5_wave = v(xm5.xcore.stor) - v(xm5.vcm)
+meas tran held_m5 find held_m5_wave at=1.49u
+let held_m2_wave = v(xm2.xcore.stor) - v(xm2.vcm)
+meas tran held_m2 find held_m2_wave at=1.49u
+let held_p0_wave = v(xp0.xcore.stor) - v(xp0.vcm)
+meas tran held_p0 find held_p0_wave at=1.49u
+let held_p2_wave = v(xp2.xcore.stor) - v(xp2.vcm)
+meas tran held_p2 find held_p2_wave at=1.49u
 let held_p50_wave = v(xp50.xcore.stor) - v(xp50.vcm)
 meas tran held_p50 find held_p50_wave at=1.49u
+let held_p95_wave = v(xp95.xcore.stor) - v(xp95.vcm)
+meas tran held_p95 find held_p95_wave at=1.49u
+let held_p98_wave = v(xp98.xcore.stor) - v(xp98.vcm)
+meas tran held_p98 find held_p98_wave at=1.49u
+let held_p100_wave = v(xp100.xcore.stor) - v(xp100.vcm)
+meas tran held_p100 find held_p100_wave at=1.49u
+let held_p102_wave = v(xp102.xcore.stor) - v(xp102.vcm)
+meas tran held_p102 find held_p102_wave at=1.49u
 let held_p150_wave = v(xp150.xcore.stor) - v(xp150.vcm)
 meas tran held_p150 find held_p150_wave at=1.49u
 echo "held_q2 = $&held_q2"
@@ -115,7 +150,15 @@ echo "held_qh = $&held_qh"
 echo "held_m450 = $&held_m450"
 echo "held_m150 = $&held_m150"
 echo "held_m50 = $&held_m50"
+echo "held_m5 = $&held_m5"
+echo "held_m2 = $&held_m2"
+echo "held_p0 = $&held_p0"
+echo "held_p2 = $&held_p2"
 echo "held_p50 = $&held_p50"
+echo "held_p95 = $&held_p95"
+echo "held_p98 = $&held_p98"
+echo "held_p100 = $&held_p100"
+echo "held_p102 = $&held_p102"
 echo "held_p150 = $&held_p150"
 .endc
 .end

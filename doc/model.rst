@@ -28,7 +28,7 @@ to ``stor`` as it comes, t counted from the reading of V(0), so each share takes
 
 The lag term is the part of the last share's drop that the preamplifier has not yet followed when the strobe comes.
 
-A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
+A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The transistors are most sensitive to a step a few ns before ``in`` or ``out`` opens and not at all to one 2 ns after, so h(t) jumps at both openings. The model therefore never interpolates across an opening. It splits the table at the openings of ``in`` and ``out``, interpolates linearly between points within each part, and holds a part's outermost point flat up to the opening that bounds it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so it counts the steps from the instant ``out`` opens on, and h(t) leaves that part out from the same instant.
 
 Parameters from block runs
 --------------------------
@@ -49,7 +49,7 @@ Parameters from block runs
      - parabola through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS, since a straight line missed the held V0 at 2 uS by 0.06 mV at tt and 0.18 mV at ss_cold
    * - h(t)
      - ``benches/model_front.sp``
-     - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
+     - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, -5, -2, 0, +2, +50, +95, +98, +100, +102 and +150 ns from ``in`` opening (``out`` opens at +100 ns), against one held at the upper level
    * - zeta, V* by part
      - ``benches/step.sp``
      - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``); V* below 50 mV comes from the count deck

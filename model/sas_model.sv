@@ -24,7 +24,7 @@ module sas_model (
     output logic cmp
 );
 
-  localparam int WINDOW_POINTS = 16;
+  localparam int WINDOW_POINTS = 32;
 
   // The front deck reads V0 90 ns after ref closes. At 10 MHz sas_ctrl shares 10 ns after that
   // reading and every 400 ns, and strobes 150 ns after each share.
@@ -64,7 +64,9 @@ module sas_model (
   // Part of the last share's drop on stor that the preamplifier has not followed by the strobe
   real strobe_lag = 0.0;
 
-  // Sampled error per volt of supply step, against the step's time after in opens (ns)
+  // Sampled error per volt of supply step, against the step's time after in opens (ns). The
+  // sensitivity jumps as in and out open, so the table is read within each interval between
+  // their openings and held flat from an interval's outer points to its edges.
   int  window_points = 0;
   real window_time[WINDOW_POINTS];
   real window_gain[WINDOW_POINTS];
@@ -72,7 +74,7 @@ module sas_model (
   // State
   real v0, held, stored;
   real supply = 0.0, supply_at_hold = 0.0;
-  real in_opened = -1e9;
+  real in_opened = -1e9, out_opened = -1e9;
   real read_time = 0.0, recovered = 0.0, drop = 0.0;
   bit  holding = 1'b0, first_share = 1'b0;
   real edge_time[$];
@@ -91,14 +93,22 @@ module sas_model (
     end
   endtask
 
-  function automatic real window(real after_open);
+  // 0 before in opens, 1 until out opens, 2 after
+  function automatic int interval(real after_open, real out_after_in);
+    return int'(after_open >= 0.0) + int'(after_open >= out_after_in);
+  endfunction
+
+  function automatic real window(real after_open, real out_after_in);
+    int i, side;
     if (window_points < 2 || after_open < window_time[0] || after_open > window_time[window_points-1])
       return 0.0;
-    for (int i = 1; i < window_points; i++)
-      if (after_open <= window_time[i])
-        return window_gain[i-1] + (window_gain[i] - window_gain[i-1])
-               * (after_open - window_time[i-1]) / (window_time[i] - window_time[i-1]);
-    return 0.0;
+    side = interval(after_open, out_after_in);
+    i = 1;
+    while (window_time[i] < after_open) i++;
+    if (interval(window_time[i], out_after_in) != side) return window_gain[i-1];
+    if (interval(window_time[i-1], out_after_in) != side) return window_gain[i];
+    return window_gain[i-1] + (window_gain[i] - window_gain[i-1])
+           * (after_open - window_time[i-1]) / (window_time[i] - window_time[i-1]);
   endfunction
 
   function automatic real share(real value);
@@ -154,16 +164,22 @@ module sas_model (
   always @(negedge ph_in) in_opened = $realtime;
 
   always @(negedge ph_out) begin
+    out_opened = $realtime;
     held = held_level(v0);
     stored = held;
-    supply_at_hold = supply;
     holding = 1'b1;
   end
 
-  // Transfer ends as ref closes: supply steps in the window land on the held charge
+  // Transfer ends as ref closes: supply steps in the window land on the held charge, and the
+  // strobe term takes the steps from the opening of out on. A step at the very instant out opens
+  // belongs to the strobe term whichever process runs first, as in the window's table.
   always @(posedge ph_ref) begin
     if (holding) begin
-      foreach (edge_time[i]) stored += edge_size[i] * window(edge_time[i] - in_opened);
+      supply_at_hold = supply;
+      foreach (edge_time[i]) begin
+        stored += edge_size[i] * window(edge_time[i] - in_opened, out_opened - in_opened);
+        if (edge_time[i] >= out_opened) supply_at_hold -= edge_size[i];
+      end
       read_time = $realtime + HOLD_READ;
       recovered = 0.0;
       first_share = 1'b1;
@@ -221,7 +237,8 @@ module sas_model (
         "recovery_tau": recovery_tau = value;
         "settling": settling = value;
         "window": begin
-          if ($fscanf(file, "%f", gain) != 1 || window_points == WINDOW_POINTS)
+          if ($fscanf(file, "%f", gain) != 1 || window_points == WINDOW_POINTS
+              || (window_points > 0 && value <= window_time[window_points-1]))
             $fatal(1, "sas_model: bad window line in %s", path);
           window_time[window_points] = value;
           window_gain[window_points] = gain;

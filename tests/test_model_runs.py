@@ -1,5 +1,6 @@
 """Tests of the model's parameters from block figures, and of the model under the logic."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,12 +15,16 @@ ROOT = Path(__file__).resolve().parents[1]
 FITS = {"low": (0.98, 0.0), "middle": (0.981, 0.0001), "high": (0.982, -0.0002)}
 
 
+# Held V0 of the stepped fronts less the quiet one at the upper level, V
+STEPPED = {"m450": 0.0, "m150": 0.0, "m50": 0.05e-3, "m5": 0.4e-3, "m2": 0.3e-3, "p0": 0.1e-3, "p2": 0.0,
+           "p95": -1.0e-3, "p98": -0.9e-3, "p100": -0.2e-3, "p102": 0.3e-3}
+
+
 def front(gain=0.99, injection=0.3e-3, p50=-0.6e-3, p150=0.7e-3, curvature=0.0):
     ideal = {g: g * 0.4 * 25e3 for g in (2e-6, 5e-6, 50e-6)}
     figures = {"drive": 0.4, "transimpedance": 25e3, "held_qh": 0.0201}
     figures |= {f"held_q{g * 1e6:g}": gain * v + curvature * v * v + injection for g, v in ideal.items()}
-    figures |= {"held_m450": 0.0201, "held_m150": 0.0201, "held_m50": 0.0201 + 0.05e-3,
-                "held_p50": 0.0201 + p50, "held_p150": 0.0201 + p150}
+    figures |= {f"held_{name}": 0.0201 + step for name, step in (STEPPED | {"p50": p50, "p150": p150}).items()}
     return figures
 
 
@@ -74,12 +79,41 @@ def test_strobe_gain_follows_the_sign_of_the_edge():
 def test_window_gains_by_time_and_sign():
     _, window = model_runs.parameters(front(), FITS, STROBE, count())
     gains = dict(window)
-    assert gains[-950] == 0.0 and gains[251] == 0.0
+    assert gains[-950] == 0.0
     assert gains[-50] == pytest.approx(0.001)
+    assert gains[-5] == pytest.approx(0.008)
+    assert gains[-2] == pytest.approx(0.006)
+    assert gains[0] == pytest.approx(0.002)
+    assert gains[2] == 0.0
     assert gains[50] == pytest.approx(-0.012)
-    # after out opens the part that the strobe adds back is taken out
-    assert gains[150] == pytest.approx(0.014 - 0.0067)
-    assert [time for time, _ in window] == sorted(time for time, _ in window)
+    assert gains[95] == pytest.approx(-0.020)
+    assert gains[98] == pytest.approx(-0.018)
+    # from the opening of out on, the part that the strobe adds back is taken out
+    assert gains[100] == pytest.approx(-0.004 - 0.0067)
+    assert gains[102] == pytest.approx(0.006 - 0.0067)
+    assert gains[150] == gains[250] == pytest.approx(0.014 - 0.0067)
+    times = [time for time, _ in window]
+    assert times == sorted(set(times)) and times[-1] == 250
+
+
+def test_front_deck_steps_at_the_window_times():
+    deck = (ROOT / model_runs.FRONT_DECK).read_text()
+    for name, time in model_runs.STEP_TIMES.items():
+        found = re.search(rf"^v{name} v{name} 0 pwl\(0 {{low}} {{t_open(?: ([+-]) (\d+)n)?}} {{low}} "
+                          rf"{{t_open [+-] (\d+)n}} {{top}}\)$", deck, re.MULTILINE)
+        assert found, name
+        sign, start, end = found.groups()
+        start = 0 if start is None else int(start) * (-1 if sign == "-" else 1)
+        assert start == time
+        assert re.search(rf"^x{name} v{name} vss .* front gs=2e-6$", deck, re.MULTILINE), name
+        assert f'echo "held_{name} = $&held_{name}"' in deck
+
+
+def test_front_log_without_a_step_fails():
+    log = "".join(f"{name} = {value}\n" for name, value in front().items() if name != "held_p98")
+    assert model_runs.echoed(log + "held_p98 = 0.02\n", model_runs.FRONT_FIGURES)["held_p98"] == 0.02
+    with pytest.raises(model_runs.ModelError, match="held_p98"):
+        model_runs.echoed(log, model_runs.FRONT_FIGURES)
 
 
 def test_parts_fall_back_to_the_part_below():
@@ -216,11 +250,12 @@ def test_read_count_fails_on_a_missing_or_garbled_wave(tmp_path, text):
         model_runs.read_count(tmp_path / "none.dat", tmp_path / "count.timing")
 
 
-def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, lag=0.0, zeta=ZETA, threshold=0.016):
+def recurrence_code(conductance, recovery, tau, settling, curvature=0.0, lag=0.0, zeta=ZETA, threshold=0.016,
+                    stepped=0.0):
     """The model's equations written out: shares 10 ns after the reading of V0 and every 400 ns, strobes 150 ns later."""
     recovered = lambda t: recovery * (1 - np.exp(-t / tau))
     sampled = conductance * 0.4 * 25e3
-    previous = sampled + curvature * sampled ** 2 + recovered(10)
+    previous = sampled + curvature * sampled ** 2 + stepped + recovered(10)
     value = zeta * previous
     fall = previous - value
     value += settling
@@ -267,3 +302,49 @@ def test_model_strobes_a_lagging_stor(tmp_path):
     # Half a share's drop at the threshold is half a code, so 13.73 ideal codes at 2.1 uS become
     # 14 and 11.27 at 2 uS stays 11
     assert codes[:2] == [channel_runs.ideal_code(2e-6), channel_runs.ideal_code(2.1e-6) + 1] == [11, 14]
+
+
+# h(t) with its points on both sides of the openings of in (0 ns) and out (100 ns)
+WINDOW = [(-950, 0.0), (-50, 0.0), (-5, 0.04), (2, -0.02), (50, -0.02), (95, 0.04), (98, 0.08), (150, -0.03),
+          (250, -0.03)]
+
+
+# The ripple's rising edges fall at phase - 950 ns from the opening of in and every 1000 ns, its
+# falling ones 500 ns later. Phase 40 puts a rising edge 10 ns before out opens and phase 540 a
+# falling one, 940 and 950 put rising edges 10 ns before and on the opening of in, and 50 one on
+# the opening of out. Every other edge in the window falls where h is zero.
+@pytest.mark.parametrize("phase, stepped", [
+    (40, 0.05 * (-0.02 + 0.06 * 40 / 45)), (540, -0.05 * (-0.02 + 0.06 * 40 / 45)),
+    (940, 0.05 * 0.04 * 40 / 45), (950, 0.05 * -0.02), (960, 0.05 * -0.02), (50, 0.05 * -0.03)])
+def test_model_reads_the_window_within_the_openings(tmp_path, phase, stepped):
+    parameter_file = tmp_path / "window.params"
+    parameter_file.write_text("transimpedance 25000\n" + "".join(f"window {time} {gain}\n" for time, gain in WINDOW))
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(2e-6, 0, 0), (2e-6, 1, phase)])
+    assert codes == [recurrence_code(2e-6, 0.0, 2200, 0.0), recurrence_code(2e-6, 0.0, 2200, 0.0, stepped=stepped)]
+
+
+def test_window_known_shifts():
+    # Each shift is several codes, so half or twice the step, or the wrong sign, reads otherwise
+    codes = {stepped: recurrence_code(2e-6, 0.0, 2200, 0.0, stepped=stepped) for stepped in (0.0, 1.667e-3, -1.5e-3)}
+    assert codes == {0.0: 11, 1.667e-3: 15, -1.5e-3: 7}
+
+
+@pytest.mark.parametrize("table", ["window 0 0.01\nwindow -5 0.02\n", "window 0 0.01\nwindow 0 0.02\n",
+                                   "window 0\n"])
+def test_window_out_of_order_or_short_fails(tmp_path, table):
+    parameter_file = tmp_path / "bad_window.params"
+    parameter_file.write_text("transimpedance 25000\n" + table)
+    with pytest.raises(model_runs.ModelError):
+        model_runs.run_model(ROOT, tmp_path, parameter_file, [(2e-6, 0, 0)])
+
+
+# At 1.7 uS the shares leave 16.67, 16.34, 16.02 and 15.71 mV at the strobes 500, 900, 1300 and 1700 ns
+# after in opens. A rising edge from the opening of out on lifts the threshold by 1 mV at the first and
+# third of them, so the first strobe ends the count. One 0.5 ns before out opens is in the held level
+# instead, and the threshold falls by 1 mV at the second and fourth strobes, so four codes count.
+@pytest.mark.parametrize("phase, code", [(50, 0), (50.5, 0), (49.5, 4)])
+def test_strobe_term_takes_the_edges_from_the_opening_of_out_on(tmp_path, phase, code):
+    parameter_file = tmp_path / "strobe.params"
+    parameter_file.write_text("transimpedance 25000\nstrobe_supply_gain 0.02\n")
+    codes = model_runs.run_model(ROOT, tmp_path, parameter_file, [(1.7e-6, 0, 0), (1.7e-6, 1, phase)])
+    assert codes == [recurrence_code(1.7e-6, 0.0, 2200, 0.0), code]

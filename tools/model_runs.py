@@ -37,9 +37,14 @@ MIN_OUT_CHARGE_MV = 0.05
 # Supply step of the front and comparator benches, V
 SUPPLY_STEP = 0.050
 
-# Times of the front's supply steps after in opens, ns; out opens at +100 and ref closes at +250
-STEP_TIMES = {"m450": -450, "m150": -150, "m50": -50, "p50": 50, "p150": 150}
+# Times of the front's supply steps after in opens, ns; out opens at +100 and ref closes at +250.
+# The held V0 moves most for steps a few ns before in or out opens and not at all 2 ns after, so
+# the steps crowd both openings.
+STEP_TIMES = {"m450": -450, "m150": -150, "m50": -50, "m5": -5, "m2": -2, "p0": 0, "p2": 2, "p50": 50,
+              "p95": 95, "p98": 98, "p100": 100, "p102": 102, "p150": 150}
 OUT_OPENS_NS = 100
+FRONT_FIGURES = (["drive", "transimpedance", "held_q2", "held_q5", "held_q50", "held_qh"]
+                 + [f"held_{name}" for name in STEP_TIMES])
 REF_CLOSES_NS = 250
 SETTLED_NS = -950
 
@@ -172,15 +177,15 @@ def parameters(front, fits, strobe, count):
     # The comparator's bench moves the supply by the full step after stor is frozen
     strobe_gain = (strobe["error_rise_mv"] - strobe["error_fall_mv"]) * 1e-3 / (2 * SUPPLY_STEP)
 
-    # Window: sampled error per volt of step. A step after out opens also moves stor, which the
-    # model adds at the strobe, so that part is taken out of the window here.
+    # Window: sampled error per volt of step. A step from the opening of out on also moves stor,
+    # which the model adds at the strobe, so that part is taken out of the window here.
     window = [(SETTLED_NS, 0.0)]
-    for name, time in STEP_TIMES.items():
+    for name, time in sorted(STEP_TIMES.items(), key=lambda item: item[1]):
         gain_here = (front[f"held_{name}"] - front["held_qh"]) / SUPPLY_STEP
-        if time > OUT_OPENS_NS:
+        if time >= OUT_OPENS_NS:
             gain_here += strobe_gain
         window.append((time, gain_here))
-    window += [(REF_CLOSES_NS, window[-1][1]), (REF_CLOSES_NS + 1, 0.0)]
+    window.append((REF_CLOSES_NS, window[-1][1]))
 
     # The comparator deck's floating threshold lies off its held one by about half the step that out
     # leaves on stor 120 ns before the strobe, the part of the step that the preamplifier has not yet
@@ -230,9 +235,7 @@ def block_runs(root, folder, header, netlist, pdk):
         text = with_kit(Path(root, deck).read_text(), header, netlist, pdk)
         return channel_runs.simulate(folder, "block", name, text)
 
-    front = echoed(run("front", FRONT_DECK),
-                   ["drive", "transimpedance", "held_q2", "held_q5", "held_q50", "held_qh"]
-                   + [f"held_{name}" for name in STEP_TIMES])
+    front = echoed(run("front", FRONT_DECK), FRONT_FIGURES)
     run("step", STEP_DECK)
     try:
         fits = step.part_fits(step.read_ramp(Path(folder, "step.dat"), Path(folder, "step.timing")))
