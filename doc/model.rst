@@ -140,6 +140,40 @@ The parameters that the count deck and the lag brought in, with the parabola's t
      - 0.098
      - 0.192
 
+h(t) on the present cell, from the block runs of the ``model`` bench at tt on commit a2ec663 (``sas_core`` extracted, the amplifier from its schematic), is given below. From the opening of ``out`` on it includes the strobe's part, k_strobe = -0.16 mV/V here. A 50 mV step 5 ns before ``in`` opens thus adds 0.9 mV to V(0), about two codes at 2 uS, and one 5 ns before ``out`` opens takes 1.8 mV away, about four and a half codes. Steps 2 ns after either opening move V(0) by 0.25 mV or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - t from ``in`` opening (ns)
+     - h(t) (mV/V)
+   * - -450
+     - +0.5
+   * - -150
+     - +1.2
+   * - -50
+     - +2.1
+   * - -5
+     - +18.5
+   * - -2
+     - +23.5
+   * - 0
+     - +16.8
+   * - +2
+     - +4.9
+   * - +50
+     - -0.7
+   * - +95
+     - -36.6
+   * - +98
+     - -32.7
+   * - +100
+     - -13.6
+   * - +102
+     - +1.8
+   * - +150
+     - +1.1
+
 Conformance and agreement
 -------------------------
 
@@ -191,4 +225,4 @@ The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 n
 Tests
 -----
 
-``tests/test_conformance.py`` holds the fit to ideal converters of known base: base 1.02 conforms within 0.6 code with a fitted step of 2.00 %, codes of base 1.04 give a step of 4.0 %, reversed codes and reversed conductances fail, unequal errors at the two ends give the same worst in either order and sign, and empty, short, unequal or garbled input fails. ``tests/test_model_runs.py`` holds the parameter extraction on made-up block figures (gain, injection, the sign of k_strobe for swapped edges, the window table), the figure reader on missing, empty, repeated and garbled lines, the agreement in both orders, and the compiled model: with ideal parameters it gives the ideal converter's 11, 57, 127 and 173, with zeta 0.96 it gives 84 at 50 uS, and a misspelt parameter fails.
+``tests/test_conformance.py`` holds the fit to ideal converters of known base: base 1.02 conforms within 0.6 code with a fitted step of 2.00 %, codes of base 1.04 give a step of 4.0 %, reversed codes and reversed conductances fail, unequal errors at the two ends give the same worst in either order and sign, and empty, short, unequal or garbled input fails. ``tests/test_model_runs.py`` holds the parameter extraction on made-up block figures (gain, injection, the sign of k_strobe for swapped edges, the window table), the figure reader on missing, empty, repeated and garbled lines, the agreement in both orders, and the compiled model: with ideal parameters it gives the ideal converter's 11, 57, 127 and 173, with zeta 0.96 it gives 84 at 50 uS, and a misspelt parameter fails. They also check that the front deck steps its supply at the table's times, that the model reads a made-up table within the openings of ``in`` and ``out`` for ripple edges 10 ns before, on and after them in both signs (a 2 uS code of 11 moves to 15 or 7), that a table out of time order fails, and that the strobe term counts a step on the opening of ``out`` but not one 0.5 ns before it.
