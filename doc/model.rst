@@ -220,6 +220,8 @@ The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS.
 
 The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. In the records run of 263984e no phase moves the code by more than one at either size and corner, as the transistor bench reads (1 code at every corner, CI 91e150a). On the earlier cell the worst shift was 3 codes at 2 uS at tt, from an edge that landed while ``bot`` floated between the opening of ``in`` and the closing of ``ref`` (h(+50 ns), 0.6 mV for 50 mV at tt); the cell's filtered supplies have taken most of that term away. The parameter table above is from the earlier run; the records run's parameters are in ``build/model_records.txt`` when it is made.
 
+With the step times around the openings of ``in`` and ``out``, the model's ripple sweep at tt moves the 2 uS code (12 on a quiet supply) by -4 to +4 and the 5 uS code by -2 to +1 on the present cell. These are model figures, from ``tools/model_runs.py records`` run by hand on the block runs of the ``model`` bench at tt on commit a2ec663, not from a records run at every corner. The largest shifts come from an edge 10 ns before ``out`` opens, -4 for a rising edge and +4 for a falling one, and a rising edge 10 ns before or on the opening of ``in`` gives +2. The transistor channel (``benches/channel.sp`` at 2 uS with ripple delays 0.4 and 9.4, which put a rising edge 10 ns before ``out`` and ``in`` open, run by hand at tt on the same commit and netlists) reads 7 and 13 there.
+
 .. image:: model_ripple.png
 
 Tests
