@@ -28,7 +28,7 @@ to ``stor`` as it comes, t counted from the reading of V(0), so each share takes
 
 The lag term is the part of the last share's drop that the preamplifier has not yet followed when the strobe comes.
 
-A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so h(t) leaves it out once ``out`` has opened.
+A supply step dV that falls t after ``in`` opens adds h(t) x dV to V(0). h(t) is read from a table, and is zero for a step more than 950 ns before the opening or after ``ref`` closes, 250 ns after it. The transistors are most sensitive to a step a few ns before ``in`` or ``out`` opens and not at all to one 2 ns after, so h(t) jumps at both openings. The model therefore never interpolates across an opening. It splits the table at the openings of ``in`` and ``out``, interpolates linearly between points within each part, and holds a part's outermost point flat up to the opening that bounds it. The strobe term carries the part of a step that reaches ``stor`` while it floats, so it counts the steps from the instant ``out`` opens on, and h(t) leaves that part out from the same instant.
 
 Parameters from block runs
 --------------------------
@@ -49,7 +49,7 @@ Parameters from block runs
      - parabola through V0 held on ``stor`` against G x drive x Rt at 2, 5 and 50 uS, since a straight line missed the held V0 at 2 uS by 0.06 mV at tt and 0.18 mV at ss_cold
    * - h(t)
      - ``benches/model_front.sp``
-     - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, +50 and +150 ns from ``in`` opening, against one held at the upper level
+     - held V0 of 2 uS fronts whose supply steps by 50 mV at -450, -150, -50, -5, -2, 0, +2, +50, +95, +98, +100, +102 and +150 ns from ``in`` opening (``out`` opens at +100 ns), against one held at the upper level
    * - zeta, V* by part
      - ``benches/step.sp``
      - ramp from 0.56 V down to 15 mV, fitted share by share in each part (``tools/step.py``); V* below 50 mV comes from the count deck
@@ -140,6 +140,40 @@ The parameters that the count deck and the lag brought in, with the parabola's t
      - 0.098
      - 0.192
 
+h(t) on the present cell, from the block runs of the ``model`` bench at tt on commit a2ec663 (``sas_core`` extracted, the amplifier from its schematic), is given below. From the opening of ``out`` on it includes the strobe's part, k_strobe = -0.16 mV/V here. A 50 mV step 5 ns before ``in`` opens thus adds 0.9 mV to V(0), about two codes at 2 uS, and one 5 ns before ``out`` opens takes 1.8 mV away, about four and a half codes. Steps 2 ns after either opening move V(0) by 0.25 mV or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - t from ``in`` opening (ns)
+     - h(t) (mV/V)
+   * - -450
+     - +0.5
+   * - -150
+     - +1.2
+   * - -50
+     - +2.1
+   * - -5
+     - +18.5
+   * - -2
+     - +23.5
+   * - 0
+     - +16.8
+   * - +2
+     - +4.9
+   * - +50
+     - -0.7
+   * - +95
+     - -36.6
+   * - +98
+     - -32.7
+   * - +100
+     - -13.6
+   * - +102
+     - +1.8
+   * - +150
+     - +1.1
+
 Conformance and agreement
 -------------------------
 
@@ -186,9 +220,11 @@ The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS.
 
 The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. In the records run of 263984e no phase moves the code by more than one at either size and corner, as the transistor bench reads (1 code at every corner, CI 91e150a). On the earlier cell the worst shift was 3 codes at 2 uS at tt, from an edge that landed while ``bot`` floated between the opening of ``in`` and the closing of ``ref`` (h(+50 ns), 0.6 mV for 50 mV at tt); the cell's filtered supplies have taken most of that term away. The parameter table above is from the earlier run; the records run's parameters are in ``build/model_records.txt`` when it is made.
 
+With the step times around the openings of ``in`` and ``out``, the model's ripple sweep at tt moves the 2 uS code (12 on a quiet supply) by -4 to +4 and the 5 uS code by -2 to +1 on the present cell. These are model figures, from ``tools/model_runs.py records`` run by hand on the block runs of the ``model`` bench at tt on commit a2ec663, not from a records run at every corner. The largest shifts come from an edge 10 ns before ``out`` opens, -4 for a rising edge and +4 for a falling one, and a rising edge 10 ns before or on the opening of ``in`` gives +2. The transistor channel (``benches/channel.sp`` at 2 uS with ripple delays 0.4 and 9.4, which put a rising edge 10 ns before ``out`` and ``in`` open, run by hand at tt on the same commit and netlists) reads 7 and 13 there.
+
 .. image:: model_ripple.png
 
 Tests
 -----
 
-``tests/test_conformance.py`` holds the fit to ideal converters of known base: base 1.02 conforms within 0.6 code with a fitted step of 2.00 %, codes of base 1.04 give a step of 4.0 %, reversed codes and reversed conductances fail, unequal errors at the two ends give the same worst in either order and sign, and empty, short, unequal or garbled input fails. ``tests/test_model_runs.py`` holds the parameter extraction on made-up block figures (gain, injection, the sign of k_strobe for swapped edges, the window table), the figure reader on missing, empty, repeated and garbled lines, the agreement in both orders, and the compiled model: with ideal parameters it gives the ideal converter's 11, 57, 127 and 173, with zeta 0.96 it gives 84 at 50 uS, and a misspelt parameter fails.
+``tests/test_conformance.py`` holds the fit to ideal converters of known base: base 1.02 conforms within 0.6 code with a fitted step of 2.00 %, codes of base 1.04 give a step of 4.0 %, reversed codes and reversed conductances fail, unequal errors at the two ends give the same worst in either order and sign, and empty, short, unequal or garbled input fails. ``tests/test_model_runs.py`` holds the parameter extraction on made-up block figures (gain, injection, the sign of k_strobe for swapped edges, the window table), the figure reader on missing, empty, repeated and garbled lines, the agreement in both orders, and the compiled model: with ideal parameters it gives the ideal converter's 11, 57, 127 and 173, with zeta 0.96 it gives 84 at 50 uS, and a misspelt parameter fails. They also check that the front deck steps its supply at the table's times, that the model reads a made-up table within the openings of ``in`` and ``out`` for ripple edges 10 ns before, on and after them in both signs (a 2 uS code of 11 moves to 15 or 7), that a table out of time order fails, and that the strobe term counts a step on the opening of ``out`` but not one 0.5 ns before it.
