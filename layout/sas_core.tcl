@@ -225,6 +225,26 @@ vwire metal3 132.0 -3.5 27.52 0.33
 via 132.0 27.52 metal2 metal3
 hwire metal2 132.0 136.0 27.52 0.5
 
+# Gain stage tail capacitor right of the latch: twelve 22 um units, bottom
+# plates on vss through the latch's vss riser, top plates on the tail
+set index 0
+foreach x {356.0 382.0 408.0} {
+    foreach y {15.0 41.0 67.0 93.0} {
+        put tail_c_$index sky130_fd_pr__cap_mim_m3_1 $x $y w 22 l 22
+        incr index
+    }
+    vwire metal4 $x 15.0 93.0 2.0
+    via $x 28.0 metal4 metal5
+}
+rect metal3 342.4 3.0 421.0 105.0
+hwire metal2 339.87 343.0 10.0 0.4
+via 343.0 10.0 metal2 metal3
+
+# Tail from the preamplifier's riser on metal5, below vth_filt
+via 210.0 93.0 metal3 metal5
+vwire metal5 210.0 27.2 93.0 1.6
+hwire metal5 210.0 408.0 28.0 1.6
+
 # Preamplifier outputs into the latch
 # outp's riser runs on above its turn by the 3.2 um that outm climbs further,
 # so that both wires are equally long and run side by side.

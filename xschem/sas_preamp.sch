@@ -439,3 +439,57 @@ T {current-source load, long
 and wide so its mismatch
 refers below 0.2 mV} 1640 -110 0 0 0.18 0.18 {}
 T {load, matched to M19} 2690 -95 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 -580 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 2600 -610 2720 -610 {lab=tail}
+N 2720 -550 2720 -520 {lab=vss}
+C {devices/lab_pin.sym} 2720 -520 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -580 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 2720 -610 2800 -610 {lab=tail}
+N 2800 -550 2800 -520 {lab=vss}
+C {devices/lab_pin.sym} 2800 -520 0 1 {name=l41 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 -580 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 2800 -610 2880 -610 {lab=tail}
+N 2880 -550 2880 -520 {lab=vss}
+C {devices/lab_pin.sym} 2880 -520 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -580 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 2880 -610 2960 -610 {lab=tail}
+N 2960 -550 2960 -520 {lab=vss}
+C {devices/lab_pin.sym} 2960 -520 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 -580 0 0 {name=C8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 2960 -610 3040 -610 {lab=tail}
+N 3040 -550 3040 -520 {lab=vss}
+C {devices/lab_pin.sym} 3040 -520 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 -580 0 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3040 -610 3120 -610 {lab=tail}
+N 3120 -550 3120 -520 {lab=vss}
+C {devices/lab_pin.sym} 3120 -520 0 1 {name=l45 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -580 0 0 {name=C10 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3120 -610 3200 -610 {lab=tail}
+N 3200 -550 3200 -520 {lab=vss}
+C {devices/lab_pin.sym} 3200 -520 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 -580 0 0 {name=C11 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3200 -610 3280 -610 {lab=tail}
+N 3280 -550 3280 -520 {lab=vss}
+C {devices/lab_pin.sym} 3280 -520 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 -580 0 0 {name=C12 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3280 -610 3360 -610 {lab=tail}
+N 3360 -550 3360 -520 {lab=vss}
+C {devices/lab_pin.sym} 3360 -520 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 -580 0 0 {name=C13 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3360 -610 3440 -610 {lab=tail}
+N 3440 -550 3440 -520 {lab=vss}
+C {devices/lab_pin.sym} 3440 -520 0 1 {name=l49 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -580 0 0 {name=C14 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3440 -610 3520 -610 {lab=tail}
+N 3520 -550 3520 -520 {lab=vss}
+C {devices/lab_pin.sym} 3520 -520 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -580 0 0 {name=C15 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3520 -610 3600 -610 {lab=tail}
+N 3600 -550 3600 -520 {lab=vss}
+C {devices/lab_pin.sym} 3600 -520 0 1 {name=l51 lab=vss}
+T {tail to vss, twelve 22 um units
+(12 pF): a supply edge then moves
+the tail, and through the gain pair
+the followers, a sixth as much, and
+stor no longer follows its follower
+after out lets it float} 2700 -800 0 0 0.18 0.18 {}
