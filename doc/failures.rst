@@ -264,3 +264,10 @@ Two smaller terms pointed the same way. The step ramp reads V(n) 380 ns into eac
 The last part of the miss was in the model's V(0). The held V0 of the front deck is 0.9818, 0.9842 and 0.9895 of G x drive x Rt at 2, 5 and 50 uS at tt (0.9755, 0.9726 and 0.9815 at ss_cold), and the straight line through the three points, which the 50 uS point sets, put V(0) at 2 uS 0.06 mV low at tt and 0.18 mV low at ss_cold. The model now holds V0 on the parabola through the three points. The shortfall itself comes from Sample. Connecting the storage capacitor pulls the amplifier's V0 about 9 % down, and it recovers with a time constant of about 450 ns, so when ``in`` opens after 1 us it is still 0.3 mV short at 2 uS and tt (19.67 against 20.03 mV before Sample).
 
 With those changes the model read 12 and 57 at tt and 16 and 61 at ss_cold, as the transistors do, but 8 and 53 at ff_hot against 6 and 51. The same hand-run copy of the channel deck at ff_hot showed ``stor`` at 16.045 mV above ``vcm`` at the last strobe that found it high and 15.766 mV at the one that found it low, so the threshold in the conversion lay between -0.23 and +0.05 mV from 16 mV. The model's offset was -0.51 mV, the comparator deck's threshold with ``stor`` floating. At tt and ss_cold the conversions put the threshold between -0.33 and -0.03 mV and between -0.32 and -0.01 mV, where the floating thresholds (-0.22 and -0.12 mV) lay inside and the held ones (+0.01 and -0.004 mV) just outside. At every corner the floating threshold lies off the held one by 0.49 to 0.56 of the step that ``out`` leaves on ``stor`` 120 ns before the deck's strobe (-0.43, -0.23 and -0.99 mV at tt, ss_cold and ff_hot). We read that as the preamplifier still following a recent step on ``stor``. In a conversion that step is the last share's drop, about 0.31 mV near the threshold and the same at every corner. The model now takes the held threshold as its offset and adds that lag times the last share's drop to ``stor`` at each strobe. The preamplifier's outputs were not saved in these runs, so the lag is inferred from the two thresholds and was not seen directly.
+
+Supply edge just before out opens
+---------------------------------
+
+With supply edges 5 ns before the falling clock edges, the ripple bench moved the 2 uS code by 5 to 6 on the extracted core (commit 9f453c4). At tt a rising edge 5 ns before ``out`` opens read 7 against a quiet 12. The edge lifted the gain stage's tail by 5.9 mV through the tail source's drain and gate capacitance, and the gain pair's gate capacitance carried it onto both follower outputs. While ``out`` held ``stor``, the ``stor`` follower's source rose by 4.5 mV and its gate hardly moved. Once ``out`` opened, the source settled back and pulled the floating ``stor`` and ``bot`` down by about 7 mV through the follower's gate capacitance. ``ref`` then returned ``bot`` to vcm, and part of the shift stayed on ``stor`` minus ``bot``, 1.7 mV low at the strobe.
+
+The tail now has 12 pF of MIM to vss, drawn right of the latch. A supply edge moves it by 1.1 mV at tt and the ``stor`` follower's source by 0.7 mV, and the held voltage ends 0.25 mV low. A 4 pF capacitor was enough at tt but not at ff_hot (``doc/attempts/ripple.rst``, attempts 6 and 7).

@@ -103,3 +103,39 @@ Design: the cell's switches hang on two filtered copies of vdd inside the core. 
      - 1
 
 All figures are from the layout with the 4.24 um dosing unit. ``stor`` is inside its 2 fF and ``bot`` inside its 3 fF at every corner, against 21.1 fF and about 40 fF in effect before, and the ripple row is met at every corner: no start moves the code by more than one. The row is off the pending list. What remains of the coupling is mostly the drivers outside the core, the gates of ``share`` and the n switches, whose lines sit on vdd or vss from the logic.
+
+Attempt 6
+---------
+
+Design: as attempt 5 (commit 9f453c4), with an ideal capacitor from the preamplifier's gain-stage tail to vss added by hand to the extracted core's netlist. The ``ripple`` bench now also puts supply edges on and 5 ns before the falling clock edges. Runs: copies of the bench's decks for delays 0.45 and 0.5 (a rising edge 5 ns before and at the falling edge where ``out`` opens) and the quiet 2 uS conversion, run by hand with ngspice in a ``signoff sim`` run folder at tt and ff_hot, internal nodes saved.
+
+Without the capacitor, the 2 uS code at tt reads 7 at delay 0.45 against a quiet 12. The saved waveforms show the edge lifting the tail by 5.9 mV and the ``stor`` follower's source by 4.5 mV while ``out`` still holds ``stor``. Once ``out`` opens, the follower's source settles back and pulls the floating ``stor`` and ``bot`` down through the follower's gate capacitance, by 7.3 and 6.7 mV after 150 ns. ``ref`` then returns ``bot`` to vcm, and ``stor`` minus ``bot`` is left 1.7 mV low at the strobe.
+
+With 4 pF from the tail to vss the tail moved by 2.4 mV, and the code read 11 at tt against 12. At ff_hot it read 0 against a quiet 6, with the follower outputs still 0.66 mV apart from their quiet difference at the first strobe. Moving the tail source and its diode onto an ideal quiet supply gave 11 at tt and 5 at ff_hot, and 12 pF to vss gave 5, 6 and 7 at ff_hot for delays 0.45, 0.5 and 5.45 against 6. The capacitor must therefore be about 12 pF, which we drew in attempt 7.
+
+Attempt 7
+---------
+
+Design: the tail capacitor of attempt 6 drawn as twelve 22 um cap_mim_m3_1 units (about 12 pF) in ``sas_preamp``, placed in the core to the right of the latch and reached from the tail's riser on metal5 (commit f981501). Runs: a scratch copy of the configuration with a bench that runs the ``ripple`` bench's decks for the listed delays only, ``signoff sim ... --corner C -j 1``, on the extracted core. The ``e`` delays put a supply edge 5 ns before a falling clock edge and the ``f`` delays on it. Delays 0 and 5 hit the edge where ``out`` opens, 4 and 9 the one where ``in`` opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 2 uS code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - quiet
+     - 12
+     - 16
+     - 6
+   * - before ``out`` opens, delays 0.45, 0.5, 5.45, 5.5
+     - 11 12 12 12
+     - 16 16 16 16
+     - 5 6 7 6
+   * - before ``in`` opens, delays 4.45, 4.5, 9.45, 9.5
+     - 12 11 12 13
+     - 16 16 16 16
+     - 6 5 6 6
+
+At tt the edge 5 ns before ``out`` opens now lifts the tail by 1.1 mV and the ``stor`` follower's source by 0.7 mV, and ``stor`` minus ``bot`` is 0.25 mV low at the strobe against 1.7 mV without the capacitor. No listed start moves the 2 uS code by more than one at any corner, and the edges before ``in`` opens are cured too. The other falling-edge delays, the rising-edge delays and the full bench were not run on this design.
