@@ -138,4 +138,6 @@ Design: the tail capacitor of attempt 6 drawn as twelve 22 um cap_mim_m3_1 units
      - 16 16 16 16
      - 6 5 6 6
 
-At tt the edge 5 ns before ``out`` opens now lifts the tail by 1.1 mV and the ``stor`` follower's source by 0.7 mV, and ``stor`` minus ``bot`` is 0.25 mV low at the strobe against 1.7 mV without the capacitor. No listed start moves the 2 uS code by more than one at any corner, and the edges before ``in`` opens are cured too. The other falling-edge delays, the rising-edge delays and the full bench were not run on this design.
+At tt the edge 5 ns before ``out`` opens now lifts the tail by 1.1 mV and the ``stor`` follower's source by 0.7 mV, and ``stor`` minus ``bot`` is 0.25 mV low at the strobe against 1.7 mV without the capacitor. No listed start moves the 2 uS code by more than one at any corner, and the edges before ``in`` opens are cured too. At 5 uS and ff_hot the code reads 52 at delays 0.45 and 9.45 and 52 on a quiet supply. The 5 uS runs at tt and ss_cold, the other falling-edge delays, the rising-edge delays and the full bench were not run on this design.
+
+The ``conversion`` bench at tt on the extracted core reads 12, 57 and 172 at 2, 5 and 50 uS (span 45), and the ``loop`` bench at tt gives the preamplifier's common-mode loop 70.6 degrees of margin. The capacitor is outside the matched devices, so the ``offset`` bench was not run again.
