@@ -264,3 +264,10 @@ Two smaller terms pointed the same way. The step ramp reads V(n) 380 ns into eac
 The last part of the miss was in the model's V(0). The held V0 of the front deck is 0.9818, 0.9842 and 0.9895 of G x drive x Rt at 2, 5 and 50 uS at tt (0.9755, 0.9726 and 0.9815 at ss_cold), and the straight line through the three points, which the 50 uS point sets, put V(0) at 2 uS 0.06 mV low at tt and 0.18 mV low at ss_cold. The model now holds V0 on the parabola through the three points. The shortfall itself comes from Sample. Connecting the storage capacitor pulls the amplifier's V0 about 9 % down, and it recovers with a time constant of about 450 ns, so when ``in`` opens after 1 us it is still 0.3 mV short at 2 uS and tt (19.67 against 20.03 mV before Sample).
 
 With those changes the model read 12 and 57 at tt and 16 and 61 at ss_cold, as the transistors do, but 8 and 53 at ff_hot against 6 and 51. The same hand-run copy of the channel deck at ff_hot showed ``stor`` at 16.045 mV above ``vcm`` at the last strobe that found it high and 15.766 mV at the one that found it low, so the threshold in the conversion lay between -0.23 and +0.05 mV from 16 mV. The model's offset was -0.51 mV, the comparator deck's threshold with ``stor`` floating. At tt and ss_cold the conversions put the threshold between -0.33 and -0.03 mV and between -0.32 and -0.01 mV, where the floating thresholds (-0.22 and -0.12 mV) lay inside and the held ones (+0.01 and -0.004 mV) just outside. At every corner the floating threshold lies off the held one by 0.49 to 0.56 of the step that ``out`` leaves on ``stor`` 120 ns before the deck's strobe (-0.43, -0.23 and -0.99 mV at tt, ss_cold and ff_hot). We read that as the preamplifier still following a recent step on ``stor``. In a conversion that step is the last share's drop, about 0.31 mV near the threshold and the same at every corner. The model now takes the held threshold as its offset and adds that lag times the last share's drop to ``stor`` at each strobe. The preamplifier's outputs were not saved in these runs, so the lag is inferred from the two thresholds and was not seen directly.
+
+Supply edge just before in opens
+--------------------------------
+
+A 50 mV supply edge 5 ns before ``in`` opens moved the 2 uS code up, from 12 to 14 at tt, from 16 to 19 at ss_cold and from 6 to 8 at ff_hot on the extracted core. With the edge on the falling clock edge itself the codes were 15, 19 and 10. The edge lifts the preamplifier's gain-stage tail, the gain pair's gate capacitance carries the step to ``follow_p``, and the input follower passes it on to ``stor``. The amplifier output and the switches pull ``stor`` back over 50 to 100 ns, but ``in`` opens first and the storage capacitor keeps 0.7 mV of the step at tt. With only the tail source M16 and its bias diode M15 on a quiet supply, V0 is 0.09 mV high (schematic core, tt), and the amplifier and the switch drivers alone on the rippled supply move it by 0.05 mV at most (``doc/attempts/ripple.rst``, attempt 6b). A capacitor holding ``pbias`` on vdd changed nothing, so we read the path as M16's drain, through its junction to the vdd well and its overlap to ``pbias``.
+
+The fix belongs in the preamplifier, with the one for the edge before ``out`` opens. The tail must not follow the supply's edges at all, for example through a cascode between M16 and the tail whose gate and well are not on vdd. It must fit in the 0.18 V left across M16 at ss_cold. Slowing the edge is not enough. A capacitor from the tail to vss, or M15 and M16 on a 30 ns filter, left V0 0.85 and 0.63 mV high, because the preamplifier's slow settling then still reaches ``stor`` while it is sampled or floats. The row is still missed.
