@@ -268,6 +268,6 @@ With those changes the model read 12 and 57 at tt and 16 and 61 at ss_cold, as t
 Supply edge just before in opens
 --------------------------------
 
-A 50 mV supply edge 5 ns before ``in`` opens moved the 2 uS code up, from 12 to 14 at tt, from 16 to 19 at ss_cold and from 6 to 8 at ff_hot on the extracted core. With the edge on the falling clock edge itself the codes were 15, 19 and 10. The edge lifts the preamplifier's gain-stage tail, the gain pair's gate capacitance carries the step to ``follow_p``, and the input follower passes it on to ``stor``. The amplifier output and the switches pull ``stor`` back over 50 to 100 ns, but ``in`` opens first and the storage capacitor keeps 0.7 mV of the step at tt. With only the tail source M16 and its bias diode M15 on a quiet supply, V0 is 0.09 mV high (schematic core, tt), and the amplifier and the switch drivers alone on the rippled supply move it by 0.05 mV at most (``doc/attempts/ripple.rst``, attempt 6b). A capacitor holding ``pbias`` on vdd changed nothing, so we read the path as M16's drain, through its junction to the vdd well and its overlap to ``pbias``.
+A 50 mV supply edge 5 ns before ``in`` opens moved the 2 uS code up, from 12 to 14 at tt, from 16 to 19 at ss_cold and from 6 to 8 at ff_hot on the extracted core. With the edge on the falling clock edge itself the codes were 15, 19 and 10. The edge lifts the preamplifier's gain-stage tail, the gain pair's gate capacitance carries the step to ``follow_p``, and the input follower passes it on to ``stor``. The amplifier output and the switches pull ``stor`` back over 50 to 100 ns, but ``in`` opens first and the storage capacitor keeps 0.7 mV of the step at tt. With only the tail source M16 and its bias diode M15 on a quiet supply, V0 is 0.09 mV high (schematic core, tt), while the amplifier alone on the rippled supply moves it by 0.05 mV and the switch drivers alone leave the code unchanged (``doc/attempts/ripple.rst``, attempt 6b). A capacitor holding ``pbias`` on vdd changed nothing, so we read the path as M16's drain, through its junction to the vdd well and its overlap to ``pbias``.
 
-The fix belongs in the preamplifier, with the one for the edge before ``out`` opens. The tail must not follow the supply's edges at all, for example through a cascode between M16 and the tail whose gate and well are not on vdd. It must fit in the 0.18 V left across M16 at ss_cold. Slowing the edge is not enough. A capacitor from the tail to vss, or M15 and M16 on a 30 ns filter, left V0 0.85 and 0.63 mV high, because the preamplifier's slow settling then still reaches ``stor`` while it is sampled or floats. The row is still missed.
+The fix belongs in the preamplifier, with the one for the edge before ``out`` opens. The charge that the edge puts through M16's drain must stay out of the tail, and only M15 and M16 on a quiet supply did that among the variants we ran. A capacitor from the tail to vss, M15 and M16 on a 30 ns filter, and a cascode between M16 and the tail left V0 0.85, 0.63 and 1.86 mV high, because each only delays the charge, and the preamplifier's slow settling then still reaches ``stor`` while it is sampled or floats. A quiet supply for the tail must carry its 14.5 uA within the 0.18 V left across M16 at ss_cold, and a smaller drain on M16 is the other lever. The row is still missed.

@@ -125,12 +125,12 @@ Design: unchanged from commit 9f453c4. Runs: the ``ripple`` bench's decks for th
      - 19, 19
      - 8, 10
    * - 5 uS code, quiet supply and delay 9.45
-     - not run
+     - 57, 58
      - 61, stopped by the time limit
      - 51, 53
 
 At tt the edge lifts the preamplifier's gain-stage tail by 7.0 mV within a nanosecond, ``follow_p`` by 5.8 mV and ``stor`` by 2.8 mV. The amplifier output and ``bot`` rise by 1.8 mV with it. When ``in`` opens 6 ns after the edge, ``stor`` is still 0.74 mV and ``bot`` 0.03 mV above the quiet run, and the storage capacitor keeps the difference. V0 reads 0.80 mV high after ``ref`` closes, two codes at 2 uS.
 
-With the rippled supply on the core alone V0 is 0.74 mV high and the code is 14. On the amplifier alone it is 0.05 mV high, on the top's drivers alone the code stays at 12. At ff_hot and delay 9.5 the core alone on the rippled supply reads 9 and the amplifier alone 6, against 10 and 6 for the whole channel and the quiet supply. On the schematic core (quiet 10, delay 9.45 12, V0 0.71 mV high) the preamplifier on the quiet supply reads 10, and so does its tail source and bias diode (M16 and M15) alone on the quiet supply, with V0 0.09 mV high. A 0.8 pF capacitor from ``pbias`` to vdd changed nothing (V0 0.67 mV high, with ``pbias`` following vdd within 0.4 mV). A 2 pF capacitor from the tail to vss cut the first step on the tail to 3.4 mV but slowed its recovery, and V0 read 0.85 mV high. M15 and M16 on a copy of vdd filtered by 3 kOhm and 10 pF (30 ns) cut the first step to 0.7 mV, but the tail still rose by 1.2 mV as the filter followed the edge, and V0 read 0.63 mV high (code 11). Half of that came after ``out`` opened, as the preamplifier settled under the floating ``stor``.
+With the rippled supply on the core alone V0 is 0.74 mV high and the code is 14. On the amplifier alone it is 0.05 mV high, on the top's drivers alone the code stays at 12. At ff_hot and delay 9.5 the core alone on the rippled supply reads 9 and the amplifier alone 6, against 10 and 6 for the whole channel and the quiet supply. On the schematic core (quiet 10, delay 9.45 12, V0 0.71 mV high) the preamplifier on the quiet supply reads 10, and so does its tail source and bias diode (M16 and M15) alone on the quiet supply, with V0 0.09 mV high. A 0.8 pF capacitor from ``pbias`` to vdd changed nothing (V0 0.67 mV high, with ``pbias`` following vdd within 0.4 mV). A 2 pF capacitor from the tail to vss cut the first step on the tail to 3.4 mV but slowed its recovery, and V0 read 0.85 mV high. M15 and M16 on a copy of vdd filtered by 3 kOhm and 10 pF (30 ns) cut the first step to 0.7 mV, but the tail still rose by 1.2 mV as the filter followed the edge, and V0 read 0.63 mV high (code 11). Half of that came after ``out`` opened, as the preamplifier settled under the floating ``stor``. A cascode between M16 and the tail (W 192 um, L 1 um, its well on its source, its gate held at 0.65 V by a source in the deck) made it worse, V0 1.86 mV high and code 14. Its source took the edge's charge and passed it on into the tail some nanoseconds later. The continuation line of M16 (``ps``, ``nrd``, ``nrs``) was left off M16 in the capacitor and filter variants, which changes nothing on this path.
 
 The cause is the preamplifier's tail, the same path as for the edge before ``out`` opens, and the row stays missed until the core is mended there. The amplifier and the switch drivers need no change for it.
