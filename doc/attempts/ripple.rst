@@ -111,9 +111,40 @@ Design: as attempt 5 (commit 9f453c4), with an ideal capacitor from the preampli
 
 Without the capacitor, the 2 uS code at tt reads 7 at delay 0.45 against a quiet 12. The saved waveforms show the edge lifting the tail by 5.9 mV and the ``stor`` follower's source by 4.5 mV while ``out`` still holds ``stor``. Once ``out`` opens, the follower's source settles back and pulls the floating ``stor`` and ``bot`` down through the follower's gate capacitance, by 7.3 and 6.7 mV after 150 ns. ``ref`` then returns ``bot`` to vcm, and ``stor`` minus ``bot`` is left 1.7 mV low at the strobe.
 
-With 4 pF from the tail to vss the tail moved by 2.4 mV, and the code read 11 at tt against 12. At ff_hot it read 0 against a quiet 6, with the follower outputs still 0.66 mV apart from their quiet difference at the first strobe. Moving the tail source and its diode onto an ideal quiet supply gave 11 at tt and 5 at ff_hot, and 12 pF to vss gave 5, 6 and 7 at ff_hot for delays 0.45, 0.5 and 5.45 against 6. The capacitor must therefore be about 12 pF, which we drew in attempt 7.
+With 4 pF from the tail to vss the tail moved by 2.4 mV, and the code read 11 at tt against 12. At ff_hot it read 0 against a quiet 6, with the follower outputs still 0.66 mV apart from their quiet difference at the first strobe. Moving the tail source and its diode onto an ideal quiet supply gave 11 at tt and 5 at ff_hot, and 12 pF to vss gave 5, 6 and 7 at ff_hot for delays 0.45, 0.5 and 5.45 against 6. The capacitor must therefore be about 12 pF, which we drew in attempt 8.
 
 Attempt 7
+---------
+
+Design: unchanged from commit 9f453c4. Runs: the ``ripple`` bench's decks for the quiet supply and for delays 9.45 and 9.5 (the supply rising 5 ns before and on the falling clock edge where ``in`` opens), made by ``signoff sim`` through a scratch bench at each corner on the extracted core, then rerun by hand at tt with internal nodes saved. Further hand runs edited the netlist: the rippled supply on one block with the rest on a quiet copy, and the same decks with the core's schematic in place of its layout. No design change was made, so the bench itself was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 uS code, quiet supply
+     - 12
+     - 16
+     - 6
+   * - 2 uS code, delays 9.45 and 9.5
+     - 14, 15
+     - 19, 19
+     - 8, 10
+   * - 5 uS code, quiet supply and delay 9.45
+     - 57, 58
+     - 61, stopped by the time limit
+     - 51, 53
+
+At tt the edge lifts the preamplifier's gain-stage tail by 7.0 mV within a nanosecond, ``follow_p`` by 5.8 mV and ``stor`` by 2.8 mV. The amplifier output and ``bot`` rise by 1.8 mV with it. When ``in`` opens 6 ns after the edge, ``stor`` is still 0.74 mV and ``bot`` 0.03 mV above the quiet run, and the storage capacitor keeps the difference. V0 reads 0.80 mV high after ``ref`` closes, two codes at 2 uS.
+
+With the rippled supply on the core alone V0 is 0.74 mV high and the code is 14. On the amplifier alone it is 0.05 mV high, on the top's drivers alone the code stays at 12. At ff_hot and delay 9.5 the core alone on the rippled supply reads 9 and the amplifier alone 6, against 10 and 6 for the whole channel and the quiet supply. On the schematic core (quiet 10, delay 9.45 12, V0 0.71 mV high) the preamplifier on the quiet supply reads 10, and so does its tail source and bias diode (M16 and M15) alone on the quiet supply, with V0 0.09 mV high. A 0.8 pF capacitor from ``pbias`` to vdd changed nothing (V0 0.67 mV high, with ``pbias`` following vdd within 0.4 mV). A 2 pF capacitor from the tail to vss cut the first step on the tail to 3.4 mV but slowed its recovery, and V0 read 0.85 mV high. M15 and M16 on a copy of vdd filtered by 3 kOhm and 10 pF (30 ns) cut the first step to 0.7 mV, but the tail still rose by 1.2 mV as the filter followed the edge, and V0 read 0.63 mV high (code 11). Half of that came after ``out`` opened, as the preamplifier settled under the floating ``stor``. A cascode between M16 and the tail (W 192 um, L 1 um, its well on its source, its gate held at 0.65 V by a source in the deck) made it worse, V0 1.86 mV high and code 14. Its source took the edge's charge and passed it on into the tail some nanoseconds later. The continuation line of M16 (``ps``, ``nrd``, ``nrs``) was left off M16 in the capacitor and filter variants, which changes nothing on this path.
+
+The cause is the preamplifier's tail, the same path as for the edge before ``out`` opens. The amplifier and the switch drivers need no change for it.
+
+Attempt 8
 ---------
 
 Design: the tail capacitor of attempt 6 drawn as twelve 22 um cap_mim_m3_1 units (about 12 pF) in ``sas_preamp``, placed in the core to the right of the latch and reached from the tail's riser on metal5 (commit f981501). Runs: a scratch copy of the configuration with a bench that runs the ``ripple`` bench's decks for the listed delays only, ``signoff sim ... --corner C -j 1``, on the extracted core. The ``e`` delays put a supply edge 5 ns before a falling clock edge and the ``f`` delays on it. Delays 0 and 5 hit the edge where ``out`` opens, 4 and 9 the one where ``in`` opens.
