@@ -353,7 +353,7 @@ Each block is one xschem schematic. The pictures are written by ``make schematic
 .. image:: schematics/sas_latch.png
 .. image:: schematics/sas_core.png
 
-The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, with plates of ``stor`` under the units that balance the fixed capacitance on ``dose``, and the preamplifier's followers and gain pair are common-centroid with dummies. The two switch supply filters and the vcm decoupling sit above the array.
+The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, with plates of ``stor`` under the units that balance the fixed capacitance on ``dose``, and the preamplifier's followers and gain pair are common-centroid with dummies. The two switch supply filters and the vcm decoupling sit above the array. Right of the latch, twelve MIM units hold the preamplifier's gain-stage tail to vss.
 
 .. image:: sas_core_layout.png
 

@@ -167,3 +167,8 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - serious
      - Found, cut part of the way, and left open after six attempts (``doc/attempts/vstar.rst``). The ``vstar_parts`` design bench splits V* into the charge of ``share``, the pedestal that ``empty`` leaves on ``dose``, ``empty``'s edges on ``stor``, the kickback and leakage; the pedestal on ``dose`` (-2.66 mV at tt) is the largest part, and the charge that ``share`` leaves on ``stor`` cancels four fifths of it, since both are the uneven split of the same gate's channel, seen from the small side in one and from the large side in the other. The cell's filtered supplies (findings 26 and 27) moved V* toward zero. Five further changes, tried as edits of the extracted netlist (``empty`` as an n gate alone, the p device opening before the n device, main devices split onto the dummies' width, dummies on the drivers' rail, twice the decoupling on vcm), either broke the step, moved V* the wrong way or moved it by less than 0.1 mV, and none was drawn. ``tools/step.py`` now also prints the V* of each part of the range, since the part below 50 mV is the one that moves codes.
      - ``vstar_parts`` design bench (``doc/design_benches.rst``); ``step`` bench ``vstar_mv``: -0.54, -0.30 and -0.13 mV at tt, ss_cold and ff_hot after the supply changes (CI 91e150a), against -0.80, -0.63 and -0.38 mV before; ``vstar_low_mv`` -0.49, -0.16 and -0.54 mV (``signoff sim signoff/sasskinlog.toml step`` on cd0dce9); tt and ff_hot are still outside 0.2 mV (pending, ``vstar``).
+   * - 32
+     - Supply edges just before the falling clock edges where ``in`` and ``out`` open moved the 2 uS code by up to 6.
+     - serious
+     - 12 pF of MIM holds the preamplifier's gain-stage tail to vss.
+     - ``ripple`` bench, falling-edge starts.

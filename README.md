@@ -79,7 +79,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at each corner with its sour
 
 ## Layout
 
-`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
+`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. Right of the latch, twelve 22 um MIM units (about 12 pF) hold the preamplifier's gain-stage tail to vss, so that a supply edge does not lift the tail and, through the gain pair, the follower under the floating `stor`. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
 
 ![sas_core layout](doc/sas_core_layout.png)
 
