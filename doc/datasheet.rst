@@ -95,7 +95,7 @@ Operating conditions
    * - skin conductance
      - 2 to 50 uS, with 1 kOhm in series, 47 nF across the skin and 10 pF on the pin
    * - supply ripple
-     - 50 mVpp at 1 MHz, square with 1 ns edges, locked to the clock
+     - 50 mVpp at 1 MHz, square with 1 ns edges, at any fixed phase to the clock
 
 Sign-off runs at three corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
@@ -318,14 +318,18 @@ The supply current is 85.5 uA for the channel over a conversion at 5 uS with the
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.012 % (CI 7fd9898, extracted core), a spread of 0.038 % centred 0.007 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.77, -0.50 and -0.62 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.64, -0.23 and -0.76 mV, against the design budget of 0.2 mV (CI 7fd9898; -0.54, -0.30 and -0.13 mV over the whole ramp in CI 3ed7737, before the changes to the comparator, ``vth`` and ``out``). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 263984e (``make model-records``, extracted core).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.012 % (CI 7fd9898, extracted core), a spread of 0.038 % centred 0.007 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.77, -0.50 and -0.62 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.64, -0.23 and -0.76 mV, against the design budget of 0.2 mV (CI 7fd9898; -0.54, -0.30 and -0.13 mV over the whole ramp in CI 3ed7737, before the changes to the comparator, ``vth`` and ``out``). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit ca5a35b (``make model-records``, extracted core).
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply moves the code by at most one at every corner, from every one of the ten starts of the ripple period at 2 uS and the two worst starts at 5 uS (``ripple`` bench, extracted core, CI 7fd9898). The cell's switches keep their wells and gate drives on two filtered copies of vdd, which brought the coupling of ``stor`` to vdd from 21.1 to at most 1.6 fF and that of the floating ``bot`` from about 40 fF in effect to at most 2.3 fF (``doc/design_benches.rst``, ``doc/attempts/ripple.rst``). The picture is the model's ripple sweep from the records run of commit 263984e, which moves the code by one at most at every phase, as the transistor bench does.
+A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, CI ca5a35b). Three benches convert at 2 uS with the square's edges on each of the ten rising clock edges of its period (``ripple``), on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch (``ripple_falling``), and 5 ns before each falling edge (``ripple_early``). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open. Each conversion is compared with the same conversion on a quiet supply.
+
+Two parts of the core keep supply edges off the held voltage. The cell's switches keep their wells and gate drives on two filtered copies of vdd, so that ``stor`` couples at most 1.6 fF and the floating ``bot`` at most 2.3 fF to vdd (``doc/design_benches.rst``). The preamplifier's gain-stage tail has 12 pF of MIM to vss, so that a supply edge moves it by about 1 mV at tt and does not reach ``stor`` through the gain pair and the input follower in the nanoseconds before ``in`` or ``out`` opens (``doc/attempts/ripple.rst``).
+
+The picture is the model's ripple sweep from the records run of commit ca5a35b. It moves the code by one at most at tt and ss_cold. At ff_hot it moves the 2 uS code by two for edges near 0 and 500 ns, where the transistor bench reads one (``doc/model.rst``).
 
 .. image:: model_ripple.png
 

@@ -214,13 +214,13 @@ Records
 
 ``make model-records`` runs ``sweeps/model_records.toml`` outside CI. It makes the same block runs at each corner and then two records from the model, written as CSV into each run folder and plotted by ``tools/model_plots.py``.
 
-The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. In the records run of commit 263984e (the cell on its filtered supplies, extracted core), its worst distance from its own best-fit line between 2 and 50 uS is 0.53, 0.52 and 0.71 codes at tt, ss_cold and ff_hot, and the line's step is 2.007, 1.991 and 1.987 %. On the earlier cell (6c236f2) they were 1.49, 0.75 and 0.97 codes and 2.025, 1.960 and 2.069 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
+The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. In the records run of commit ca5a35b (the preamplifier's tail held by 12 pF, extracted core), its worst distance from its own best-fit line between 2 and 50 uS is 0.75, 0.82 and 0.73 codes at tt, ss_cold and ff_hot, and the line's step is 2.019, 2.006 and 1.995 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
 
 .. image:: model_transfer.png
 
-The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here. In the records run of 263984e no phase moves the code by more than one at either size and corner, as the transistor bench reads (1 code at every corner, CI 91e150a). On the earlier cell the worst shift was 3 codes at 2 uS at tt, from an edge that landed while ``bot`` floated between the opening of ``in`` and the closing of ``ref`` (h(+50 ns), 0.6 mV for 50 mV at tt); the cell's filtered supplies have taken most of that term away. The parameter table above is from the earlier run; the records run's parameters are in ``build/model_records.txt`` when it is made.
+The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here, so an edge 5 ns before ``in`` opens is at 445 and 945 ns and one 5 ns before ``out`` opens at 45 and 545 ns. The window table holds the front deck's steps just before, on and just after both openings, so the sweep moves the code where the transistors are sensitive.
 
-With the step times around the openings of ``in`` and ``out``, the model's ripple sweep at tt moves the 2 uS code (12 on a quiet supply) by -4 to +4 and the 5 uS code by -2 to +1 on the present cell. These are model figures, from ``tools/model_runs.py records`` run by hand on the block runs of the ``model`` bench at tt on commit a2ec663, not from a records run at every corner. The largest shifts come from an edge 10 ns before ``out`` opens, -4 for a rising edge and +4 for a falling one, and a rising edge 10 ns before or on the opening of ``in`` gives +2. The transistor channel (``benches/channel.sp`` at 2 uS with ripple delays 0.4 and 9.4, which put a rising edge 10 ns before ``out`` and ``in`` open, run by hand at tt on the same commit and netlists) reads 7 and 13 there.
+In the records run of commit ca5a35b (model figures, parameters from block runs on the extracted core) the 2 uS code moves by one at most at tt and ss_cold and the 5 uS code by one at most at every corner. At ff_hot the 2 uS code moves by two for edges within 30 ns of phase 0 (-2) and at 500 ns (+2), against a quiet 6. The transistor ripple bench reads 5 and 7 at those two starts (delays 0 and 5) against a quiet 6 on the same design, so the model is one code high there, near a decision of the 2 uS code. Before the tail capacitor, at tt and with the same step times, the model moved the 2 uS code by -4 to +4 and the transistor channel read 7 and 13 against 12 for a rising edge 10 ns before ``out`` and ``in`` open (``tools/model_runs.py records`` and ``benches/channel.sp`` run by hand on commit a2ec663).
 
 .. image:: model_ripple.png
 

@@ -28,10 +28,8 @@ def test_span_is_five_minus_two_not_reversed():
     assert channel_runs.figures("span_offset", {"2": 3, "5": 47})["span_2_5_offset"] == 44
 
 
-def ripple_codes(shifts_2=(), shifts_5=()):
-    codes = ({f"r2_{delay}": 11 for delay in range(10)} | {f"r2_{edge}{position}": 11 for edge in "fe"
-                                                            for position in range(10)}
-             | {"q2": 11, "r5_4": 57, "r5_9": 57, "r5_e0": 57, "r5_e9": 57, "q5": 57})
+def ripple_codes(bench, shifts_2=(), shifts_5=()):
+    codes = {name: (11 if name.startswith(("r2", "q2")) else 57) for name in channel_runs.RUNS[bench]}
     for name, shift in shifts_2:
         codes[f"r2_{name}"] += shift
     for name, shift in shifts_5:
@@ -42,34 +40,40 @@ def ripple_codes(shifts_2=(), shifts_5=()):
 @pytest.mark.parametrize("shifts_2, shifts_5, worst", [
     ([("4", 2)], [("4", -1)], 2), ([("9", 1)], [("9", -3)], 3), ([], [], 0), ([("0", -2)], [("9", 1)], 2)])
 def test_ripple_shift_is_the_worst_of_both_sizes(shifts_2, shifts_5, worst):
-    figures = channel_runs.figures("ripple", ripple_codes(shifts_2, shifts_5))
+    figures = channel_runs.figures("ripple", ripple_codes("ripple", shifts_2, shifts_5))
     assert figures["code_shift"] == worst
     assert figures["code_shift_2"] == max([abs(shift) for _, shift in shifts_2], default=0)
     assert figures["code_shift_5"] == max([abs(shift) for _, shift in shifts_5], default=0)
 
 
-@pytest.mark.parametrize("shifts_2, shifts_5, rising, falling", [
-    ([("e0", -5), ("3", 1)], [], 1, 5), ([("3", 1), ("e0", -5)], [], 1, 5),
-    ([("f7", 2)], [("4", -3)], 3, 2), ([], [("e9", 4), ("9", 1)], 1, 4), ([("f9", -1)], [("e0", 2)], 0, 2)])
-def test_ripple_shift_on_falling_edges_is_its_own_figure(shifts_2, shifts_5, rising, falling):
-    figures = channel_runs.figures("ripple", ripple_codes(shifts_2, shifts_5))
-    assert figures["code_shift_rising"] == rising
-    assert figures["code_shift_falling"] == falling
-    assert figures["code_shift"] == max(rising, falling)
+@pytest.mark.parametrize("shifts_2, shifts_5, worst", [
+    ([("e0", -5), ("e3", 1)], [], 5), ([("e3", 1), ("e0", -5)], [], 5), ([("e7", 2)], [("e9", -3)], 3),
+    ([("e9", -1)], [("e0", 2)], 2)])
+def test_early_ripple_shift_is_the_worst_of_both_sizes(shifts_2, shifts_5, worst):
+    assert channel_runs.figures("ripple_early", ripple_codes("ripple_early", shifts_2, shifts_5))["code_shift"] == worst
+
+
+@pytest.mark.parametrize("shifts_2, worst", [([("f0", -4), ("f5", 3)], 4), ([("f5", 3), ("f0", -4)], 4), ([], 0)])
+def test_falling_ripple_shift_has_no_5_uS_figure(shifts_2, worst):
+    figures = channel_runs.figures("ripple_falling", ripple_codes("ripple_falling", shifts_2))
+    assert figures == {"code_shift_2": worst, "code_shift": worst}
 
 
 def test_ripple_delays_put_edges_on_and_before_falling_clock_edges():
-    runs = channel_runs.RUNS["ripple"]
-    assert runs["r2_f3"]["delay"] == 3.5 and runs["r2_e3"]["delay"] == 3.45
-    assert runs["r5_e9"] == {"g": 5e-6, "ripple": 1, "delay": 9.45}
-    assert len([name for name in runs if name.startswith("r2_")]) == 30
+    assert channel_runs.RUNS["ripple"]["r2_3"]["delay"] == 3
+    assert channel_runs.RUNS["ripple_falling"]["r2_f3"]["delay"] == 3.5
+    assert channel_runs.RUNS["ripple_early"]["r2_e3"]["delay"] == 3.45
+    assert channel_runs.RUNS["ripple_early"]["r5_e9"] == {"g": 5e-6, "ripple": 1, "delay": 9.45}
+    assert channel_runs.RUNS["ripple"]["r5_9"] == {"g": 5e-6, "ripple": 1, "delay": 9}
+    for bench in ("ripple", "ripple_falling", "ripple_early"):
+        assert len([name for name in channel_runs.RUNS[bench] if name.startswith("r2_")]) == 10
 
 
-def test_ripple_without_a_falling_edge_run_fails():
-    codes = ripple_codes()
+def test_ripple_without_an_early_run_fails():
+    codes = ripple_codes("ripple_early")
     del codes["r2_e5"]
     with pytest.raises(ValueError, match="r2_e5"):
-        channel_runs.figures("ripple", codes)
+        channel_runs.figures("ripple_early", codes)
 
 
 def test_missing_code_fails():

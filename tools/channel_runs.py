@@ -30,11 +30,10 @@ LOGIC_CODE = 4
 
 # Ripple delay k puts the supply's edges on rising clock edges, and k + 0.5 on falling ones, where in and
 # out open. in opens at 2.05 us, 50 ns after a supply edge at delays 4 and 9, and 5 ns after one at 9.45;
-# out opens 5 ns after one at 0.45.
-RISING_DELAYS = tuple(range(10))
-FALLING_OFFSETS = {"f": 0.5, "e": 0.45}
-WORST_STARTS = (4, 9)
-WORST_FALLING = ("e0", "e9")
+# out opens 5 ns after one at 0.45. The rising-edge, falling-edge and early starts are three benches, so
+# that signoff runs them side by side.
+RIPPLE_EDGES = {"ripple": ("", 0), "ripple_falling": ("f", 0.5), "ripple_early": ("e", 0.45)}
+WORST_STARTS = {"ripple": (4, 9), "ripple_falling": (), "ripple_early": (0, 9)}
 
 # Starts after the end of the 10 us supply ramp, in us
 POWERUP_DELAYS = (1, 3, 20)
@@ -42,16 +41,12 @@ POWERUP_DELAYS = (1, 3, 20)
 RUNS = {
     "conversion": {"2": {"g": 2e-6}, "5": {"g": 5e-6}, "50": {"g": 50e-6}},
     "span_offset": {"2": {"g": 2e-6, "dvth": 2.7e-3}, "5": {"g": 5e-6, "dvth": 2.7e-3}},
-    "ripple": {
-        **{f"r2_{delay}": {"g": 2e-6, "ripple": 1, "delay": delay} for delay in RISING_DELAYS},
-        **{f"r2_{edge}{position}": {"g": 2e-6, "ripple": 1, "delay": position + offset}
-           for edge, offset in FALLING_OFFSETS.items() for position in range(10)},
+    **{bench: {
+        **{f"r2_{prefix}{position}": {"g": 2e-6, "ripple": 1, "delay": position + offset} for position in range(10)},
         "q2": {"g": 2e-6},
-        **{f"r5_{delay}": {"g": 5e-6, "ripple": 1, "delay": delay} for delay in WORST_STARTS},
-        **{f"r5_{name}": {"g": 5e-6, "ripple": 1, "delay": int(name[1:]) + FALLING_OFFSETS[name[0]]}
-           for name in WORST_FALLING},
-        "q5": {"g": 5e-6},
-    },
+        **({f"r5_{prefix}{position}": {"g": 5e-6, "ripple": 1, "delay": position + offset}
+            for position in WORST_STARTS[bench]} | ({"q5": {"g": 5e-6}} if WORST_STARTS[bench] else {})),
+    } for bench, (prefix, offset) in RIPPLE_EDGES.items()},
     "supply": {"5": {"g": 5e-6}},
     "over_range": {"over": {"g": 5e-6, "dvth": -0.03}},
     "powerup": {
@@ -86,15 +81,12 @@ def figures(bench, codes):
     if bench == "powerup":
         return {f"powerup_shift_{delay}": abs(codes[f"p5_{delay}"] - codes["q5"]) for delay in POWERUP_DELAYS}
 
-    def shift(size, names):
-        return max(abs(codes[f"r{size}_{name}"] - codes[f"q{size}"]) for name in names)
-
-    falling_2 = [f"{edge}{position}" for edge in FALLING_OFFSETS for position in range(10)]
-    rising = {"2": shift(2, RISING_DELAYS), "5": shift(5, WORST_STARTS)}
-    falling = {"2": shift(2, falling_2), "5": shift(5, WORST_FALLING)}
-    shift_2, shift_5 = max(rising["2"], falling["2"]), max(rising["5"], falling["5"])
-    return {"code_shift_rising": max(rising.values()), "code_shift_falling": max(falling.values()),
-            "code_shift_2": shift_2, "code_shift_5": shift_5, "code_shift": max(shift_2, shift_5)}
+    prefix = RIPPLE_EDGES[bench][0]
+    figures = {"code_shift_2": max(abs(codes[f"r2_{prefix}{position}"] - codes["q2"]) for position in range(10))}
+    if WORST_STARTS[bench]:
+        figures["code_shift_5"] = max(abs(codes[f"r5_{prefix}{position}"] - codes["q5"])
+                                      for position in WORST_STARTS[bench])
+    return figures | {"code_shift": max(figures.values())}
 
 
 def read_value(log, name):
