@@ -232,12 +232,24 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 74.1
      - 106.8
      - preamplifier, latch and the core's vth filter from their schematics, CI 7fd9898
-   * - ``ripple``, code moved at 2 and 5 uS
+   * - ``ripple``, code moved at 2 and 5 uS, edges on rising clock edges
      - 1 code
      - 1
      - 1
      - 1
-     - extracted core, CI 7fd9898
+     - extracted core, CI ca5a35b
+   * - ``ripple_falling`` (own row), edges on falling clock edges, 2 uS
+     - 1 code
+     - 1
+     - 0
+     - 1
+     - extracted core, CI ca5a35b
+   * - ``ripple_early`` (own row), edges 5 ns before falling clock edges, 2 and 5 uS
+     - 1 code
+     - 1
+     - 0
+     - 1
+     - extracted core, CI ca5a35b
    * - ``phase_margin``, worst of 2 and 50 uS
      - 55 deg
      - 82.7

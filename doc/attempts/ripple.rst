@@ -172,3 +172,6 @@ Design: the tail capacitor of attempt 6 drawn as twelve 22 um cap_mim_m3_1 units
 At tt the edge 5 ns before ``out`` opens now lifts the tail by 1.1 mV and the ``stor`` follower's source by 0.7 mV, and ``stor`` minus ``bot`` is 0.25 mV low at the strobe against 1.7 mV without the capacitor. No listed start moves the 2 uS code by more than one at any corner, and the edges before ``in`` opens are cured too. At 5 uS and ff_hot the code reads 52 at delays 0.45 and 9.45 and 52 on a quiet supply. The 5 uS runs at tt and ss_cold, the other falling-edge delays, the rising-edge delays and the full bench were not run on this design.
 
 The ``conversion`` bench at tt on the extracted core reads 12, 57 and 172 at 2, 5 and 50 uS (span 45), and the ``loop`` bench at tt gives the preamplifier's common-mode loop 70.6 degrees of margin. The capacitor is outside the matched devices, so the ``offset`` bench was not run again.
+
+The whole ``ripple`` bench ran in the ``.ci/run`` of a clean clone of commit ca5a35b (extracted core), with all thirty 2 uS starts and the four 5 uS starts in one bench. The 2 uS code stays within one of its quiet value at every start and corner (quiet 12, 16 and 6 at tt, ss_cold and ff_hot). The rising-edge starts move it by -1 to +1 at every corner, the falling-edge starts by -1 to +1 at tt and ff_hot and by none at ss_cold, and the early starts by -1 to 0 at tt, none at ss_cold and -1 to +1 at ff_hot. At 5 uS the code reads 57 at tt and 52 at ff_hot from every start, as on a quiet supply, and 61 and 62 from the rising-edge starts and 61 from the early ones at ss_cold, against a quiet 61. The row is met at every corner.
+

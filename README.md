@@ -43,7 +43,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 7fd9898 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 7fd9898 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. The three ripple rows are from the CI run of commit ca5a35b, which added 12 pF from the preamplifier's gain-stage tail to vss, and whose single `ripple` bench held the starts that the `ripple`, `ripple_falling` and `ripple_early` benches now share. The other rows were not rewritten from that run. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -59,7 +59,9 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.498 | | |
 | `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.45 to 1.66 |
 | `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 90.2 | 74.1 | 106.8 |
-| `ripple`, code moved | 1 or less | 1 | 1 | 1 |
+| `ripple`, code moved, edges on rising clock edges (CI ca5a35b) | 1 or less | 1 | 1 | 1 |
+| `ripple_falling` (own row), edges on falling clock edges, 2 uS (CI ca5a35b) | 1 or less | 1 | 0 | 1 |
+| `ripple_early` (own row), edges 5 ns before falling clock edges (CI ca5a35b) | 1 or less | 1 | 0 | 1 |
 | `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 82.7 | 85.4 | 71.9 |
 | `preamp_cm_margin` | 55 deg or more | 65.3 | 66.9 | 63.5 |
 | `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.1 | | |
