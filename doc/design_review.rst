@@ -171,4 +171,4 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - Supply edges just before the falling clock edges where ``in`` and ``out`` open moved the 2 uS code by up to 6.
      - serious
      - 12 pF of MIM holds the preamplifier's gain-stage tail to vss.
-     - ``ripple`` bench, falling-edge starts.
+     - ``ripple_falling`` and ``ripple_early`` benches.
