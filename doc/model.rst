@@ -140,38 +140,52 @@ The parameters that the count deck and the lag brought in, with the parabola's t
      - 0.098
      - 0.192
 
-h(t) on the present cell, from the block runs of the ``model`` bench at tt on commit a2ec663 (``sas_core`` extracted, the amplifier from its schematic), is given below. From the opening of ``out`` on it includes the strobe's part, k_strobe = -0.16 mV/V here. A 50 mV step 5 ns before ``in`` opens thus adds 0.9 mV to V(0), about two codes at 2 uS, and one 5 ns before ``out`` opens takes 1.8 mV away, about four and a half codes. Steps 2 ns after either opening move V(0) by 0.25 mV or less.
+h(t) at tt is given below, from the block runs of the records run of commit ca5a35b (the preamplifier's tail held by 12 pF) and, for comparison, of the ``model`` bench on commit a2ec663, before that capacitor (both with ``sas_core`` extracted and the amplifier from its schematic). From the opening of ``out`` on it includes the strobe's part. Before the capacitor a 50 mV step 5 ns before ``in`` opens added 0.9 mV to V(0), about two codes at 2 uS, and one 5 ns before ``out`` opens took 1.8 mV away. With it the largest term is -9.8 mV/V at +50 ns, 0.49 mV for a 50 mV step.
 
 .. list-table::
    :header-rows: 1
 
    * - t from ``in`` opening (ns)
-     - h(t) (mV/V)
+     - h(t), ca5a35b (mV/V)
+     - h(t), a2ec663 (mV/V)
    * - -450
+     - +0.39
      - +0.5
    * - -150
+     - +2.57
      - +1.2
    * - -50
+     - +0.16
      - +2.1
    * - -5
+     - +0.02
      - +18.5
    * - -2
+     - +1.04
      - +23.5
    * - 0
+     - -3.15
      - +16.8
    * - +2
+     - -6.32
      - +4.9
    * - +50
+     - -9.75
      - -0.7
    * - +95
+     - -6.53
      - -36.6
    * - +98
+     - -3.43
      - -32.7
    * - +100
+     - +0.36
      - -13.6
    * - +102
+     - +1.33
      - +1.8
    * - +150
+     - +1.76
      - +1.1
 
 Conformance and agreement

@@ -82,11 +82,11 @@ def figures(bench, codes):
         return {f"powerup_shift_{delay}": abs(codes[f"p5_{delay}"] - codes["q5"]) for delay in POWERUP_DELAYS}
 
     prefix = RIPPLE_EDGES[bench][0]
-    figures = {"code_shift_2": max(abs(codes[f"r2_{prefix}{position}"] - codes["q2"]) for position in range(10))}
+    shifts = {"code_shift_2": max(abs(codes[f"r2_{prefix}{position}"] - codes["q2"]) for position in range(10))}
     if WORST_STARTS[bench]:
-        figures["code_shift_5"] = max(abs(codes[f"r5_{prefix}{position}"] - codes["q5"])
-                                      for position in WORST_STARTS[bench])
-    return figures | {"code_shift": max(figures.values())}
+        shifts["code_shift_5"] = max(abs(codes[f"r5_{prefix}{position}"] - codes["q5"])
+                                     for position in WORST_STARTS[bench])
+    return shifts | {"code_shift": max(shifts.values())}
 
 
 def read_value(log, name):
