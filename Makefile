@@ -147,10 +147,18 @@ test: all unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The channel's sign-off runs in the foreground and the others beside it, each to its own log, printed
+# once the channel's has ended, so that the core's few short runs share the cores instead of leaving
+# most of them idle before the channel's begin.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/sasskinlog.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run signoff/sasskinlog.toml || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/$${entry#*:}.signoff.log; \
 	done; exit $$status
 
 clean:

@@ -69,6 +69,8 @@ end
 * fine ramp from 0.3 mV below the search result, 0.04 mV a strobe
 let level = 0.866 + (low + high)/2 - 0.3m
 alter vlevel dc = $&level
+* The run stops at the first decision of the ramp; what is read below lies before it
+stop when time > 0.3u when v(cmp) > 0.9
 tran 5n 6.3u
 let t_first = -1
 meas tran cmp_start find v(cmp) at=0.295u

@@ -185,3 +185,95 @@ def test_powerup_shift_against_the_quiet_code():
 def test_powerup_without_its_quiet_run_fails():
     with pytest.raises(ValueError, match="no code for q5"):
         channel_runs.figures("powerup", {"p5_1": 57, "p5_3": 57, "p5_20": 57})
+
+
+class FakeNgspice:
+    """Stands in for ngspice: writes wave.dat into the run folder and prints a code."""
+
+    def __init__(self, fail_first=False):
+        self.calls = 0
+        self.fail_first = fail_first
+
+    def __call__(self, args, cwd, capture_output, text):
+        self.calls += 1
+        Path(cwd, "wave.dat").write_text(f"run {self.calls}\n")
+        failed = self.fail_first and self.calls == 1
+        return type("Result", (), {"returncode": 1 if failed else 0, "stdout": f"code = {self.calls}\n",
+                                   "stderr": ""})()
+
+
+def run_folder(base, name, header_lines):
+    folder = base / name
+    folder.mkdir()
+    (folder / "header.spice").write_text("\n".join(header_lines) + "\n")
+    return folder, f"* deck\n.include {folder / 'header.spice'}\nr1 a 0 1k\n.end\n"
+
+
+@pytest.fixture
+def store(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    fake = FakeNgspice()
+    monkeypatch.setattr(channel_runs.subprocess, "run", fake)
+    return tmp_path, fake
+
+
+def test_identical_run_in_another_bench_is_copied(store):
+    base, fake = store
+    first, first_text = run_folder(base, "conversion", ["* cells of bench conversion", ".temp 27"])
+    second, second_text = run_folder(base, "ripple", ["* cells of bench ripple", ".temp 27"])
+    assert channel_runs.simulate(first, "conversion", "2", first_text) == "code = 1\n"
+    assert channel_runs.simulate(second, "ripple", "q2", second_text) == "code = 1\n"
+    assert fake.calls == 1
+    assert (second / "wave.dat").read_text() == "run 1\n"
+    assert (second / "ripple_q2.log").read_text() == "code = 1\n"
+    assert "conversion_2.sp" in (second / "ripple_q2.copied").read_text()
+
+
+def test_run_with_other_included_values_is_simulated(store):
+    base, fake = store
+    first, first_text = run_folder(base, "conversion", [".temp 27"])
+    second, second_text = run_folder(base, "ripple", [".temp -20"])
+    channel_runs.simulate(first, "conversion", "2", first_text)
+    assert channel_runs.simulate(second, "ripple", "q2", second_text) == "code = 2\n"
+    assert fake.calls == 2
+    assert not (second / "ripple_q2.copied").exists()
+
+
+def test_run_with_other_deck_lines_is_simulated(store):
+    base, fake = store
+    folder, text = run_folder(base, "conversion", [".temp 27"])
+    channel_runs.simulate(folder, "conversion", "2", text)
+    channel_runs.simulate(folder, "conversion", "5", text.replace("1k", "2k"))
+    assert fake.calls == 2
+
+
+def test_failed_run_is_not_kept(store, monkeypatch):
+    base, _ = store
+    fake = FakeNgspice(fail_first=True)
+    monkeypatch.setattr(channel_runs.subprocess, "run", fake)
+    folder, text = run_folder(base, "conversion", [".temp 27"])
+    with pytest.raises(RuntimeError):
+        channel_runs.simulate(folder, "conversion", "2", text)
+    assert channel_runs.simulate(folder, "conversion", "2", text) == "code = 2\n"
+    assert fake.calls == 2
+
+
+def test_missing_include_fails(store):
+    base, fake = store
+    folder, _ = run_folder(base, "conversion", [".temp 27"])
+    with pytest.raises(RuntimeError, match="no file"):
+        channel_runs.simulate(folder, "conversion", "2", f"* deck\n.include {folder / 'gone.spice'}\n.end\n")
+    assert fake.calls == 0
+
+
+def test_changed_logic_program_is_simulated(store):
+    base, fake = store
+    folder, _ = run_folder(base, "conversion", [".temp 27"])
+    program = base / "sas_ctrl_x1"
+    text = f'* deck\n.model control d_cosim simulation="ivlng" sim_args=["{program}"]\n.end\n'
+    program.write_text("logic one\n")
+    channel_runs.simulate(folder, "conversion", "2", text)
+    program.write_text("logic two\n")
+    channel_runs.simulate(folder, "conversion", "2", text)
+    assert fake.calls == 2

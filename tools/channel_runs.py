@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Whole-channel benches: one conversion a simulation of benches/channel.sp, then the figures."""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -34,6 +37,13 @@ LOGIC_CODE = 4
 # that signoff runs them side by side.
 RIPPLE_EDGES = {"ripple": ("", 0), "ripple_falling": ("f", 0.5), "ripple_early": ("e", 0.45)}
 WORST_STARTS = {"ripple": (4, 9), "ripple_falling": (), "ripple_early": (0, 9)}
+
+# Benches of one sign-off run several identical simulations: the quiet conversions at 2 and 5 uS in the
+# conversion, ripple, supply and model benches, and the step deck in the step and model benches. The
+# first to start one keeps its output here, keyed by the deck and the contents of all it includes, and
+# the others wait for it and take a copy. ngspice runs one thread and draws no random numbers in these
+# decks, so a copy is the run.
+RUN_STORE = "build/run_store"
 
 # Starts after the end of the 10 us supply ramp, in us
 POWERUP_DELAYS = (1, 3, 20)
@@ -155,13 +165,79 @@ def logic_deck(root, header, pdk):
                       f".include {Path(root, LOGIC_NETLIST)}", rest])
 
 
+def file_digest(path, pdk):
+    """A file's lines less its comments, and those of the files it includes; the kit's files by size and time."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise RuntimeError(f"no file {path} to include")
+    if pdk and path.is_relative_to(Path(pdk).resolve()):
+        stat = path.stat()
+        return f"{path} {stat.st_size} {stat.st_mtime_ns}".encode()
+    return text_digest(path.parent, path.read_text(), pdk)
+
+
+def text_digest(folder, text, pdk):
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        included = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if included:
+            # by what it includes, not by where that lies: each bench has its own copy of the cells
+            digest.update(b".include " + file_digest(Path(folder, included.group(1).strip("\"'")), pdk) + b"\n")
+            continue
+        digest.update(line.encode() + b"\n")
+        for program in re.findall(r'sim_args=\["([^"]+)"\]', line):
+            binary = Path(folder, program)
+            if not binary.is_file():
+                raise RuntimeError(f"no logic program {binary}")
+            digest.update(hashlib.sha256(binary.read_bytes()).digest())
+    return digest.hexdigest().encode()
+
+
+def folder_files(folder):
+    return {path.name: (path.stat().st_size, path.stat().st_mtime_ns)
+            for path in Path(folder).iterdir() if path.is_file()}
+
+
 def simulate(folder, bench, name, text):
+    """ngspice on the deck in the run folder, or a copy of the same run made by another bench (RUN_STORE)."""
     path = Path(folder, f"{bench}_{name}.sp")
+    log = Path(folder, f"{bench}_{name}.log")
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    Path(folder, f"{bench}_{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name}")
+    key = text_digest(folder, text, os.environ.get("PDK_ROOT")).decode()
+    store = Path(RUN_STORE).resolve()
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "stdout").is_file():
+            for output in (kept / "files").iterdir():
+                shutil.copyfile(output, Path(folder, output.name))
+            stdout = (kept / "stdout").read_text()
+            log.write_text(stdout + (kept / "stderr").read_text())
+            outputs = sorted(output.name for output in (kept / "files").iterdir())
+            Path(folder, f"{bench}_{name}.copied").write_text(
+                f"{log.name} is the log of {(kept / 'origin').read_text()}"
+                + (f"and {', '.join(outputs)} its output\n" if outputs else ""))
+            return stdout
+
+        before = folder_files(folder)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RuntimeError(f"ngspice failed on {path.name}")
+
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        (partial / "files").mkdir(parents=True)
+        for file_name, stamp in folder_files(folder).items():
+            if file_name not in (path.name, log.name) and before.get(file_name) != stamp:
+                shutil.copyfile(Path(folder, file_name), partial / "files" / file_name)
+        (partial / "stderr").write_text(result.stderr)
+        (partial / "origin").write_text(f"{path.resolve()}\n")
+        (partial / "stdout").write_text(result.stdout)
+        partial.rename(kept)
     return result.stdout
 
 
@@ -185,11 +261,12 @@ def main(bench):
     # signoff already fills every core, so the runs of a bench go one after another
     pdk = os.environ["PDK_ROOT"]
     try:
+        # The logic run first, by which time the conversion bench has most often run the 5 uS conversion
+        logic_log = simulate(folder, bench, "logic", logic_deck(root, header, pdk)) if bench == "supply" else None
         logs = {name: simulate(folder, bench, name, deck(root, header, netlist, pdk, params))
                 for name, params in RUNS[bench].items()}
         codes = {name: read_code(log) for name, log in logs.items()}
         if bench == "supply":
-            logic_log = simulate(folder, bench, "logic", logic_deck(root, header, pdk))
             results = supply_current(channel_figures(logs["5"]), logic_figures(logic_log))
         else:
             results = figures(bench, codes)

@@ -2,7 +2,8 @@
 """Block runs at one corner, the real-number model's parameters from them, then the model's conversions.
 
 'bench' prints the model's conformance at 2, 5, 10, 20 and 50 uS and its agreement with two transistor
-conversions; 'records' writes the 200-point transfer curve and the ripple sweep into the run folder.
+conversions; 'records' writes the 200-point transfer curve and the ripple sweep into the run folder;
+'step' runs the step deck alone and prints the step bench's figures.
 """
 
 import math
@@ -230,10 +231,14 @@ def with_kit(text, header, netlist, pdk):
                       f".include {Path(pdk, channel_runs.KIT_CELLS)}", body, ""])
 
 
+def block_run(root, folder, header, netlist, pdk, name, deck):
+    text = with_kit(Path(root, deck).read_text(), header, netlist, pdk)
+    return channel_runs.simulate(folder, "block", name, text)
+
+
 def block_runs(root, folder, header, netlist, pdk):
     def run(name, deck):
-        text = with_kit(Path(root, deck).read_text(), header, netlist, pdk)
-        return channel_runs.simulate(folder, "block", name, text)
+        return block_run(root, folder, header, netlist, pdk, name, deck)
 
     front = echoed(run("front", FRONT_DECK), FRONT_FIGURES)
     run("step", STEP_DECK)
@@ -329,6 +334,14 @@ def main(mode):
     root = Path.cwd()
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     pdk = os.environ["PDK_ROOT"]
+    if mode == "step":
+        # The step bench: the model's own step deck, then its figures as tools/step.py prints them
+        try:
+            block_run(root, folder, header, netlist, pdk, "step", STEP_DECK)
+        except (RuntimeError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return step.main([str(Path(folder, "step.dat")), "--timing", str(Path(folder, "step.timing"))])
     try:
         values, window = block_runs(root, folder, header, netlist, pdk)
         parameter_file = Path(folder, "model.params")

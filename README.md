@@ -71,7 +71,7 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
 | `flow_violations`, `setup_slack`, `hold_slack` (`flow/run.sh`) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
-The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.5 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout fault is caught. The whole channel also converts on the extracted core at the four crossings of the specification's ranges (`make crossings`), where the spans and the step meet their rows; at ss, 1.62 V, -20 C with the resistors and capacitors low the 2 uS code reads 0, which is listed. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
+The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.5 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout and dosing-unit faults are caught. The whole channel also converts on the extracted core at the four crossings of the specification's ranges (`make crossings`), where the spans and the step meet their rows; at ss, 1.62 V, -20 C with the resistors and capacitors low the 2 uS code reads 0, which is listed. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed.
 
@@ -106,7 +106,9 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
     make schematic-png    # doc/schematics/BLOCK.png from every schematic, outside CI (needs rsvg-convert)
     make model-records    # model transfer curve and ripple sweep at three corners, outside CI (needs matplotlib)
 
-`.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
+`.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. `make signoff` runs the core's configuration beside the channel's, each filling the cores, and prints the core's report after the channel's. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
+
+Several benches of one sign-off run need the same simulation: the quiet conversions at 2 and 5 uS (the `conversion`, `ripple`, `ripple_falling`, `ripple_early`, `supply` and `model` benches) and the step deck (`step` and `model`). `tools/channel_runs.py` keeps each simulation that it runs in `build/run_store`, under a hash of the deck and the contents of everything it includes (the kit's files by size and time) and of the logic program, and a bench that asks for the same one waits for it and copies its log and output files, leaving a `.copied` note in its run folder that names the run it copied. The planted faults are aimed at short benches: a dosing unit at its old size at `step_high` of the drawn core, and the empty switch's p device on the share phase at the channel's codes at tt.
 
 ## Layout of the repository
 
