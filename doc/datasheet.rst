@@ -143,7 +143,7 @@ The usable ceiling is set by the amplifier, which must source G x 0.4 V at an ou
 Power-up
 --------
 
-The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us and starts a conversion at 5 uS 1, 3 and 20 us after the ramp. Each gives the same code as a start from a settled operating point at ss_cold and ff_hot (schematic, commit a889cae, ``doc/design_benches.rst``). The electrode model's 47 nF starts uncharged, and the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``). The first valid conversion therefore comes about 1.2 ms after power-up with a real electrode attached, and 11 us after the supply starts to rise with the skin capacitance already charged.
+The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us, leaves the skin capacitance out, and starts a conversion at 5 uS 1, 3 and 20 us after the ramp. On the extracted core (``signoff sim signoff/sasskinlog.toml powerup --corner tt,ss_cold``, commit 001ca68) a start 1 us after the ramp does not read the code of a start from a settled operating point: 59 against 58 at tt and 61 against 63 at ss_cold. By then only 0.6 and 1.1 time constants of the filtered switch supplies ``vdd_sw`` (1.6 us) and ``vdd_pair`` (0.95 us) have passed, so both are still settling. A start 3 us after the ramp reads the settled code at both corners. A start 20 us after reads it at tt but one code low at ss_cold (62 against 63), which was not traced, so these runs give no time after the ramp from which every start reads the settled code at ss_cold; ff_hot was not run on this core. The electrode model's 47 nF starts uncharged, and at 5 uS the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``, amplifier schematic), so with a real electrode attached no conversion is valid for about 1.2 ms after power-up.
 
 Results
 -------

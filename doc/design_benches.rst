@@ -85,10 +85,10 @@ These benches have no row of the specification. They are run while designing wit
      - -0.05 codes
      - -0.12 codes
    * - ``powerup``
-     - 5 uS code started 1, 3 and 20 us after a 10 us ramp from 0 V, against a quiet start
+     - 5 uS code started 1, 3 and 20 us after a 10 us ramp from 0 V, against a quiet start; tt and ss_cold on the extracted core of commit 001ca68, ff_hot on the schematic of a889cae, before the filtered switch supplies
      -
-     - 
-     - 0, 0, 0 codes (64)
+     - +1, 0, 0 codes (58)
+     - -2, 0, -1 codes (63)
      - 0, 0, 0 codes (52)
    * - ``powerup_tia``
      - time from the start of a 10 us ramp until V0 is within 0.1 % at 5 uS, skin capacitance uncharged
@@ -99,7 +99,7 @@ These benches have no row of the specification. They are run while designing wit
 
 ``stor`` spans 17.2 to 39.5 fF over all corners, which is +-11 fF about its centre. The climb to 39.5 fF at ss_cold comes at 1.41 V, where the follower nears triode. The comparator's supply-step error misses its budget at every corner and is on the pending list, as is the coupling of ``stor`` to vdd, which the larger p devices of the low-threshold ``out`` gates raised by about 2 fF. ``cell_supply_step`` puts a 50 mV edge at the start of ``share``, the pause, ``empty`` or the last pause of the second cycle and compares ``stor`` and ``bot`` at the next strobe with a run on a steady supply. With the low-threshold ``ref`` gates ``bot`` is held within 0.12 mV at every corner, and what is left is on ``stor``.
 
-The channel starts from a dead supply within the 10 us ramp. The 47 nF of the electrode model is a different matter: it starts uncharged and must reach 0.4 V through the amplifier, whose output current limits the charging, so V0 takes about a millisecond to settle. The whole-channel ``powerup`` runs therefore leave the skin capacitance out, and ``powerup_tia`` measures the electrode's settling on the amplifier alone.
+What the ``powerup`` codes mean for the first valid conversion is under Power-up in ``doc/datasheet.rst``. The 47 nF of the electrode model starts uncharged and must reach 0.4 V through the amplifier, whose output current limits the charging, so V0 takes about a millisecond to settle. The whole-channel ``powerup`` runs therefore leave the skin capacitance out, and ``powerup_tia`` measures the electrode's settling on the amplifier alone.
 
 Comparator, ``stor`` and ``out`` after the comparator and low-supply work
 -------------------------------------------------------------------------

@@ -172,3 +172,8 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - serious
      - 12 pF of MIM holds the preamplifier's gain-stage tail to vss.
      - ``ripple_falling`` and ``ripple_early`` benches.
+   * - 33
+     - The datasheet said a start 1 us after the supply ramp reads the settled code; the extracted core reads 59 for 58 (tt) and 61 for 63 (ss_cold).
+     - moderate
+     - Claim withdrawn, codes given.
+     - ``powerup`` bench, tt and ss_cold.
