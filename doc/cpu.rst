@@ -112,3 +112,71 @@ The ``.ci/run`` of a clean clone of commit 91e150a with an empty HOME, the cell 
 The ``.ci/run`` of a clean clone of commit 3ed7737 with an empty HOME, the same design as 91e150a with the readers of the step benches and the records changed, ended with rc 0 in 40.8 minutes of wall time (SIGNOFF PASS for the core, SIGNOFF OPEN for the channel with only ``comparator_offset_3sigma`` open, every planted fault caught, and every figure of the rows as in 91e150a). ``signoff/sas_core.toml`` took about 3.5 minutes. In ``signoff/sasskinlog.toml`` the rows took 1201 s and the planted faults 1031 s. Measured as above, ``ripple`` took 8.6, 10.0 and 6.9 minutes at tt, ss_cold and ff_hot and ``model`` 10.2, 10.3 and 9.9 minutes, each against a 30-minute limit, ``conversion`` 6.4, 6.7 and 6.1 minutes against 15, ``supply`` 6.3 minutes against 30, and ``step`` 5.4, 5.2 and 5.2 minutes. The run is 11 minutes over the 30 minutes that CI aims at, for the same reasons.
 
 The ``.ci/run`` of a clean clone of commit 7fd9898 with an empty HOME (the symmetric latch and wider gain pair, the core's ``vth`` filter, ``out`` with standard p devices and the model's count deck) ended with rc 0 in 48.6 minutes of wall time and 219 minutes of user CPU (SIGNOFF PASS for the core and for the channel, every row met and every planted fault caught). ``signoff/sas_core.toml`` took about 5 minutes. In ``signoff/sasskinlog.toml`` the rows took 1399 s and the planted faults 1237 s. Measured from the first to the last file of each run folder, ``model`` took 12.9, 13.7 and 12.3 minutes at tt, ss_cold and ff_hot against its 30-minute limit, ``ripple`` 10.7, 11.6 and 8.0 against 30, ``conversion`` 8.3, 7.9 and 7.1, ``supply`` 7.3 and ``over_range`` 6.4 against 30, ``step`` 6.3, 6.2 and 6.4, and ``span_offset`` 1.6 to 2.1 against 15. The ``model`` bench grew by its count deck and the ``cmp_supply_step`` deck inside it by its held search. The conversion bench's limit is raised from 15 to 20 minutes after this run, so that it stays at least twice its time in a whole run. The run is 19 minutes over the 30 minutes of wall time that CI aims at, and its CPU time is nearly twice the 120 minutes aimed at, for the reasons given above: the ``model`` bench and its fault rerun, and the faults rerunning the step benches.
+
+The ``.ci/run`` of a clean clone of commit f584529 with an empty HOME (the gain-stage tail capacitor, the three ripple benches, the run store of ``tools/channel_runs.py`` and the faults aimed at short benches) ended with rc 0 in 28.7 minutes of wall time and 208 minutes of user CPU (SIGNOFF PASS for the core and for the channel, every row met and every planted fault caught). ``signoff/sas_core.toml`` ran beside the channel and took 8.3 minutes (its rows 187 s, its two faults 313 s). In ``signoff/sasskinlog.toml`` the rows took 1669 s and the two planted faults 35 s. A bench that needs a simulation that another has run copies it from ``build/run_store``: the quiet 2 and 5 uS conversions are run once a corner for ``conversion``, ``supply``, the three ripple benches and ``model``, and the step deck once a corner for ``step`` and ``model``. Measured from the first to the last file of each run folder, in minutes at tt, ss_cold and ff_hot against each bench's limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit (``minutes``)
+   * - ``conversion``
+     - 12.0
+     - 11.8
+     - 11.8
+     - 60
+   * - ``model``
+     - 10.6
+     - 15.0
+     - 9.7
+     - 100
+   * - ``step``
+     - 10.3
+     - 9.8
+     - 10.5
+     - 60
+   * - ``supply``
+     - 10.3
+     -
+     -
+     - 60
+   * - ``ripple``
+     - 8.2
+     - 9.2
+     - 6.5
+     - 60
+   * - ``ripple_early``
+     - 7.8
+     - 8.9
+     - 5.9
+     - 80
+   * - ``ripple_falling``
+     - 4.3
+     - 5.3
+     - 3.0
+     - 40
+   * - ``over_range``
+     - 5.4
+     -
+     -
+     - 60
+   * - ``span_offset``
+     - 1.5
+     - 1.7
+     - 1.4
+     - 30
+   * - ``loop``, longest of its three runs
+     - 1.1
+     - 2.1
+     - 1.0
+     - 10
+   * - ``flow`` (no corners)
+     - 1.6
+     -
+     -
+     - 10
+
+The 30 ``offset`` samples at tt ran beside the locked rows in the first 10.9 minutes and sum to 12.9 minutes; those at ff_hot sum to 8.2 minutes. Every command bench's limit is at least twice its time here. The wall time meets the 30 minutes that CI aims at, but the CPU time is 208 minutes against the 120 minutes aimed at, so a machine with 2 cores would take about 105 minutes or more against CI's 120-minute limit. The three ripple benches take 59 minutes of it, ``conversion`` and ``step`` 66, ``model`` 35 and ``offset`` 21.

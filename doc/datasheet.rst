@@ -148,7 +148,7 @@ The ``powerup`` design bench ramps the supply, references and bias from 0 V over
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI 7fd9898" is the ``.ci/run`` of a clean clone of commit 7fd9898 with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI f584529" is the ``.ci/run`` of a clean clone of commit f584529 with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -164,140 +164,140 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 11, 57, 173 ideal
      - 12, 57, 172
      - 16, 61, 178
-     - 6, 51, 168
-     - extracted core, CI 7fd9898
+     - 6, 52, 168
+     - extracted core, CI f584529
    * - ``codes_typical``, worst distance from ideal
      - 3 codes, tt
      - 1
      -
      -
-     - extracted core, CI 7fd9898
+     - extracted core, CI f584529
    * - ``code_span``, 5 uS minus 2 uS
      - 43 to 49
      - 45
      - 45
-     - 45
-     - extracted core, CI 7fd9898
+     - 46
+     - extracted core, CI f584529
    * - ``span_upper``, 50 uS minus 5 uS
      - 111 to 121
      - 115
      - 117
-     - 117
-     - extracted core, CI 7fd9898
+     - 116
+     - extracted core, CI f584529
    * - ``code_span_offset``, vth 2.7 mV high (own row)
      - 43 or more
      - 46
-     - 45
+     - 46
      - 44
-     - extracted core, CI 7fd9898
+     - extracted core, CI f584529
    * - ``step``, three parts of the range
      - 1.94 to 2.06 %
-     - 1.988 to 2.012
-     - 1.978 to 2.000
-     - 1.974 to 2.004
-     - extracted core, CI 7fd9898
+     - 1.962 to 2.010
+     - 1.968 to 1.998
+     - 1.964 to 1.988
+     - extracted core, CI f584529
    * - ``step_high`` (``signoff/sas_core.toml``)
      - 1.94 to 2.06 %
-     - 1.989
-     - 1.978
-     - 1.997
-     - extracted core alone, CI 7fd9898
+     - 1.962
+     - 1.968
+     - 1.969
+     - extracted core alone, CI f584529
    * - V* of the cell, ``step`` bench, whole ramp (design budget 0.2 mV)
      -
-     - **-0.77** mV
+     - **-0.53** mV
      - **-0.50** mV
-     - **-0.62** mV
-     - extracted core, CI 7fd9898
+     - **+0.28** mV
+     - extracted core, CI f584529
    * - V* below 50 mV, ``step`` bench (``vstar_low_mv``)
      -
-     - **-0.64** mV
-     - **-0.23** mV
-     - **-0.76** mV
-     - extracted core, CI 7fd9898
+     - -0.19 mV
+     - -0.06 mV
+     - +0.09 mV
+     - extracted core, CI f584529
    * - ``comparator_offset``, sigma of 30 samples
      - 1.5 mV
-     - 0.498
+     - 0.731
      -
      -
-     - extracted core, CI 7fd9898
+     - extracted core, CI f584529
    * - ``comparator_offset_3sigma``, mean and 3 sigma (own row)
      - within 2.5 mV
      -
      -
-     - -1.45 to 1.66
-     - extracted core, CI 7fd9898
+     - -2.08 to 2.24
+     - extracted core, CI f584529
    * - ``comparator_noise`` (stretch), ``.noise`` estimate
      - 150 uV
-     - 90.2
-     - 74.1
-     - 106.8
-     - preamplifier, latch and the core's vth filter from their schematics, CI 7fd9898
+     - 90.3
+     - 74.2
+     - 106.9
+     - preamplifier, latch and the core's vth filter from their schematics, CI f584529
    * - ``ripple``, code moved at 2 and 5 uS, edges on rising clock edges
      - 1 code
      - 1
      - 1
      - 1
-     - extracted core, CI ca5a35b
+     - extracted core, CI f584529
    * - ``ripple_falling`` (own row), edges on falling clock edges, 2 uS
      - 1 code
      - 1
      - 0
      - 1
-     - extracted core, CI ca5a35b
+     - extracted core, CI f584529
    * - ``ripple_early`` (own row), edges 5 ns before falling clock edges, 2 and 5 uS
      - 1 code
      - 1
      - 0
      - 1
-     - extracted core, CI ca5a35b
+     - extracted core, CI f584529
    * - ``phase_margin``, worst of 2 and 50 uS
      - 55 deg
-     - 82.7
-     - 85.4
+     - 81.5
+     - 84.5
      - 71.9
-     - amplifier schematic, CI 7fd9898
+     - amplifier schematic, CI f584529
    * - ``preamp_cm_margin``
      - 55 deg
-     - 65.3
-     - 66.9
-     - 63.5
-     - extracted core, CI 7fd9898
+     - 70.6
+     - 72.7
+     - 68.6
+     - extracted core, CI f584529
    * - ``supply_current`` at 5 uS, sensor excluded
      - 130 uA, tt
      - 91.1
      -
      -
-     - extracted core and gate-level logic, CI 7fd9898
+     - extracted core and gate-level logic, CI f584529
    * - ``over_range`` (own row), vth 30 mV below vcm
      - exactly 255
      - 255
      -
      -
-     - extracted core, CI 7fd9898
+     - extracted core, CI f584529
    * - ``conformance``, model at 2, 5, 10, 20, 50 uS
      - 3 codes
+     - 0.48
      - 0.60
-     - 0.64
-     - 0.86
-     - model from extracted-core block runs, CI 7fd9898
+     - 0.34
+     - model from extracted-core block runs, CI f584529
    * - ``conformance_tight`` (stretch)
      - 2 codes
+     - 0.48
      - 0.60
-     - 0.64
-     - 0.86
+     - 0.34
      - the same run
    * - ``model_agreement`` at 2 and 5 uS
      - 1 code
      - 0
-     - 0
      - 1
+     - 0
      - model against the extracted-core channel, the same run
    * - ``logic_bench``, failures
      - 0
      - 0
      -
      -
-     - ``sas_ctrl`` around the model in Icarus, CI 7fd9898
+     - ``sas_ctrl`` around the model in Icarus, CI f584529
    * - ``logic_reset``, unknown outputs
      - 0
      - 0
@@ -309,7 +309,7 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 0
      -
      -
-     - ``flow/run.sh`` in CI 7fd9898 (routing, antenna and electrical)
+     - ``flow/run.sh`` in CI f584529 (routing, antenna and electrical)
    * - ``setup_slack``, slow and fast corners, 5 % derate
      - 0 ns or more
      - 17.215
@@ -330,14 +330,14 @@ The supply current is 85.5 uA for the channel over a conversion at 5 uS with the
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.974 to 2.012 % (CI 7fd9898, extracted core), a spread of 0.038 % centred 0.007 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.77, -0.50 and -0.62 mV at tt, ss_cold and ff_hot, and the fit below 50 mV, the part that moves codes most, -0.64, -0.23 and -0.76 mV, against the design budget of 0.2 mV (CI 7fd9898; -0.54, -0.30 and -0.13 mV over the whole ramp in CI 3ed7737, before the changes to the comparator, ``vth`` and ``out``). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit ca5a35b (``make model-records``, extracted core).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.962 to 2.010 % (CI f584529, extracted core), a spread of 0.048 % centred 0.014 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.53, -0.50 and +0.28 mV at tt, ss_cold and ff_hot against the design budget of 0.2 mV, and the fit below 50 mV, the part that moves codes most, -0.19, -0.06 and +0.09 mV (CI f584529). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit ca5a35b (``make model-records``, extracted core).
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, CI ca5a35b). Three benches convert at 2 uS with the square's edges on each of the ten rising clock edges of its period (``ripple``), on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch (``ripple_falling``), and 5 ns before each falling edge (``ripple_early``). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open. Each conversion is compared with the same conversion on a quiet supply.
+A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, CI f584529). Three benches convert at 2 uS with the square's edges on each of the ten rising clock edges of its period (``ripple``), on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch (``ripple_falling``), and 5 ns before each falling edge (``ripple_early``). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open. Each conversion is compared with the same conversion on a quiet supply.
 
 Two parts of the core keep supply edges off the held voltage. The cell's switches keep their wells and gate drives on two filtered copies of vdd, so that ``stor`` couples at most 1.6 fF and the floating ``bot`` at most 2.3 fF to vdd (``doc/design_benches.rst``). The preamplifier's gain-stage tail has 12 pF of MIM to vss, so that a supply edge moves it by about 1 mV at tt and does not reach ``stor`` through the gain pair and the input follower in the nanoseconds before ``in`` or ``out`` opens (``doc/attempts/ripple.rst``).
 
@@ -348,7 +348,7 @@ The picture is the model's ripple sweep from the records run of commit ca5a35b. 
 Comparator noise
 ----------------
 
-The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees, with the core's ``vth`` filter in front of the reference follower: 90.2, 74.1 and 106.8 uV rms at tt, ss_cold and ff_hot (schematic, CI 7fd9898). The filter's 250 kOhm resistor makes about 45 uV of it (kT/C on its 2.05 pF). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
+The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees, with the core's ``vth`` filter in front of the reference follower: 90.3, 74.2 and 106.9 uV rms at tt, ss_cold and ff_hot (schematic, CI f584529). The filter's 250 kOhm resistor makes about 45 uV of it (kT/C on its 2.05 pF). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
 
 Repeated conversions
 --------------------
@@ -380,4 +380,4 @@ The control logic is taken through the OpenROAD flow on sky130hd by ``flow/run.s
 Rows still missed
 -----------------
 
-Every row of the specification and every own row is met in CI 7fd9898. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.77, -0.50 and -0.62 mV over the whole ramp against 0.2 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).
+Every row of the specification and every own row is met in CI f584529. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.53, -0.50 and +0.28 mV over the whole ramp against 0.2 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).

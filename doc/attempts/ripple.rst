@@ -175,3 +175,5 @@ The ``conversion`` bench at tt on the extracted core reads 12, 57 and 172 at 2, 
 
 The whole ``ripple`` bench ran in the ``.ci/run`` of a clean clone of commit ca5a35b (extracted core), with all thirty 2 uS starts and the four 5 uS starts in one bench. The 2 uS code stays within one of its quiet value at every start and corner (quiet 12, 16 and 6 at tt, ss_cold and ff_hot). The rising-edge starts move it by -1 to +1 at every corner, the falling-edge starts by -1 to +1 at tt and ff_hot and by none at ss_cold, and the early starts by -1 to 0 at tt, none at ss_cold and -1 to +1 at ff_hot. At 5 uS the code reads 57 at tt and 52 at ff_hot from every start, as on a quiet supply, and 61 and 62 from the rising-edge starts and 61 from the early ones at ss_cold, against a quiet 61. The row is met at every corner.
 
+
+In the ``.ci/run`` of a clean clone of commit f584529 (the same design, the starts split into the ``ripple``, ``ripple_falling`` and ``ripple_early`` benches), the worst moves are 1, 1 and 1 code at tt, ss_cold and ff_hot in ``ripple``, 1, 0 and 1 in ``ripple_falling`` and 1, 0 and 1 in ``ripple_early``. The ``offset`` bench, which the attempt left out, reads a sigma of 0.731 mV at tt there against 0.498 mV in CI 7fd9898; with ``--seed 2`` the two commits read 0.612 and 0.590 mV, so the change is the mismatch draw that the capacitor's twelve units reorder, not the capacitor (``doc/mismatch.rst``).

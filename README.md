@@ -43,31 +43,31 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 7fd9898 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. The three ripple rows are from the CI run of commit ca5a35b, which added 12 pF from the preamplifier's gain-stage tail to vss, and whose single `ripple` bench held the starts that the `ripple`, `ripple_falling` and `ripple_early` benches now share. The other rows were not rewritten from that run. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit f584529 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 12, 57, 172 | 16, 61, 178 | 6, 51, 168 |
+| codes at 2, 5, 50 uS (`conversion`) | ideal 11, 57, 173 at tt | 12, 57, 172 | 16, 61, 178 | 6, 52, 168 |
 | `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
-| `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 45 | 45 |
-| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 117 | 117 |
-| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 45 | 44 |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.988 to 2.012 | 1.978 to 2.000 | 1.974 to 2.004 |
-| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.989 | 1.978 | 1.997 |
-| V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.77** mV | **-0.50** mV | **-0.62** mV |
-| V* below 50 mV (`vstar_low_mv`) | | **-0.64** mV | **-0.23** mV | **-0.76** mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.498 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.45 to 1.66 |
-| `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 90.2 | 74.1 | 106.8 |
-| `ripple`, code moved, edges on rising clock edges (CI ca5a35b) | 1 or less | 1 | 1 | 1 |
-| `ripple_falling` (own row), edges on falling clock edges, 2 uS (CI ca5a35b) | 1 or less | 1 | 0 | 1 |
-| `ripple_early` (own row), edges 5 ns before falling clock edges (CI ca5a35b) | 1 or less | 1 | 0 | 1 |
-| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 82.7 | 85.4 | 71.9 |
-| `preamp_cm_margin` | 55 deg or more | 65.3 | 66.9 | 63.5 |
+| `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 45 | 46 |
+| `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 117 | 116 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 46 | 44 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.962 to 2.010 | 1.968 to 1.998 | 1.964 to 1.988 |
+| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.962 | 1.968 | 1.969 |
+| V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.53** mV | **-0.50** mV | **+0.28** mV |
+| V* below 50 mV (`vstar_low_mv`) | | -0.19 mV | -0.06 mV | +0.09 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.731 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -2.08 to 2.24 |
+| `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 90.3 | 74.2 | 106.9 |
+| `ripple`, code moved, edges on rising clock edges | 1 or less | 1 | 1 | 1 |
+| `ripple_falling` (own row), edges on falling clock edges, 2 uS | 1 or less | 1 | 0 | 1 |
+| `ripple_early` (own row), edges 5 ns before falling clock edges | 1 or less | 1 | 0 | 1 |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 81.5 | 84.5 | 71.9 |
+| `preamp_cm_margin` | 55 deg or more | 70.6 | 72.7 | 68.6 |
 | `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.1 | | |
 | `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
-| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.60 | 0.64 | 0.86 |
-| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 0 | 1 |
+| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.48 | 0.60 | 0.34 |
+| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 1 | 0 |
 | `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
 | `flow_violations`, `setup_slack`, `hold_slack` (`flow/run.sh`) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
