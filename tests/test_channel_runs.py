@@ -277,3 +277,26 @@ def test_changed_logic_program_is_simulated(store):
     program.write_text("logic two\n")
     channel_runs.simulate(folder, "conversion", "2", text)
     assert fake.calls == 2
+
+
+def test_other_start_up_file_is_simulated(store, monkeypatch):
+    base, fake = store
+    folder, text = run_folder(base, "conversion", [".temp 27"])
+    init = base / "init"
+    init.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    channel_runs.simulate(folder, "conversion", "2", text)
+    (init / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert channel_runs.simulate(folder, "conversion", "2", text) == "code = 2\n"
+    channel_runs.simulate(folder, "conversion", "2", text)
+    assert fake.calls == 2
+
+
+def test_missing_ngspice_fails(store, monkeypatch):
+    base, fake = store
+    folder, text = run_folder(base, "conversion", [".temp 27"])
+    monkeypatch.setattr(channel_runs.shutil, "which", lambda name: None)
+    with pytest.raises(RuntimeError, match="no ngspice"):
+        channel_runs.simulate(folder, "conversion", "2", text)
+    assert fake.calls == 0

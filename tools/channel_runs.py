@@ -40,9 +40,9 @@ WORST_STARTS = {"ripple": (4, 9), "ripple_falling": (), "ripple_early": (0, 9)}
 
 # Benches of one sign-off run several identical simulations: the quiet conversions at 2 and 5 uS in the
 # conversion, ripple, supply and model benches, and the step deck in the step and model benches. The
-# first to start one keeps its output here, keyed by the deck and the contents of all it includes, and
-# the others wait for it and take a copy. ngspice runs one thread and draws no random numbers in these
-# decks, so a copy is the run.
+# first to start one keeps its output here, keyed by the deck, the contents of all it includes and
+# ngspice's program and start-up files, and the others wait for it and take a copy. ngspice runs one
+# thread and draws no random numbers in these decks, so a copy is the run.
 RUN_STORE = "build/run_store"
 
 # Starts after the end of the 10 us supply ramp, in us
@@ -195,6 +195,20 @@ def text_digest(folder, text, pdk):
     return digest.hexdigest().encode()
 
 
+def startup_digest(folder):
+    """What ngspice brings to every run: its program, and the start-up files that it may read."""
+    program = shutil.which("ngspice")
+    if not program:
+        raise RuntimeError("no ngspice on PATH")
+    stat = Path(program).stat()
+    parts = [f"{program} {stat.st_size} {stat.st_mtime_ns}"]
+    for where in (os.environ.get("SPICE_USERINIT_DIR"), folder, os.environ.get("HOME")):
+        init = Path(where, ".spiceinit") if where else None
+        if init and init.is_file():
+            parts.append(init.read_text())
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
 def folder_files(folder):
     return {path.name: (path.stat().st_size, path.stat().st_mtime_ns)
             for path in Path(folder).iterdir() if path.is_file()}
@@ -205,7 +219,8 @@ def simulate(folder, bench, name, text):
     path = Path(folder, f"{bench}_{name}.sp")
     log = Path(folder, f"{bench}_{name}.log")
     path.write_text(text)
-    key = text_digest(folder, text, os.environ.get("PDK_ROOT")).decode()
+    deck_key = text_digest(folder, text, os.environ.get("PDK_ROOT"))
+    key = hashlib.sha256(deck_key + startup_digest(folder).encode()).hexdigest()
     store = Path(RUN_STORE).resolve()
     store.mkdir(parents=True, exist_ok=True)
     kept = store / key

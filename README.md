@@ -108,7 +108,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. `make signoff` runs the core's configuration beside the channel's, each filling the cores, and prints the core's report after the channel's. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
-Several benches of one sign-off run need the same simulation: the quiet conversions at 2 and 5 uS (the `conversion`, `ripple`, `ripple_falling`, `ripple_early`, `supply` and `model` benches) and the step deck (`step` and `model`). `tools/channel_runs.py` keeps each simulation that it runs in `build/run_store`, under a hash of the deck and the contents of everything it includes (the kit's files by size and time) and of the logic program, and a bench that asks for the same one waits for it and copies its log and output files, leaving a `.copied` note in its run folder that names the run it copied. The planted faults are aimed at short benches: a dosing unit at its old size at `step_high` of the drawn core, and the empty switch's p device on the share phase at the channel's codes at tt.
+Several benches of one sign-off run need the same simulation: the quiet conversions at 2 and 5 uS (the `conversion`, `ripple`, `ripple_falling`, `ripple_early`, `supply` and `model` benches) and the step deck (`step` and `model`). `tools/channel_runs.py` keeps each simulation that it runs in `build/run_store`, under a hash of the deck, the contents of everything it includes (the kit's files by size and time), the logic program, and ngspice's program and start-up files, and a bench that asks for the same one waits for it and copies its log and output files, leaving a `.copied` note in its run folder that names the run it copied. The planted faults are aimed at short benches: a dosing unit at its old size at `step_high` of the drawn core, and the empty switch's p device on the share phase at the channel's codes at tt.
 
 ## Layout of the repository
 
