@@ -61,7 +61,7 @@ ceoc eoc_late 0 50p
 .control
 set num_threads=1
 set xtrtol=7
-save b0 b1 b2 b3 b4 b5 b6 b7 eoc_late start eoc vdd#branch vfar#branch
+save b0 b1 b2 b3 b4 b5 b6 b7 eoc_late start eoc strobe vcm xdut.xcore.stor vdd#branch vfar#branch
 
 * The bridges give eoc half the supply until the logic has run, so the stop level sits above that
 let stop_level = 0.75*vsupply
@@ -75,8 +75,17 @@ end
 let code = floor((v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7))[last]/vsupply + 0.5)
 echo "code = $&code"
 
-* Supply current from the start request to eoc. The sensor current leaves through the far electrode.
+* The held voltage above vcm 3 ns before the first strobe rises, which the ripple window benches compare with a
+* quiet run; 3 ns ahead, a supply edge on the same clock edge has not yet reached it
 let half = vsupply/2
+meas tran t_strobe when v(strobe)=$&half rise=1
+let t_held = t_strobe - 3n
+meas tran stor_strobe find v(xdut.xcore.stor) at=$&t_held
+meas tran vcm_strobe find v(vcm) at=$&t_held
+let held_mv = (stor_strobe - vcm_strobe)*1e3
+echo "held_mv = $&held_mv"
+
+* Supply current from the start request to eoc. The sensor current leaves through the far electrode.
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_eoc when v(eoc)=$&stop_level rise=1
 meas tran q_vdd integ vdd#branch from=$&t_start to=$&t_eoc

@@ -270,4 +270,11 @@ Supply edge just before in or out opens
 
 With supply edges on and 5 ns before the falling clock edges, the ripple bench moved the 2 uS code by up to 5, 4 and 6 at tt, ss_cold and ff_hot on the extracted core (commit 9f453c4). A rising edge 5 ns before ``out`` opens read 7 against a quiet 12 at tt, and one 5 ns before ``in`` opens read 14. The edge lifted the gain stage's tail by about 6 mV through the tail source's drain junction and overlap, and the gain pair's gate capacitance carried it onto both follower outputs. Before ``in`` opens, the ``stor`` follower passed part of the step onto ``stor``, which the amplifier had not pulled back when ``in`` froze ``bot``, so V0 read 0.8 mV high. Before ``out`` opens, the follower's source settled back once ``stor`` floated and pulled ``stor`` and ``bot`` down by about 7 mV through the follower's gate capacitance. ``ref`` then returned ``bot`` to vcm, and ``stor`` minus ``bot`` was left 1.7 mV low.
 
-The tail now has 12 pF of MIM to vss, drawn right of the latch. A supply edge moves it by 1.1 mV at tt and the ``stor`` follower's source by 0.7 mV. A 2 pF capacitor slowed the tail's recovery and made the edge before ``in`` worse, and 4 pF was enough at tt but not at ff_hot. A 30 ns filter on the tail source's supply and a cascode under the tail each only delayed the charge (``doc/attempts/ripple.rst``, attempts 6 to 8).
+The tail got 12 pF of MIM to vss, drawn right of the latch. A supply edge then moved it by 1.1 mV at tt and the ``stor`` follower's source by 0.7 mV. A 2 pF capacitor slowed the tail's recovery and made the edge before ``in`` worse, and 4 pF was enough at tt but not at ff_hot. A 30 ns filter on the tail source's supply and a cascode under the tail each only delayed the charge (``doc/attempts/ripple.rst``, attempts 6 to 8).
+
+Supply edge tens of ns before out opens
+---------------------------------------
+
+With 12 pF on the gain stage's tail, a supply edge 20 to 80 ns before ``out`` opens still moved the 2 uS code by 2 at ff_hot: a rising edge 20 ns ahead read 4 against a quiet 6, and the held voltage at the first strobe was up to 1.22 codes off (``ripple_window_rising`` on the extracted core of commit 2e90a25). No bench had put an edge there: ``ripple`` has its edges 50 ns ahead of ``out``, where the error of 1.05 codes read as one code, and ``ripple_early`` and ``ripple_falling`` 5 ns ahead and on the opening. The capacitor had made the tail's jump smaller but slower. The tail source's drain junction and overlap carry the edge onto the tail, and its bias ``pbias`` follows the edge only to within 1.1 mV and settles over about 150 ns, so the source gives less current all that time. The tail and, through the gain pair's 3.6 pF of gate capacitance, the follower outputs were still off when ``out`` opened: ``follow_p`` 0.70 mV low against a held ``stor``. Once ``stor`` floats, the follower's source recovers and carries ``stor`` with it through the follower's gate capacitance, which is near the storage capacitance.
+
+Twelve nfet_01v8 gates of 20 x 20 um now sit under the twelve MIM units, from the tail to vss, which adds about 37 pF in inversion to the 12 pF of MIM (``doc/attempts/ripple.rst``, attempts 9 and 10). The ``ripple_window_rising`` and ``ripple_window_falling`` benches put one edge of each polarity at every 10 ns step from before ``in`` opens until ``ref`` closes and print the held voltage's error in codes beside the code.

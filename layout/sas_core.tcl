@@ -236,9 +236,53 @@ foreach x {356.0 382.0 408.0} {
     vwire metal4 $x 15.0 93.0 2.0
     via $x 28.0 metal4 metal5
 }
-rect metal3 342.4 3.0 421.0 105.0
+# The bottom plates' metal3, open around the two tail risers' via stacks
+rect metal3 342.4 3.0 421.0 26.4
+rect metal3 342.4 29.6 421.0 105.0
+rect metal3 342.4 26.4 367.4 29.6
+rect metal3 370.6 26.4 393.4 29.6
+rect metal3 396.6 26.4 421.0 29.6
 hwire metal2 339.87 343.0 10.0 0.4
 via 343.0 10.0 metal2 metal3
+
+# Under each unit, an nfet_01v8 gate of 20 x 20 um from the tail to vss, 3.1 pF
+# more in inversion at the tail's 1.33 to 1.40 V. Source, drain and guard ring
+# drop to the bottom plates in the gap below the unit, clear of the MIM caps
+# (capm.8); the gates join risers on metal1 in the gaps between the columns.
+# The generator's cell puts the diffusion 0.155 um below its centre, the gate's
+# metal1 from y + 10.16 to y + 10.39 and the ring's from y - 10.59 to y - 10.36,
+# and the source and drain strips 10.145 um either side of x.
+proc tail_gate {name x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 20 l 20 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$y + 0.155 - ($y2 - $y1) / 2.0}]]
+    select clear
+    foreach dx {-10.145 10.145} {
+        vwire metal1 [expr {$x + $dx}] [expr {$y - 10.5}] [expr {$y - 9.9}] 0.23
+    }
+}
+
+set index 0
+foreach x {356.0 382.0 408.0} {
+    foreach y {15.0 41.0 67.0 93.0} {
+        set name tail_n_$index
+        tail_gate $name $x $y
+        set riser [expr {$x < 370.0 ? 369.0 : 395.0}]
+        hwire metal1 [expr {$x + ($riser > $x ? 9.9 : -9.9)}] $riser [expr {$y + 10.275}] 0.23
+        set gap [expr {$y < 20.0 ? 3.5 : $y - 13.0}]
+        foreach dx {-6.0 6.0} {
+            vwire metal1 [expr {$x + $dx}] $gap [expr {$y - 10.4}] 0.3
+            via13 [expr {$x + $dx}] $gap
+        }
+        incr index
+    }
+}
+foreach riser {369.0 395.0} {
+    vwire metal1 $riser 25.16 103.39 0.3
+    via $riser 28.0 metal1 metal5
+}
 
 # Tail from the preamplifier's riser on metal5, below vth_filt
 via 210.0 93.0 metal3 metal5

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -300,3 +301,69 @@ def test_missing_ngspice_fails(store, monkeypatch):
     with pytest.raises(RuntimeError, match="no ngspice"):
         channel_runs.simulate(folder, "conversion", "2", text)
     assert fake.calls == 0
+
+
+@pytest.mark.parametrize("bench, lead, edge_ns", [
+    ("ripple_window_rising", 50, 2100), ("ripple_window_falling", 50, 2100), ("ripple_window_rising", 80, 2070),
+    ("ripple_window_falling", 20, 2130), ("ripple_window_rising", -150, 2300), ("ripple_window_falling", 110, 2040)])
+def test_window_puts_its_edge_lead_ns_before_out_opens(bench, lead, edge_ns):
+    delay = channel_runs.RUNS[bench][f"w2_{channel_runs.lead_name(lead)}"]["delay"]
+    # channel.sp: rising edges at (delay - 9) x 100 ns plus whole microseconds, falling ones 500 ns later
+    rising_ns = round((delay - 9) * 100) % 1000
+    edge = rising_ns if bench.endswith("rising") else (rising_ns + 500) % 1000
+    assert edge == edge_ns % 1000
+
+
+def test_window_steps_on_other_benches_edges_give_their_decks():
+    assert channel_runs.RUNS["ripple_window_rising"]["w2_a50"] == channel_runs.RUNS["ripple"]["r2_0"]
+    assert channel_runs.RUNS["ripple_window_falling"]["w2_a50"] == channel_runs.RUNS["ripple"]["r2_5"]
+    assert channel_runs.RUNS["ripple_window_rising"]["w2_a100"] == channel_runs.RUNS["ripple_falling"]["r2_f9"]
+    assert str(channel_runs.RUNS["ripple_window_rising"]["w2_a50"]["delay"]) == "0"
+    assert len([name for name in channel_runs.RUNS["ripple_window_falling"] if name.startswith("w2_")]) == 27
+
+
+def window_runs(shifts, held):
+    codes = {name: 6 for name in channel_runs.RUNS["ripple_window_rising"]}
+    codes.update({name: 6 + shift for name, shift in shifts.items()})
+    volts = {name: 17.0 for name in codes}
+    volts.update(held)
+    return codes, volts
+
+
+def test_window_error_of_one_code_reads_one():
+    step = 17.0 * math.log(51 / 50)
+    codes, held = window_runs({"w2_a30": 2}, {"w2_a30": 17.0 + 2 * step, "w2_b20": 17.0 - step})
+    figures = channel_runs.window_figures(codes, held)
+    assert figures["code_shift"] == 2
+    assert figures["held_error_codes"] == pytest.approx(2.0)
+    assert figures["held_error_codes_w2_a30"] == pytest.approx(2.0)
+    assert figures["held_error_codes_w2_b20"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("first, second", [("w2_a80", "w2_b40"), ("w2_b40", "w2_a80")])
+def test_window_takes_the_worst_in_either_order(first, second):
+    step = 17.0 * math.log(51 / 50)
+    codes, held = window_runs({first: -3, second: 1}, {first: 17.0 + 0.5 * step, second: 17.0 - 1.5 * step})
+    figures = channel_runs.window_figures(codes, held)
+    assert figures["code_shift"] == 3
+    assert figures["held_error_codes"] == pytest.approx(1.5)
+
+
+def test_window_without_a_held_voltage_fails():
+    codes, held = window_runs({}, {})
+    del held["w2_a60"]
+    with pytest.raises(ValueError, match="w2_a60"):
+        channel_runs.window_figures(codes, held)
+
+
+def test_window_without_its_quiet_run_fails():
+    codes, held = window_runs({}, {})
+    del codes["q2"]
+    with pytest.raises(ValueError, match="q2"):
+        channel_runs.figures("ripple_window_rising", codes)
+
+
+@pytest.mark.parametrize("log", ["code = 6\n", "held_mv = nan\n", "held_mv = \n"])
+def test_missing_or_garbled_held_voltage_fails(log):
+    with pytest.raises(ValueError):
+        channel_runs.read_value(log, "held_mv")

@@ -38,6 +38,30 @@ LOGIC_CODE = 4
 RIPPLE_EDGES = {"ripple": ("", 0), "ripple_falling": ("f", 0.5), "ripple_early": ("e", 0.45)}
 WORST_STARTS = {"ripple": (4, 9), "ripple_falling": (), "ripple_early": (0, 9)}
 
+# The window in which a supply edge can reach the held voltage runs from in's opening at 2.05 us to ref's
+# closing at 2.30 us. The window benches put one supply edge, rising in one bench and falling in the other,
+# at each 10 ns step from 110 ns before out opens (2.15 us) to 150 ns after it; a110 is 110 ns ahead of the
+# opening and b150 150 ns behind it. Steps on the other ripple benches' edges give the same deck as theirs.
+OUT_OPENS_NS = 2150
+WINDOW_LEADS = range(110, -151, -10)
+WINDOW_EDGES = {"ripple_window_rising": "rising", "ripple_window_falling": "falling"}
+
+
+def window_delay(lead, edge):
+    """The ripple delay that puts a rising or falling supply edge lead ns before out opens.
+
+    Delay k puts the square's rising edges at (k - 9) x 100 ns plus whole microseconds, and its falling
+    edges half a microsecond after them.
+    """
+    rising = ((OUT_OPENS_NS - lead) / 100 + 9) % 10
+    delay = round(rising if edge == "rising" else (rising + 5) % 10, 3)
+    return int(delay) if delay == int(delay) else delay
+
+
+def lead_name(lead):
+    return f"a{lead}" if lead >= 0 else f"b{-lead}"
+
+
 # Benches of one sign-off run several identical simulations: the quiet conversions at 2 and 5 uS in the
 # conversion, ripple, supply and model benches, and the step deck in the step and model benches. The
 # first to start one keeps its output here, keyed by the deck, the contents of all it includes and
@@ -57,6 +81,10 @@ RUNS = {
         **({f"r5_{prefix}{position}": {"g": 5e-6, "ripple": 1, "delay": position + offset}
             for position in WORST_STARTS[bench]} | ({"q5": {"g": 5e-6}} if WORST_STARTS[bench] else {})),
     } for bench, (prefix, offset) in RIPPLE_EDGES.items()},
+    **{bench: {
+        **{f"w2_{lead_name(lead)}": {"g": 2e-6, "ripple": 1, "delay": window_delay(lead, edge)} for lead in WINDOW_LEADS},
+        "q2": {"g": 2e-6},
+    } for bench, edge in WINDOW_EDGES.items()},
     "supply": {"5": {"g": 5e-6}},
     "over_range": {"over": {"g": 5e-6, "dvth": -0.03}},
     "powerup": {
@@ -88,6 +116,9 @@ def figures(bench, codes):
     if bench == "over_range":
         return {"code": codes["over"]}
 
+    if bench in WINDOW_EDGES:
+        return {}
+
     if bench == "powerup":
         return {f"powerup_shift_{delay}": abs(codes[f"p5_{delay}"] - codes["q5"]) for delay in POWERUP_DELAYS}
 
@@ -97,6 +128,25 @@ def figures(bench, codes):
         shifts["code_shift_5"] = max(abs(codes[f"r5_{prefix}{position}"] - codes["q5"])
                                      for position in WORST_STARTS[bench])
     return shifts | {"code_shift": max(shifts.values())}
+
+
+def window_figures(codes, held):
+    """Worst code moved, and the held voltage's error at the first strobe in codes of the quiet run.
+
+    One code is a step of ln(51/50) in the logarithm of the held voltage, so an error e on a held voltage
+    V reads e / (V ln(51/50)) codes.
+    """
+    names = [name for name in codes if name != "q2"]
+    missing = [name for name in codes if name not in held]
+    if missing:
+        raise ValueError(f"no held voltage for {', '.join(missing)}")
+    if held["q2"] <= 0:
+        raise ValueError("no positive held voltage for the quiet run")
+    step_mv = held["q2"] * math.log(51 / 50)
+    errors = {name: (held[name] - held["q2"]) / step_mv for name in names}
+    return {"code_shift": max(abs(codes[name] - codes["q2"]) for name in names),
+            "held_error_codes": max(abs(error) for error in errors.values()),
+            **{f"held_error_codes_{name}": errors[name] for name in names}}
 
 
 def read_value(log, name):
@@ -283,6 +333,9 @@ def main(bench):
         codes = {name: read_code(log) for name, log in logs.items()}
         if bench == "supply":
             results = supply_current(channel_figures(logs["5"]), logic_figures(logic_log))
+        elif bench in WINDOW_EDGES:
+            figures(bench, codes)
+            results = window_figures(codes, {name: read_value(log, "held_mv") for name, log in logs.items()})
         else:
             results = figures(bench, codes)
     except (RuntimeError, ValueError) as error:

@@ -487,9 +487,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -580 0 0 {name=C15 model=cap_mim_m3_1 W=2
 N 3520 -610 3600 -610 {lab=tail}
 N 3600 -550 3600 -520 {lab=vss}
 C {devices/lab_pin.sym} 3600 -520 0 1 {name=l51 lab=vss}
-T {tail to vss, twelve 22 um units
-(12 pF): a supply edge then moves
-the tail, and through the gain pair
-the followers, a sixth as much, and
-stor no longer follows its follower
-after out lets it float} 2700 -800 0 0 0.18 0.18 {}
+T {tail to vss, twelve 22 um MIM
+units, 12 pF, with M21 under them} 2700 -800 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -560 0 0 {name=M21
+L=20
+W=20
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=12
+model=nfet_01v8
+spiceprefix=X}
+N 3600 -610 3660 -610 {lab=tail}
+N 3660 -610 3660 -560 {lab=tail}
+N 3660 -560 3680 -560 {lab=tail}
+N 3720 -590 3760 -590 {lab=vss}
+N 3720 -560 3760 -560 {lab=vss}
+N 3720 -530 3760 -530 {lab=vss}
+N 3760 -590 3760 -520 {lab=vss}
+C {devices/lab_pin.sym} 3760 -520 0 1 {name=l52 lab=vss}
+T {twelve gates of 20 x 20 um under
+the MIM units, 37 pF in inversion:
+with the MIM, 49 pF hold the tail
+through a supply edge, so the gain
+pair moves the followers less before
+out opens} 3640 -740 0 0 0.18 0.18 {}

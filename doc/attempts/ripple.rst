@@ -177,3 +177,60 @@ The whole ``ripple`` bench ran in the ``.ci/run`` of a clean clone of commit ca5
 
 
 In the ``.ci/run`` of a clean clone of commit f584529 (the same design, the starts split into the ``ripple``, ``ripple_falling`` and ``ripple_early`` benches), the worst moves are 1, 1 and 1 code at tt, ss_cold and ff_hot in ``ripple``, 1, 0 and 1 in ``ripple_falling`` and 1, 0 and 1 in ``ripple_early``. The ``offset`` bench, which the attempt left out, reads a sigma of 0.731 mV at tt there against 0.498 mV in CI 7fd9898; with ``--seed 2`` the two commits read 0.612 and 0.590 mV, so the change is the mismatch draw that the capacitor's twelve units reorder, not the capacitor (``doc/mismatch.rst``).
+
+Attempt 9
+---------
+
+Design: as attempt 8 (commit 2e90a25). Runs: the new ``ripple_window_rising`` and ``ripple_window_falling`` benches (one supply edge at each 10 ns step from 110 ns before ``out`` opens to 150 ns after it, 2 uS), ``signoff sim signoff/sasskinlog.toml BENCH --corner C -j 1`` on the extracted core, and hand runs of ``benches/channel.sp`` with internal nodes saved, on the extracted netlist of the same signoff run with single edits, each against a quiet run of the same netlist.
+
+At ff_hot the rising-edge bench moved the 2 uS code by 2 (4 against a quiet 6 for an edge 20 ns ahead of ``out``, and 5 from 90 to 30 ns ahead), and the held voltage at the first strobe was 1.22 codes off its quiet value at worst in both benches; the falling edges read 7 from 90 to 10 ns ahead and 5 from 10 to 70 ns after. The runs at tt and ss_cold were stopped after 21 and 17 of 28 runs, which moved the code by one at most.
+
+In the saved waveforms of a falling edge 30 ns ahead of ``out`` at ff_hot, the tail drops 0.65 mV at the edge and drifts to 1.1 mV low over the next 40 ns. The bias ``pbias`` tracks the edge to within 1.1 mV at once and then settles over about 150 ns, so the tail source gives less current for that time. ``follow_p`` is 0.70 mV low 1 ns before ``out`` opens while ``stor``, still held by the amplifier, is within 0.06 mV. After ``out`` opens the follower's source recovers and carries the floating ``stor`` with it. The difference of ``stor`` and ``vth_filt`` from their quiet values at the first strobe is the error the comparator sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edit of the extracted netlist, ff_hot
+     - Error at the first strobe, edges 50 and 30 ns ahead of ``out`` (mV)
+     - ``follow_p`` 1 ns before ``out`` opens, 30 ns ahead (mV)
+   * - none
+     - 0.455, 0.493
+     - -0.70
+   * - tail source and bias diode (M16, M15) on an ideal quiet supply
+     - -0.039, 0.015
+     - +0.01
+   * - the same, their wells alone on it
+     - 3.98, 2.90
+     - -4.75
+   * - ideal 40 pF from ``pbias`` to vdd
+     - 0.264, 0.355
+     - -0.47
+   * - ideal 5 kOhm under M16 and 30 kOhm under M15
+     - 0.388, 0.439
+     - -0.62
+   * - M15 six times wider, with six times the current
+     - 0.352, 0.440
+     - -0.60
+   * - ideal 36 pF more from the tail to vss
+     - 0.223, 0.226
+     - -0.34
+   * - ideal 88 pF more from the tail to vss
+     - 0.162, 0.164
+     - -0.23
+   * - the same with 20 pF more on the cascodes' gate filter ``vdd_filt``
+     - 0.139, 0.143
+     - -0.15
+   * - twelve nfet_01v8 gates of 20 x 20 um from the tail to vss
+     - 0.224 (30 ns ahead)
+     - -0.33
+
+A code at 2 uS is about 0.34 mV at ff_hot. The tail source on a quiet supply is the whole cure, but the source has only 0.22 V across it at ss_cold, and a filter that drops 50 mV at its 14 uA (3.6 kOhm) needs 28 pF for 100 ns. Its well alone on a quiet supply is far worse, since the source then moves against its body. Capacitance from ``pbias`` to vdd, degeneration and a larger bias current each cut the error by a fifth at most. More capacitance on the tail cuts it in half with 36 pF more and to a third with 88 pF more. At tt the error is 0.37 and 0.43 mV without an edit and 0.15 and 0.17 mV with 88 pF more; at ss_cold 0.28 and 0.18 mV, and 0.07 and 0.03 mV. The MOS gates fit under the twelve MIM units.
+
+Attempt 10
+----------
+
+Design: twelve nfet_01v8 gates of 20 x 20 um drawn under the twelve MIM units of the tail capacitor, gate on the tail, source, drain and guard ring on vss (``M21`` in ``sas_preamp``, ``tail_gate`` in ``layout/sas_core.tcl``). Each is 3.1 pF in inversion at the tail's 1.33 to 1.40 V at every corner (an AC run of one device), 37 pF in all beside the 12 pF of MIM. DRC, LVS and extraction pass. Runs: hand runs as in attempt 9 on the new extracted netlist, then ``signoff run`` of both configurations on the working tree of this design.
+
+The hand runs of a falling edge 30 ns ahead of ``out`` read an error of 0.223, 0.217 and 0.063 mV at the first strobe at ff_hot, tt and ss_cold, as the edited netlist of attempt 9 did, with ``follow_p`` 0.33, 0.32 and 0.45 mV low 1 ns before ``out`` opens. In the ``signoff run`` every row passed at every corner. ``ripple_window_rising`` and ``ripple_window_falling`` moved the 2 uS code by 0, 0 and 1 at tt, ss_cold and ff_hot (at ff_hot 5 to 7 against a quiet 6). ``ripple`` read 0, 1 and 1, ``ripple_falling`` and ``ripple_early`` 1, 0 and 1. The comparator offset reads 0.662 mV sigma at tt and -1.84 to 2.36 mV at 3 sigma at ff_hot, within 2.5 mV, with the new devices in the mismatch draw; the preamplifier's common-mode loop keeps 73.3, 75.1 and 71.5 degrees and the amplifier 81.3, 84.3 and 71.9 degrees; the step lies within 1.973 and 2.011 %.
+
+That run read the held voltage as the strobe crossed half the supply. For an edge on the opening of ``in`` the square's next edge falls on the strobe's clock edge and had already moved ``stor`` by 0.6 mV at that instant, which read as an error of 1.00 code at ss_cold while the code did not move. The benches now read the held voltage 3 ns before the strobe rises.
