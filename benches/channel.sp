@@ -3,7 +3,8 @@
 * ripple, delay, powerup, start_delay and cskin.
 
 .param g=5e-6 dvth=0 ripple=0 delay=0 powerup=0 start_delay=20 cskin=47n
-* With powerup=1 the supply and references ramp from 0 V over 10 us, and start comes start_delay us after the ramp.
+* With powerup=1 the supply and references ramp from 0 V over 10 us, and start rises 1.05 us plus start_delay us
+* after the ramp ends.
 * The skin capacitance would take about a millisecond to charge through the amplifier after power-up
 * (benches/powerup_tia.sp), so the power-up runs leave it out to show the channel's own start-up.
 .param ramp=10u t_start={1050n + powerup*(ramp + start_delay*1u)}

@@ -140,53 +140,53 @@ The parameters that the count deck and the lag brought in, with the parabola's t
      - 0.098
      - 0.192
 
-h(t) at tt is given below, from the block runs of the records run of commit ca5a35b (the preamplifier's tail held by 12 pF) and, for comparison, of the ``model`` bench on commit a2ec663, before that capacitor (both with ``sas_core`` extracted and the amplifier from its schematic). From the opening of ``out`` on it includes the strobe's part. Before the capacitor a 50 mV step 5 ns before ``in`` opens added 0.9 mV to V(0), about two codes at 2 uS, and one 5 ns before ``out`` opens took 1.8 mV away. With it the largest term is -9.8 mV/V at +50 ns, 0.49 mV for a 50 mV step.
+h(t) at tt is given below, from the block runs of the records run of commit 4610f32 (the preamplifier's tail held by 12 pF of MIM and 37 pF of nfet gates) and, for comparison, of the records run of commit ca5a35b (12 pF of MIM alone), both with ``sas_core`` extracted and the amplifier from its schematic. From the opening of ``out`` on it includes the strobe's part. With the MIM alone the largest term was -9.8 mV/V at +50 ns, 0.49 mV for a 50 mV step, and a rising step 20 ns before ``out`` opens moved the 2 uS code by two at ff_hot on the transistors (``doc/failures.rst``). With the gates the largest term is -3.7 mV/V, at +2 and +50 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - t from ``in`` opening (ns)
+     - h(t), 4610f32 (mV/V)
      - h(t), ca5a35b (mV/V)
-     - h(t), a2ec663 (mV/V)
    * - -450
+     - +0.61
      - +0.39
-     - +0.5
    * - -150
+     - +0.15
      - +2.57
-     - +1.2
    * - -50
+     - -0.58
      - +0.16
-     - +2.1
    * - -5
+     - +0.79
      - +0.02
-     - +18.5
    * - -2
+     - +1.82
      - +1.04
-     - +23.5
    * - 0
+     - -1.61
      - -3.15
-     - +16.8
    * - +2
+     - -3.73
      - -6.32
-     - +4.9
    * - +50
+     - -3.70
      - -9.75
-     - -0.7
    * - +95
+     - -0.92
      - -6.53
-     - -36.6
    * - +98
+     - +1.53
      - -3.43
-     - -32.7
    * - +100
+     - +3.35
      - +0.36
-     - -13.6
    * - +102
+     - +2.95
      - +1.33
-     - +1.8
    * - +150
+     - +2.74
      - +1.76
-     - +1.1
 
 Conformance and agreement
 -------------------------
@@ -228,13 +228,13 @@ Records
 
 ``make model-records`` runs ``sweeps/model_records.toml`` outside CI. It makes the same block runs at each corner and then two records from the model, written as CSV into each run folder and plotted by ``tools/model_plots.py``.
 
-The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. In the records run of commit ca5a35b (the preamplifier's tail held by 12 pF, extracted core), its worst distance from its own best-fit line between 2 and 50 uS is 0.75, 0.82 and 0.73 codes at tt, ss_cold and ff_hot, and the line's step is 2.019, 2.006 and 1.995 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
+The transfer curve takes 200 conductances spaced evenly in ln G from 1 to 60 uS. In the records run of commit 4610f32 (extracted core), its worst distance from its own best-fit line between 2 and 50 uS is 0.75, 0.88 and 0.75 codes at tt, ss_cold and ff_hot, and the line's step is 2.029, 2.009 and 2.006 %. Below about 1.7 uS (1.5 uS at ss_cold) V0 starts under the threshold and the code is 0.
 
 .. image:: model_transfer.png
 
 The ripple sweep converts at 2 and 5 uS with the ripple's rising edge 0 to 990 ns after the clock edge that takes ``start``, in 10 ns steps, against the same conversion on a quiet supply. Phase k of the transistor ripple bench (``tools/channel_runs.py``) is 100 k ns here, so an edge 5 ns before ``in`` opens is at 445 and 945 ns and one 5 ns before ``out`` opens at 45 and 545 ns. The window table holds the front deck's steps just before, on and just after both openings, so the sweep moves the code where the transistors are sensitive.
 
-In the records run of commit ca5a35b (model figures, parameters from block runs on the extracted core) the 2 uS code moves by one at most at tt and ss_cold and the 5 uS code by one at most at every corner. At ff_hot the 2 uS code moves by two for edges within 30 ns of phase 0 (-2) and at 500 ns (+2), against a quiet 6. The transistor ripple bench reads 5 and 7 at those two starts (delays 0 and 5) against a quiet 6 on the same design, so the model is one code high there, near a decision of the 2 uS code. Before the tail capacitor, at tt and with the same step times, the model moved the 2 uS code by -4 to +4 and the transistor channel read 7 and 13 against 12 for a rising edge 10 ns before ``out`` and ``in`` open (``tools/model_runs.py records`` and ``benches/channel.sp`` run by hand on commit a2ec663).
+In the records run of commit 4610f32 (model figures, parameters from block runs on the extracted core) the 2 uS code moves by -1 to +1 at tt and ss_cold and by -1 to 0 at ff_hot, and the 5 uS code by none at tt, 0 to +1 at ss_cold and -1 to 0 at ff_hot. In the records run of commit ca5a35b, with the tail's MIM alone, the model moved the 2 uS code at ff_hot by two for edges within 30 ns of phase 0 (-2) and at 500 ns (+2), against a quiet 6.
 
 .. image:: model_ripple.png
 

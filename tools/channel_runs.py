@@ -69,7 +69,8 @@ def lead_name(lead):
 # thread and draws no random numbers in these decks, so a copy is the run.
 RUN_STORE = "build/run_store"
 
-# Starts after the end of the 10 us supply ramp, in us
+# start_delay of the power-up runs, in us: the start request rises 1.05 us plus start_delay after the 10 us
+# supply ramp ends, so 2.05, 4.05 and 21.05 us after it
 POWERUP_DELAYS = (1, 3, 20)
 
 RUNS = {

@@ -234,3 +234,8 @@ Design: twelve nfet_01v8 gates of 20 x 20 um drawn under the twelve MIM units of
 The hand runs of a falling edge 30 ns ahead of ``out`` read an error of 0.223, 0.217 and 0.063 mV at the first strobe at ff_hot, tt and ss_cold, as the edited netlist of attempt 9 did, with ``follow_p`` 0.33, 0.32 and 0.45 mV low 1 ns before ``out`` opens. In the ``signoff run`` every row passed at every corner. ``ripple_window_rising`` and ``ripple_window_falling`` moved the 2 uS code by 0, 0 and 1 at tt, ss_cold and ff_hot (at ff_hot 5 to 7 against a quiet 6). ``ripple`` read 0, 1 and 1, ``ripple_falling`` and ``ripple_early`` 1, 0 and 1. The comparator offset reads 0.662 mV sigma at tt and -1.84 to 2.36 mV at 3 sigma at ff_hot, within 2.5 mV, with the new devices in the mismatch draw; the preamplifier's common-mode loop keeps 73.3, 75.1 and 71.5 degrees and the amplifier 81.3, 84.3 and 71.9 degrees; the step lies within 1.973 and 2.011 %.
 
 That run read the held voltage as the strobe crossed half the supply. For an edge on the opening of ``in`` the square's next edge falls on the strobe's clock edge and had already moved ``stor`` by 0.6 mV at that instant, which read as an error of 1.00 code at ss_cold while the code did not move. The benches now read the held voltage 3 ns before the strobe rises.
+
+With the held voltage read 3 ns before the strobe (``signoff sim`` of both window benches at each corner on commit 4610f32) its error is at most 0.47, 0.50 and 0.55 codes at tt, ss_cold and ff_hot, against 1.22 codes at ff_hot before the gates; for edges 20 to 80 ns ahead of ``out`` it is 0.42 to 0.47, 0.01 to 0.48 and 0.51 to 0.55 codes. Edges after ``ref`` closes still leave 0.43 codes at ff_hot, since the square then sits at its other level at the strobe.
+
+The 49 pF slow the channel's start. At ss_cold the amplifier's bias reaches the core only as the supply ramp ends, and the tail then charges from its 12 uA source for about 8 us. In the ``powerup`` bench (commit 4610f32) a start 4.05 us after the ramp ends reads one code low at tt and ss_cold (57 for 58, 61 for 62), where it read the settled code before, and one 2.05 us after reads 0 at ss_cold; a start 21.05 us after reads the settled code at every corner. This stands on ``signoff/pending`` as ``powerup_start``.
+

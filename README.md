@@ -43,7 +43,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit f584529 with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` on the design of commit 4610f32, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`; both passed (SIGNOFF PASS). `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -51,23 +51,25 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `codes_typical`, worst distance | 3 codes or less, tt | 1 | | |
 | `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 45 | 46 |
 | `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 117 | 116 |
-| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 46 | 44 |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.962 to 2.010 | 1.968 to 1.998 | 1.964 to 1.988 |
-| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.962 | 1.968 | 1.969 |
-| V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.53** mV | **-0.50** mV | **+0.28** mV |
-| V* below 50 mV (`vstar_low_mv`) | | -0.19 mV | -0.06 mV | +0.09 mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.731 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -2.08 to 2.24 |
-| `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 90.3 | 74.2 | 106.9 |
-| `ripple`, code moved, edges on rising clock edges | 1 or less | 1 | 1 | 1 |
+| `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 45 | 44 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.987 to 2.011 | 1.982 to 1.997 | 1.973 to 1.994 |
+| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.987 | 1.981 | 1.995 |
+| V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.32** mV | **-0.35** mV | **+0.35** mV |
+| V* below 50 mV (`vstar_low_mv`) | | **-0.32** mV | -0.12 mV | -0.09 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.662 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.84 to 2.36 |
+| `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 89.8 | 74.0 | 106.1 |
+| `ripple`, code moved, edges on rising clock edges | 1 or less | 0 | 1 | 1 |
 | `ripple_falling` (own row), edges on falling clock edges, 2 uS | 1 or less | 1 | 0 | 1 |
 | `ripple_early` (own row), edges 5 ns before falling clock edges | 1 or less | 1 | 0 | 1 |
-| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 81.5 | 84.5 | 71.9 |
-| `preamp_cm_margin` | 55 deg or more | 70.6 | 72.7 | 68.6 |
+| `ripple_window_rising` (own row), one rising edge at each 10 ns from 110 ns before to 150 ns after `out` opens, 2 uS | 1 or less | 0 | 0 | 1 |
+| `ripple_window_falling` (own row), the same with a falling edge | 1 or less | 0 | 0 | 1 |
+| `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 81.3 | 84.3 | 71.9 |
+| `preamp_cm_margin` | 55 deg or more | 73.3 | 75.1 | 71.5 |
 | `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.1 | | |
 | `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
-| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.48 | 0.60 | 0.34 |
-| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 1 | 0 |
+| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.34 | 0.64 | 0.48 |
+| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 0 | 1 |
 | `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
 | `flow_violations`, `setup_slack`, `hold_slack` (`flow/run.sh`) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
@@ -81,7 +83,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at each corner with its sour
 
 ## Layout
 
-`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. Right of the latch, twelve 22 um MIM units (about 12 pF) hold the preamplifier's gain-stage tail to vss, so that a supply edge does not lift the tail and, through the gain pair, the follower under the floating `stor`. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
+`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. Right of the latch, twelve 22 um MIM units (about 12 pF) with an nfet_01v8 gate of 20 x 20 um under each (37 pF in inversion) hold the preamplifier's gain-stage tail to vss, so that a supply edge moves the tail and, through the gain pair, the follower under the floating `stor` by a fraction of a millivolt. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
 
 ![sas_core layout](doc/sas_core_layout.png)
 
@@ -108,7 +110,7 @@ The project needs `xschem`, `ngspice` with XSPICE `d_cosim`, `iverilog` and `vvp
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test` from a clean build, as CI does. `make signoff` runs the core's configuration beside the channel's, each filling the cores, and prints the core's report after the channel's. Other corners of one bench run with `make sim-BENCH CORNER=ss_cold`.
 
-Several benches of one sign-off run need the same simulation: the quiet conversions at 2 and 5 uS (the `conversion`, `ripple`, `ripple_falling`, `ripple_early`, `supply` and `model` benches) and the step deck (`step` and `model`). `tools/channel_runs.py` keeps each simulation that it runs in `build/run_store`, under a hash of the deck, the contents of everything it includes (the kit's files by size and time), the logic program, and ngspice's program and start-up files, and a bench that asks for the same one waits for it and copies its log and output files, leaving a `.copied` note in its run folder that names the run it copied. The planted faults are aimed at short benches: a dosing unit at its old size at `step_high` of the drawn core, and the empty switch's p device on the share phase at the channel's codes at tt.
+Several benches of one sign-off run need the same simulation: the quiet conversions at 2 and 5 uS (the `conversion`, `ripple`, `ripple_falling`, `ripple_early`, `ripple_window_rising`, `ripple_window_falling`, `supply` and `model` benches), the window benches' edges that fall on a rising or falling clock edge (`ripple` and `ripple_falling`) and the step deck (`step` and `model`). `tools/channel_runs.py` keeps each simulation that it runs in `build/run_store`, under a hash of the deck, the contents of everything it includes (the kit's files by size and time), the logic program, and ngspice's program and start-up files, and a bench that asks for the same one waits for it and copies its log and output files, leaving a `.copied` note in its run folder that names the run it copied. The planted faults are aimed at short benches: a dosing unit at its old size at `step_high` of the drawn core, and the empty switch's p device on the share phase at the channel's codes at tt.
 
 ## Layout of the repository
 
