@@ -279,5 +279,4 @@ With 12 pF on the gain stage's tail, a supply edge 20 to 80 ns before ``out`` op
 
 Twelve nfet_01v8 gates of 20 x 20 um now sit under the twelve MIM units, from the tail to vss, which adds about 37 pF in inversion to the 12 pF of MIM (``doc/attempts/ripple.rst``, attempts 9 and 10). The ``ripple_window_rising`` and ``ripple_window_falling`` benches put one edge of each polarity at every 10 ns step from before ``in`` opens until ``ref`` closes and print the held voltage's error in codes beside the code.
 
-The capacitance slows power-up: the tail charges from its 12 uA source, and at ss_cold, where the amplifier's bias reaches the core only as the supply ramp ends, it takes about 8 us. A start 4.05 us after a 10 us ramp ends now reads one code low at tt and ss_cold, where it read the settled code before; a start 21.05 us after reads it at every corner. A start-up device that adds current to the tail while the gain pair is off would restore the earlier start and is not built (``signoff/pending``, ``powerup_start``).
-
+The capacitance slowed power-up: the tail charged from its 12 uA source, and at ss_cold, where the amplifier's bias reaches the core only as the supply ramp ends, it took about 8 us, so a start 4.05 us after a 10 us ramp read one code low at tt and ss_cold. A start-up for the tail now charges it from vdd while the gain pair carries no current, sensed on the pair's common-mode node, and turns off once the pair conducts (``doc/attempts/ripple.rst``, attempt 11).

@@ -284,6 +284,57 @@ foreach riser {369.0 395.0} {
     via $riser 28.0 metal1 metal5
 }
 
+# Start-up of the tail, below the latch. While the gain pair carries no current
+# its common-mode node out_cm sits near vss, su_a is off, the long su_b pulls
+# startup to vdd and su_c charges the tail from vdd; once the pair conducts,
+# out_cm rises, startup falls and su_c is off. Places by the cells' centres:
+# su_a gate metal1 y + 1.005 to 1.235, strips +-0.395, ring metal1 y - 1.745;
+# su_c the same with y + 2.005 and y - 2.745; su_b gate metal1 y - 0.465 to
+# -0.235, strips +-10.145 from y - 0.03 to 0.39, ring metal1 y + 0.75 to 0.98.
+put su_a sky130_fd_pr__nfet_01v8 300.0 8.0 w 2 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0
+put su_c sky130_fd_pr__nfet_01v8 316.0 8.0 w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0
+put su_b sky130_fd_pr__pfet_01v8 312.0 40.0 w 0.42 l 20 nf 1 guard 1 topc 0 botc 1 viagb 0 viagt 100
+
+# vss: the rings down to the rail, su_a's source onto its ring, su_b's gate
+vwire metal1 300.0 -0.5 6.4 0.3
+vwire metal1 316.0 -0.5 5.4 0.3
+rect metal1 299.49 6.3 299.72 6.9
+rect metal1 300.9 6.255 304.15 6.485
+vwire metal1 304.0 6.255 39.65 0.3
+
+# vdd: a metal3 riser down from the latch's supply riser, su_b's source and
+# ring and su_c's drain
+vwire metal3 [expr {$latch_end + 2.13}] 8.0 69.12 0.4
+via [expr {$latch_end + 2.13}] 40.865 metal1 metal3
+hwire metal1 322.6 [expr {$latch_end + 2.13}] 40.865 0.23
+rect metal1 301.74 40.3 301.97 40.85
+via12 316.395 8.0
+hwire metal2 316.395 [expr {$latch_end + 2.13}] 8.0 0.3
+via23 [expr {$latch_end + 2.13}] 8.0
+
+# tail: su_c's source up to the tail's metal5
+via12 315.605 8.0
+hwire metal2 310.0 315.605 8.0 0.3
+vwire metal2 310.0 8.0 28.0 0.3
+via 310.0 28.0 metal2 metal5
+
+# out_cm from the load pair's gate bar to su_a's gate
+via12 262.0 27.52 h
+hwire metal2 262.0 298.0 27.52 0.3
+vwire metal2 298.0 9.12 27.52 0.3
+hwire metal2 298.0 300.0 9.12 0.3
+via12 300.0 9.12 h
+
+# startup: su_a's drain to su_c's gate and su_b's drain
+via12 300.395 7.85
+hwire metal2 300.395 306.0 7.85 0.3
+vwire metal2 306.0 7.85 32.0 0.3
+hwire metal2 306.0 322.145 32.0 0.3
+vwire metal2 316.0 10.12 32.0 0.3
+via12 316.0 10.12 h
+vwire metal2 322.145 32.0 40.18 0.3
+via12 322.145 40.18
+
 # Tail from the preamplifier's riser on metal5, below vth_filt
 via 210.0 93.0 metal3 metal5
 vwire metal5 210.0 27.2 93.0 1.6

@@ -514,3 +514,69 @@ with the MIM, 49 pF hold the tail
 through a supply edge, so the gain
 pair moves the followers less before
 out opens} 3640 -740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -340 0 0 {name=M23
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -240 0 0 {name=M22
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 -290 0 0 {name=M24
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 3920 -370 3920 -400 {lab=vdd}
+N 3920 -340 3960 -340 {lab=vdd}
+N 3960 -340 3960 -400 {lab=vdd}
+N 3920 -400 3960 -400 {lab=vdd}
+C {devices/lab_pin.sym} 3920 -400 0 0 {name=l53 lab=vdd}
+N 3860 -340 3880 -340 {lab=vss}
+C {devices/lab_pin.sym} 3860 -340 0 0 {name=l54 lab=vss}
+N 3920 -310 3920 -290 {lab=startup}
+N 3920 -290 3920 -270 {lab=startup}
+N 3920 -290 4020 -290 {lab=startup}
+C {devices/lab_pin.sym} 3970 -290 0 1 {name=l55 lab=startup}
+N 3860 -240 3880 -240 {lab=out_cm}
+C {devices/lab_pin.sym} 3860 -240 0 0 {name=l56 lab=out_cm}
+N 3920 -210 3920 -180 {lab=vss}
+N 3920 -240 3960 -240 {lab=vss}
+N 3960 -240 3960 -180 {lab=vss}
+N 3920 -180 3960 -180 {lab=vss}
+C {devices/lab_pin.sym} 3920 -180 0 0 {name=l57 lab=vss}
+N 4060 -320 4060 -350 {lab=vdd}
+C {devices/lab_pin.sym} 4060 -350 0 1 {name=l58 lab=vdd}
+N 4060 -260 4060 -230 {lab=tail}
+C {devices/lab_pin.sym} 4060 -230 0 1 {name=l59 lab=tail}
+N 4060 -290 4100 -290 {lab=vss}
+C {devices/lab_pin.sym} 4100 -290 0 1 {name=l60 lab=vss}
+T {start-up: long and weak, about
+0.1 uA, so M22 holds startup
+near vss once out_cm is up} 3640 -420 0 0 0.18 0.18 {}
+T {senses out_cm, near vss
+while the pair is off} 3640 -200 0 0 0.18 0.18 {}
+T {charges the tail while
+startup is high; in use its
+gate is near vss and its
+source at the tail, so it is off} 4120 -320 0 0 0.18 0.18 {}
