@@ -571,8 +571,8 @@ N 4060 -260 4060 -230 {lab=tail}
 C {devices/lab_pin.sym} 4060 -230 0 1 {name=l59 lab=tail}
 N 4060 -290 4100 -290 {lab=vss}
 C {devices/lab_pin.sym} 4100 -290 0 1 {name=l60 lab=vss}
-T {start-up: long and weak, about
-0.1 uA, so M22 holds startup
+T {start-up: long and weak, 0.3 to
+0.9 uA, so M22 holds startup
 near vss once out_cm is up} 3640 -420 0 0 0.18 0.18 {}
 T {senses out_cm, near vss
 while the pair is off} 3640 -200 0 0 0.18 0.18 {}
