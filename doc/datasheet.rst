@@ -143,7 +143,7 @@ The usable ceiling is set by the amplifier, which must source G x 0.4 V at an ou
 Power-up
 --------
 
-The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us, leaves the skin capacitance out, and starts a conversion at 5 uS 2.05, 4.05 and 21.05 us after the ramp ends, each against a start from a settled operating point. On the extracted core (``signoff sim signoff/sasskinlog.toml powerup --corner C``, commit 4610f32) a start 2.05 us after the ramp ends reads 56 against 58 at tt, 0 against 62 at ss_cold and 48 against 52 at ff_hot. A start 4.05 us after reads 57, 61 and 52, one code low at tt and ss_cold, and one 21.05 us after reads the settled code at all three corners. A start 1 us after the ramp ends fails at ss_cold. At ss_cold the amplifier's bias reaches the core only as the ramp ends, and the preamplifier's tail, held by 49 pF for the supply ripple, then charges from its 12 uA source and reaches 1.41 V about 8 us after the ramp (a hand run of ``benches/channel.sp`` with the tail saved), so until then the comparator is not at its operating point. The electrode model's 47 nF starts uncharged, and at 5 uS the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``, amplifier schematic), so with a real electrode attached no conversion is valid for about 1.2 ms after power-up.
+The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us, leaves the skin capacitance out, and starts a conversion at 5 uS 2.05, 4.05 and 21.05 us after the ramp ends, each against a start from a settled operating point. On the extracted core (``signoff sim signoff/sasskinlog.toml powerup --corner C``, commit 30ec098) a start 2.05 us after the ramp ends reads 59 against 58 at tt, 62 against 62 at ss_cold and 53 against 52 at ff_hot, one 4.05 us after reads 58, 63 and 52, and one 21.05 us after reads 58, 62 and 52. So a start 4.05 us after the ramp ends reads the settled code at tt and ff_hot and one code high at ss_cold, where the follower cascodes' gate filter (about 13 us) is still settling, and a start 21.05 us after reads it at every corner. A start 1 us after the ramp ends reads 63 at ss_cold, one code high (a hand run of the bench's deck with ``start_delay`` -0.05 on the same design). The preamplifier's tail, held by 49 pF for the supply ripple, is charged from vdd by a start-up device while the gain pair carries no current, since at ss_cold the amplifier's bias reaches the core only as the ramp ends. The electrode model's 47 nF starts uncharged, and at 5 uS the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``, amplifier schematic), so with a real electrode attached no conversion is valid for about 1.2 ms after power-up.
 
 Results
 -------
@@ -381,7 +381,7 @@ Each block is one xschem schematic. The pictures are written by ``make schematic
 .. image:: schematics/sas_latch.png
 .. image:: schematics/sas_core.png
 
-The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, with plates of ``stor`` under the units that balance the fixed capacitance on ``dose``, and the preamplifier's followers and gain pair are common-centroid with dummies. The two switch supply filters and the vcm decoupling sit above the array. Right of the latch, twelve MIM units with twelve nfet gates under them hold the preamplifier's gain-stage tail to vss.
+The core is drawn in Magic by ``layout/sas_core.tcl``. The storage units and the dosing unit sit in one common-centroid array with the dosing unit at its centre, with plates of ``stor`` under the units that balance the fixed capacitance on ``dose``, and the preamplifier's followers and gain pair are common-centroid with dummies. The two switch supply filters and the vcm decoupling sit above the array. Right of the latch, twelve MIM units with twelve nfet gates under them hold the preamplifier's gain-stage tail to vss, and below the latch three devices start the tail at power-up.
 
 .. image:: sas_core_layout.png
 
@@ -392,4 +392,4 @@ The control logic is taken through the OpenROAD flow on sky130hd by ``flow/run.s
 Rows still missed
 -----------------
 
-Every row of the specification and every own row is met in run 4610f32. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.32, -0.35 and +0.35 mV over the whole ramp against 0.2 mV, and -0.32 mV at tt below 50 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``), and a start 4.05 us after the supply ramp ends, which reads one code low at tt and ss_cold (Power-up).
+Every row of the specification and every own row is met in run 4610f32. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.32, -0.35 and +0.35 mV over the whole ramp against 0.2 mV, and -0.32 mV at tt below 50 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).

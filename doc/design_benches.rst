@@ -85,11 +85,11 @@ These benches have no row of the specification. They are run while designing wit
      - -0.05 codes
      - -0.12 codes
    * - ``powerup``
-     - 5 uS code started 2.05, 4.05 and 21.05 us after a 10 us ramp from 0 V ends, against a quiet start; extracted core of commit 4610f32
+     - 5 uS code started 2.05, 4.05 and 21.05 us after a 10 us ramp from 0 V ends, against a quiet start; extracted core of commit 30ec098
      -
-     - -2, -1, 0 codes (58)
-     - -62, -1, 0 codes (62)
-     - -4, 0, 0 codes (52)
+     - +1, 0, 0 codes (58)
+     - 0, +1, 0 codes (62)
+     - +1, 0, 0 codes (52)
    * - ``powerup_tia``
      - time from the start of a 10 us ramp until V0 is within 0.1 % at 5 uS, skin capacitance uncharged
      -

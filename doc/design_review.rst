@@ -121,7 +121,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The preamplifier's resistive common-mode feedback is a loop whose margin was not shown, and no bench started the channel from a dead supply.
      - serious
      - The loop bench breaks the common-mode loop at the load gates and prints its margin. It read 40 degrees at tt, so a 0.2 pF lead capacitor now sits across each common-mode resistor. Power-up benches for the channel and for the amplifier with its electrode.
-     - ``loop`` bench, row ``preamp_cm_margin`` (71.5 to 75.1 degrees on the extracted core in the signoff run of 4610f32; 61.7 to 68.4 at the crossings on commit 8401b05, before the gain-stage tail capacitor); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst`` (on the extracted core of commit 4610f32 a start 21.05 us after a 10 us ramp ends reads the settled code at every corner, one 4.05 us after reads one code low at tt and ss_cold, and one 2.05 us after fails at ss_cold; the electrode's 47 nF needs about 1.1 ms).
+     - ``loop`` bench, row ``preamp_cm_margin`` (71.5 to 75.1 degrees on the extracted core in the signoff run of 4610f32; 61.7 to 68.4 at the crossings on commit 8401b05, before the gain-stage tail capacitor); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst`` (on the extracted core of commit 30ec098, with the tail's start-up, a start 21.05 us after a 10 us ramp ends reads the settled code at every corner and one 4.05 us after reads it at tt and ff_hot and one code high at ss_cold; the electrode's 47 nF needs about 1.1 ms).
    * - 23
      - Each whole-channel command started three ngspice runs inside one signoff worker, which oversubscribed the machine, and the 50 uS conversion passed its time limit.
      - serious

@@ -35,7 +35,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 | `sas_tgate_lvt` | `xschem/sas_tgate_lvt.sch` | the same with nfet_01v8_lvt and pfet_01v8_lvt devices, for `in` and `ref`, which pass vcm at 1.62 V and -20 C |
 | `sas_tgate_out` | `xschem/sas_tgate_out.sch` | the same with an nfet_01v8_lvt and a standard pfet_01v8 of L 0.18 um, for `out`, whose open p device must not leak from the amplifier output into `stor` at 1.62 V and 70 C |
 | `sas_cell` | `xschem/sas_cell.sch` | 50 storage units of 40 fF and one dosing unit in cap_mim_m3_1, each its own instance, and five switches (`in`, `out` and `ref` as three gates each) |
-| `sas_preamp` | `xschem/sas_preamp.sch` | preamplifier with nfet_01v8_lvt input followers on `stor` and `vth`, a PMOS gain pair and resistive common-mode feedback with lead capacitors |
+| `sas_preamp` | `xschem/sas_preamp.sch` | preamplifier with nfet_01v8_lvt input followers on `stor` and `vth`, a PMOS gain pair whose tail is held by MIM and nfet gates and started at power-up, and resistive common-mode feedback with lead capacitors |
 | `sas_latch` | `xschem/sas_latch.sch` | StrongARM latch and SR latch |
 | `sas_core` | `xschem/sas_core.sch` | cell, preamplifier, latch, local decoupling of vcm, RC filter of vth (0.25 MOhm, 2.05 pF) |
 | `sasskinlog` | `xschem/sasskinlog.sch` | amplifier, core and the kit's gate drivers |
@@ -83,7 +83,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at each corner with its sour
 
 ## Layout
 
-`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. Right of the latch, twelve 22 um MIM units (about 12 pF) with an nfet_01v8 gate of 20 x 20 um under each (37 pF in inversion) hold the preamplifier's gain-stage tail to vss, so that a supply edge moves the tail and, through the gain pair, the follower under the floating `stor` by a fraction of a millivolt. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
+`sas_core` is drawn in Magic by `layout/sas_core.tcl`, which sources one script for each part (`sas_cell.tcl`, `sas_preamp.tcl`, `sas_latch.tcl`), places the kit's own devices with `magic::gencell` and draws every wire. The cell's 50 storage units and the dosing unit sit in a 7 x 13 array on one pitch, with the dosing unit at the centre of the storage units, the four core corners and an outer ring as dummies. `share` and `empty` sit under the array beside the dosing unit, so that `dose` rises through one via stack to its plate, and the other switches form a row below the array. The preamplifier's followers and cascodes sit in their own isolated p-wells in one deep n-well on the filtered supply, the followers and the PMOS pair are common-centroid with dummies, and the StrongARM is mirrored about its axis. Above the cell, two 20 um MIM units decouple vcm, and two more with two 21 um units and a res_high_po filter vdd for the cell's switches (`vdd_pair`, for `share` and `empty`), beside the filter of the other switches (`vdd_sw`). Right of the preamplifier, above the latch, two 22.5 um MIM units and a res_high_po filter `vth`, so that at a strobe the follower on `vth` sees the same gate impedance as the one on the floating `stor` and a supply edge that moves both follower outputs stays common mode. Right of the latch, twelve 22 um MIM units (about 12 pF) with an nfet_01v8 gate of 20 x 20 um under each (37 pF in inversion) hold the preamplifier's gain-stage tail to vss, so that a supply edge moves the tail and, through the gain pair, the follower under the floating `stor` by a fraction of a millivolt. Below the latch, three small devices charge the tail from vdd at power-up while the gain pair carries no current. A metal2 plate of `stor` lies under every unit of the array, over a metal1 plate tied to the unit's bottom plate, to balance the fixed capacitance on `dose` so that the step holds over the MIM corner (`doc/extraction.rst`). `signoff/sas_core.toml` judges the drawn core alone (DRC, LVS, extraction and the step above 200 mV at every corner), and the channel configuration simulates the extracted core in every bench that holds it. The picture below is written from the GDS by `make layout-png`.
 
 ![sas_core layout](doc/sas_core_layout.png)
 
