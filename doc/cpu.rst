@@ -180,3 +180,81 @@ The ``.ci/run`` of a clean clone of commit f584529 with an empty HOME (the gain-
      - 10
 
 The 30 ``offset`` samples at tt ran beside the locked rows in the first 10.9 minutes and sum to 12.9 minutes; those at ff_hot sum to 8.2 minutes. Every command bench's limit is at least twice its time here. The wall time meets the 30 minutes that CI aims at, but the CPU time is 208 minutes against the 120 minutes aimed at, so a machine with 2 cores would take about 105 minutes or more against CI's 120-minute limit. The three ripple benches take 59 minutes of it, ``conversion`` and ``step`` 66, ``model`` 35 and ``offset`` 21.
+
+The ``.ci/run`` of a clean clone of commit 52c197c with an empty HOME (the two ripple window benches, the tail's nfet gates and start-up) ended with rc 0 in 30.7 minutes of wall time and 233 minutes of user CPU (2.8 minutes of system time), with SIGNOFF PASS for the core and for the channel, every row met and every planted fault caught. In ``signoff/sasskinlog.toml`` the rows took 1787 s and the two planted faults 43 s; ``signoff/sas_core.toml`` ran beside it, its rows 159 s and its faults 215 s. Measured from the first to the last file of each run folder, in minutes at tt, ss_cold and ff_hot against each bench's limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit (``minutes``)
+   * - ``conversion``
+     - 9.2
+     - 9.2
+     - 8.7
+     - 60
+   * - ``model``
+     - 8.9
+     - 11.0
+     - 7.8
+     - 100
+   * - ``step``
+     - 8.1
+     - 7.6
+     - 8.1
+     - 60
+   * - ``supply``
+     - 7.4
+     -
+     -
+     - 60
+   * - ``ripple``
+     - 7.3
+     - 8.3
+     - 5.8
+     - 60
+   * - ``ripple_early``
+     - 8.2
+     - 9.2
+     - 6.2
+     - 80
+   * - ``ripple_falling``
+     - 1.7
+     - 2.8
+     - 1.3
+     - 40
+   * - ``ripple_window_rising``
+     - 10.4
+     - 13.0
+     - 7.2
+     - 60
+   * - ``ripple_window_falling``
+     - 11.1
+     - 13.1
+     - 7.2
+     - 60
+   * - ``over_range``
+     - 6.3
+     -
+     -
+     - 60
+   * - ``span_offset``
+     - 1.7
+     - 1.8
+     - 1.4
+     - 30
+   * - ``loop``, longest of its three runs
+     - 0.8
+     - 1.2
+     - 0.6
+     - 10
+   * - ``flow`` (no corners)
+     - 1.5
+     -
+     -
+     - 10
+
+The 30 ``offset`` samples at tt sum to 10.3 minutes and those at ff_hot to 8.0 minutes. Every command bench's limit is at least twice its time here. The wall time is 0.7 minutes over the 30 minutes that CI aims at, and the CPU time is 233 minutes against the 120 minutes aimed at, so a machine with 2 cores would take about 117 minutes or more against CI's 120-minute limit. The five ripple benches take 113 of the minutes above, the two window benches 62 of them, ``conversion`` and ``step`` 51 and ``model`` 28.

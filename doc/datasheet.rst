@@ -148,7 +148,7 @@ The ``powerup`` design bench ramps the supply, references and bias from 0 V over
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "Run 4610f32" is the ``signoff run`` of ``signoff/sasskinlog.toml`` and ``signoff/sas_core.toml`` on the design of commit 4610f32, which passed. Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
+Every row of the specification and the project's own rows, at each corner. The source column says what was simulated. "Extracted core" means that ``sas_core`` came from its Magic layout (capacitance only) and the amplifier and the gate drivers from their schematics. "CI 52c197c" is the ``.ci/run`` of a clean clone of commit 52c197c with an empty HOME (``doc/cpu.rst``). Figures in bold miss their limit or design budget and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,151 +165,151 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 12, 57, 172
      - 16, 61, 178
      - 6, 52, 168
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``codes_typical``, worst distance from ideal
      - 3 codes, tt
      - 1
      -
      -
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``code_span``, 5 uS minus 2 uS
      - 43 to 49
      - 45
      - 45
      - 46
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``span_upper``, 50 uS minus 5 uS
      - 111 to 121
      - 115
      - 117
      - 116
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``code_span_offset``, vth 2.7 mV high (own row)
      - 43 or more
      - 46
      - 45
      - 44
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``step``, three parts of the range
      - 1.94 to 2.06 %
      - 1.987 to 2.011
-     - 1.982 to 1.997
-     - 1.973 to 1.994
-     - extracted core, run 4610f32
+     - 1.982 to 2.000
+     - 1.971 to 1.994
+     - extracted core, CI 52c197c
    * - ``step_high`` (``signoff/sas_core.toml``)
      - 1.94 to 2.06 %
-     - 1.987
+     - 1.988
      - 1.981
      - 1.995
-     - extracted core alone, run 4610f32
+     - extracted core alone, CI 52c197c
    * - V* of the cell, ``step`` bench, whole ramp (design budget 0.2 mV)
      -
      - **-0.32** mV
      - **-0.35** mV
      - **+0.35** mV
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - V* below 50 mV, ``step`` bench (``vstar_low_mv``)
      -
-     - **-0.32** mV
+     - **-0.28** mV
+     - -0.06 mV
      - -0.12 mV
-     - -0.09 mV
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``comparator_offset``, sigma of 30 samples
      - 1.5 mV
-     - 0.662
+     - 0.516
      -
      -
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``comparator_offset_3sigma``, mean and 3 sigma (own row)
      - within 2.5 mV
      -
      -
-     - -1.84 to 2.36
-     - extracted core, run 4610f32
+     - -1.35 to 1.88
+     - extracted core, CI 52c197c
    * - ``comparator_noise`` (stretch), ``.noise`` estimate
      - 150 uV
      - 89.8
      - 74.0
      - 106.1
-     - preamplifier, latch and the core's vth filter from their schematics, run 4610f32
+     - preamplifier, latch and the core's vth filter from their schematics, CI 52c197c
    * - ``ripple``, code moved at 2 and 5 uS, edges on rising clock edges
      - 1 code
      - 0
      - 1
      - 1
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``ripple_falling`` (own row), edges on falling clock edges, 2 uS
      - 1 code
      - 1
      - 0
      - 1
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``ripple_early`` (own row), edges 5 ns before falling clock edges, 2 and 5 uS
      - 1 code
      - 1
      - 0
      - 1
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``ripple_window_rising`` (own row), one rising edge at each 10 ns from 110 ns before to 150 ns after ``out`` opens, 2 uS
      - 1 code
      - 0
      - 0
      - 1
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``ripple_window_falling`` (own row), the same with a falling edge
      - 1 code
      - 0
      - 0
      - 1
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``phase_margin``, worst of 2 and 50 uS
      - 55 deg
      - 81.3
      - 84.3
      - 71.9
-     - amplifier schematic, run 4610f32
+     - amplifier schematic, CI 52c197c
    * - ``preamp_cm_margin``
      - 55 deg
      - 73.3
      - 75.1
      - 71.5
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``supply_current`` at 5 uS, sensor excluded
      - 130 uA, tt
-     - 91.1
+     - 91.6
      -
      -
-     - extracted core and gate-level logic, run 4610f32
+     - extracted core and gate-level logic, CI 52c197c
    * - ``over_range`` (own row), vth 30 mV below vcm
      - exactly 255
      - 255
      -
      -
-     - extracted core, run 4610f32
+     - extracted core, CI 52c197c
    * - ``conformance``, model at 2, 5, 10, 20, 50 uS
      - 3 codes
      - 0.34
      - 0.64
-     - 0.48
-     - model from extracted-core block runs, run 4610f32
+     - 0.10
+     - model from extracted-core block runs, CI 52c197c
    * - ``conformance_tight`` (stretch)
      - 2 codes
      - 0.34
      - 0.64
-     - 0.48
+     - 0.10
      - the same run
    * - ``model_agreement`` at 2 and 5 uS
      - 1 code
      - 0
      - 0
-     - 1
+     - 0
      - model against the extracted-core channel, the same run
    * - ``logic_bench``, failures
      - 0
      - 0
      -
      -
-     - ``sas_ctrl`` around the model in Icarus, run 4610f32
+     - ``sas_ctrl`` around the model in Icarus, CI 52c197c
    * - ``logic_reset``, unknown outputs
      - 0
      - 0
@@ -321,7 +321,7 @@ Every row of the specification and the project's own rows, at each corner. The s
      - 0
      -
      -
-     - ``flow/run.sh`` in run 4610f32 (routing, antenna and electrical)
+     - ``flow/run.sh`` in CI 52c197c (routing, antenna and electrical)
    * - ``setup_slack``, slow and fast corners, 5 % derate
      - 0 ns or more
      - 17.215
@@ -335,21 +335,21 @@ Every row of the specification and the project's own rows, at each corner. The s
      -
      - the same run
 
-The supply current is 85.5 uA for the channel over a conversion at 5 uS with the logic in ``d_cosim``, plus 5.6 uA for the synthesised logic as the kit's transistor-level cells in a short run of its own. It leaves out the skin current, which the amplifier's output sources.
+The supply current is 86.1 uA for the channel over a conversion at 5 uS with the logic in ``d_cosim``, plus 5.6 uA for the synthesised logic as the kit's transistor-level cells in a short run of its own. It leaves out the skin current, which the amplifier's output sources.
 
 .. image:: model_transfer.png
 
 Step over the range
 -------------------
 
-The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.973 to 2.011 % (run 4610f32, extracted core), a spread of 0.038 % centred 0.008 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.32, -0.35 and +0.35 mV at tt, ss_cold and ff_hot against the design budget of 0.2 mV, and the fit below 50 mV, the part that moves codes most, -0.32, -0.12 and -0.09 mV (run 4610f32). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 4610f32 (``make model-records``, extracted core).
+The step is the base of the count, so it sets the slope of the transfer curve. The ``step`` bench fits V(n+1) = zeta V(n) + (1 - zeta) V* share by share in three parts of the range. Over the three parts and the three corners it reads 1.971 to 2.011 % (CI 52c197c, extracted core), a spread of 0.040 % centred 0.009 % below 2.00 %. The kit's MIM corner moves every unit by about +16 and -15 %, and the cell holds the ratio against it by balancing the fixed capacitance on ``stor`` (plates under the array) against that on ``dose`` (``doc/extraction.rst``). A fit of the whole ramp gives V* of -0.32, -0.35 and +0.35 mV at tt, ss_cold and ff_hot against the design budget of 0.2 mV, and the fit below 50 mV, the part that moves codes most, -0.28, -0.06 and -0.12 mV (CI 52c197c). The bench reads ``stor`` 130 ns after each strobe, while it still rings from the latch's kickback, and the model's count deck puts the V* that the decisions see about 0.25 mV less negative at tt (``doc/model.rst``), so V* stands on the pending list (``vstar``, six attempts in ``doc/attempts/vstar.rst``). Over 30 mismatch seeds at tt the step above 200 mV moves by 0.006 % at 3 sigma (``make mismatch-step_short`` on 263984e, extracted core, ``doc/mismatch.rst``), so a 3-sigma part stays inside the row at every corner. The picture is from the records run of commit 4610f32 (``make model-records``, extracted core).
 
 .. image:: step_range.png
 
 Supply ripple
 -------------
 
-A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, run 4610f32). Five benches convert at 2 uS and compare each conversion with the same conversion on a quiet supply. ``ripple`` puts the square's edges on each of the ten rising clock edges of its period, ``ripple_falling`` on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch, and ``ripple_early`` 5 ns before each falling edge. ``ripple_window_rising`` and ``ripple_window_falling`` put one edge of either polarity at each 10 ns step from 110 ns before ``out`` opens, 10 ns before ``in`` opens, to 150 ns after it, when ``ref`` closes, and print beside the code how far the held voltage 3 ns before the first strobe lies from its quiet value, in codes: at most 0.47, 0.50 and 0.55 codes at tt, ss_cold and ff_hot (``signoff sim`` of both benches at each corner on commit 4610f32). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open.
+A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, CI 52c197c). Five benches convert at 2 uS and compare each conversion with the same conversion on a quiet supply. ``ripple`` puts the square's edges on each of the ten rising clock edges of its period, ``ripple_falling`` on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch, and ``ripple_early`` 5 ns before each falling edge. ``ripple_window_rising`` and ``ripple_window_falling`` put one edge of either polarity at each 10 ns step from 110 ns before ``out`` opens, 10 ns before ``in`` opens, to 150 ns after it, when ``ref`` closes, and print beside the code how far the held voltage 3 ns before the first strobe lies from its quiet value, in codes: at most 0.47, 0.50 and 0.55 codes at tt, ss_cold and ff_hot (CI 52c197c). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open.
 
 Two parts of the core keep supply edges off the held voltage. The cell's switches keep their wells and gate drives on two filtered copies of vdd, so that ``stor`` couples at most 1.6 fF and the floating ``bot`` at most 2.3 fF to vdd (``doc/design_benches.rst``). The preamplifier's gain-stage tail has 12 pF of MIM and 37 pF of nfet gates to vss. A supply edge reaches the tail through its current source's drain junction and overlap and through the source's bias, which settles over about 150 ns, and the gain pair's gate capacitance carries the tail's movement onto the input followers. With 49 pF the follower on ``stor`` is 0.33 mV low 1 ns before ``out`` opens after a falling edge 30 ns ahead at ff_hot, against 0.70 mV with the MIM alone, and ``stor`` floats with what is left (``doc/attempts/ripple.rst``, attempts 9 and 10).
 
@@ -360,7 +360,7 @@ The picture is the model's ripple sweep from the records run of commit 4610f32. 
 Comparator noise
 ----------------
 
-The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees, with the core's ``vth`` filter in front of the reference follower: 89.8, 74.0 and 106.1 uV rms at tt, ss_cold and ff_hot (schematic, run 4610f32). The filter's 250 kOhm resistor makes about 45 uV of it (kT/C on its 2.05 pF). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
+The comparator's input-referred noise is a ``.noise`` estimate of the preamplifier at its operating point, integrated over the bandwidth that the latch sees, with the core's ``vth`` filter in front of the reference follower: 89.8, 74.0 and 106.1 uV rms at tt, ss_cold and ff_hot (schematic, CI 52c197c). The filter's 250 kOhm resistor makes about 45 uV of it (kT/C on its 2.05 pF). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate and not a simulation of the clocked comparator.
 
 Repeated conversions
 --------------------
@@ -392,4 +392,4 @@ The control logic is taken through the OpenROAD flow on sky130hd by ``flow/run.s
 Rows still missed
 -----------------
 
-Every row of the specification and every own row is met in run 4610f32. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.32, -0.35 and +0.35 mV over the whole ramp against 0.2 mV, and -0.32 mV at tt below 50 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).
+Every row of the specification and every own row is met in CI 52c197c. ``signoff/pending`` lists the design budgets and parts that the rows do not hold: V* of the cell (-0.32, -0.35 and +0.35 mV over the whole ramp against 0.2 mV, and -0.28 mV at tt below 50 mV), the amplifier's offset through sampling, the comparator's drawing against its schematic at ff_hot (0.061 mV against 0.05 mV with mismatch off), and the 2 uS code at ss, 1.62 V, -20 C with the resistors and capacitors low, which reads 0 (``doc/crossings.rst``).

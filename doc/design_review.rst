@@ -121,7 +121,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The preamplifier's resistive common-mode feedback is a loop whose margin was not shown, and no bench started the channel from a dead supply.
      - serious
      - The loop bench breaks the common-mode loop at the load gates and prints its margin. It read 40 degrees at tt, so a 0.2 pF lead capacitor now sits across each common-mode resistor. Power-up benches for the channel and for the amplifier with its electrode.
-     - ``loop`` bench, row ``preamp_cm_margin`` (71.5 to 75.1 degrees on the extracted core in the signoff run of 4610f32; 61.7 to 68.4 at the crossings on commit 8401b05, before the gain-stage tail capacitor); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst`` (on the extracted core of commit 30ec098, with the tail's start-up, a start 21.05 us after a 10 us ramp ends reads the settled code at every corner and one 4.05 us after reads it at tt and ff_hot and one code high at ss_cold; the electrode's 47 nF needs about 1.1 ms).
+     - ``loop`` bench, row ``preamp_cm_margin`` (71.5 to 75.1 degrees on the extracted core in CI 52c197c; 61.7 to 68.4 at the crossings on commit 8401b05, before the gain-stage tail capacitor); ``powerup`` and ``powerup_tia`` design benches, recorded in ``doc/design_benches.rst`` (on the extracted core of commit 30ec098, with the tail's start-up, a start 21.05 us after a 10 us ramp ends reads the settled code at every corner and one 4.05 us after reads it at tt and ff_hot and one code high at ss_cold; the electrode's 47 nF needs about 1.1 ms).
    * - 23
      - Each whole-channel command started three ngspice runs inside one signoff worker, which oversubscribed the machine, and the 50 uS conversion passed its time limit.
      - serious
@@ -161,7 +161,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - The own rows on the comparator's 3-sigma offset and on the span with a 3-sigma comparator are missed at ff_hot on the extracted core (-2.57 mV, 42 codes), and a 30-sample mean cannot show a layout cause.
      - serious
      - The latch is drawn as a mirror image about its tail, with the input pair split M4 M5 M5 M4, the cross-coupled pairs split about the same centre, end dummies, a spare inverter loading ``hold`` as the output inverter loads ``hold_b``, and each matched pair crossing over at the axis. The preamplifier's outputs into the latch run as equal pairs. The gain pair is doubled to 680 um2 a device, which takes the stage from 0.45 to 0.32 mV of sigma and the total from 0.72 to 0.64 mV by the per-stage budget (``doc/mismatch.rst``). With mismatch off the drawing agrees with the schematic within 0.025 mV at tt and ss_cold and 0.061 mV at ff_hot; the dummy followers still load ``follow_p`` more than ``follow_m``, which is listed.
-     - ``offset`` bench with ``--samples 0`` on the schematic and the extracted core at three corners, and the extracted capacitance of each matched pair (``doc/extraction.rst``); ``offset`` with 30 samples (sigma 0.643 mV at tt, -2.11 to 1.81 mV at ff_hot on 00efe13; 0.498 mV and -1.45 to 1.66 mV in CI 7fd9898 with the ``vth`` filter, 0.731 mV and -2.08 to 2.24 mV in CI f584529 with the tail capacitor, whose devices change the order of the mismatch draw, and 0.662 mV and -1.84 to 2.36 mV in the signoff run of 4610f32 with the nfet gates under it, ``doc/mismatch.rst``) and the rows ``comparator_offset``, ``comparator_offset_3sigma`` and ``code_span_offset`` in CI; pending ``comparator_drawn_symmetric``.
+     - ``offset`` bench with ``--samples 0`` on the schematic and the extracted core at three corners, and the extracted capacitance of each matched pair (``doc/extraction.rst``); ``offset`` with 30 samples (sigma 0.643 mV at tt, -2.11 to 1.81 mV at ff_hot on 00efe13; 0.498 mV and -1.45 to 1.66 mV in CI 7fd9898 with the ``vth`` filter, 0.731 mV and -2.08 to 2.24 mV in CI f584529 with the tail capacitor, whose devices change the order of the mismatch draw, 0.662 mV and -1.84 to 2.36 mV in the signoff run of 4610f32 with the nfet gates under it, and 0.516 mV and -1.35 to 1.88 mV in CI 52c197c with the tail's start-up, ``doc/mismatch.rst``) and the rows ``comparator_offset``, ``comparator_offset_3sigma`` and ``code_span_offset`` in CI; pending ``comparator_drawn_symmetric``.
    * - 31
      - V* is -0.80 mV at tt against 0.2 mV, which bends the low end of the transfer curve and costs about 1.2 codes of the 2 to 5 uS span.
      - serious
@@ -178,7 +178,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - Claim withdrawn, codes given.
      - ``powerup`` bench, tt and ss_cold.
    * - 34
-     - Supply edges 20 to 80 ns before ``out`` opens moved the 2 uS code by 2 at ff_hot; no bench put edges there.
+     - Supply edges 20 to 80 ns before ``out`` opens moved the ff_hot 2 uS code by 2; no bench tested there.
      - serious
-     - 37 pF of nfet gates under the tail's MIM.
-     - ``ripple_window_rising`` and ``ripple_window_falling``, 10 ns steps, held error printed.
+     - 37 pF of nfet gates on the tail, with a start-up.
+     - ``ripple_window_rising``, ``ripple_window_falling``; held error printed.

@@ -119,7 +119,11 @@ The 30-sample runs on the extracted core (``signoff sim signoff/sasskinlog.toml 
      - 0.662 mV
      - 0.700 mV
      - -1.84 to 2.36 mV
+   * - 52c197c (the tail's start-up), CI
+     - 0.516 mV
+     - 0.537 mV
+     - -1.35 to 1.88 mV
 
 With the wider pair the gain stage's bandwidth falls from 1.92 to 1.50 MHz at tt and its input noise from 79.6 to 68.4 uV rms (``noise`` bench, schematic). ``stor``'s capacitance swings over 10.6, 20.8 and 6.7 fF at tt, ss_cold and ff_hot (``stor_cv``, against 9.8, 20.6 and 5.7 fF before), and its fixed part rises by about 4 fF. The margin of the gain stage's common-mode loop is 65.3, 67.0 and 63.5 degrees at tt, ss_cold and ff_hot on the extracted core (``loop`` bench, against 69.1, 70.5 and 67.7 before), and ``code_span_offset`` still reads 44 at ff_hot. No run of 60 failed to find its threshold.
 
-Each device added to the core moves the order of the mismatch draw, so one 30-sample figure moves by more than the design does. On commit 7fd9898 and on f981501, which added the twelve MIM units of the gain-stage tail capacitor, ``signoff sim signoff/sasskinlog.toml offset --corner tt`` reads a sigma of 0.498 and 0.731 mV with the default seeds and 0.612 and 0.590 mV with ``--seed 2`` (extracted core). The capacitor itself therefore does not show in the sigma, and the rise from 0.498 mV in CI 7fd9898 to 0.731 mV in CI f584529 is the draw. The twelve nfet gates under the tail capacitor reorder the draw again; with them the mean and 3 sigma at ff_hot (signoff run of 4610f32) leave 0.14 mV to the 2.5 mV of ``comparator_offset_3sigma``.
+Each device added to the core moves the order of the mismatch draw, so one 30-sample figure moves by more than the design does. On commit 7fd9898 and on f981501, which added the twelve MIM units of the gain-stage tail capacitor, ``signoff sim signoff/sasskinlog.toml offset --corner tt`` reads a sigma of 0.498 and 0.731 mV with the default seeds and 0.612 and 0.590 mV with ``--seed 2`` (extracted core). The capacitor itself therefore does not show in the sigma, and the rise from 0.498 mV in CI 7fd9898 to 0.731 mV in CI f584529 is the draw. The twelve nfet gates under the tail capacitor and the three devices of its start-up reorder the draw again: the mean and 3 sigma at ff_hot left 0.14 mV to the 2.5 mV of ``comparator_offset_3sigma`` in the signoff run of 4610f32 and leave 0.62 mV in CI 52c197c.

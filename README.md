@@ -43,7 +43,7 @@ which gives 11, 57 and 173 at 2, 5 and 50 uS.
 
 ## Results
 
-The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` on the design of commit 4610f32, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`; both passed (SIGNOFF PASS). `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
+The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` and `signoff/sas_core.toml` in `.ci/run` on a clean clone of commit 52c197c with an empty HOME, whose reports are `build/signoff/sasskinlog/report.json` and `build/signoff/sas_core/report.json`. `sas_core` is simulated from its extracted layout (capacitance only), and the amplifier, the gate drivers and the logic from their schematics and netlists. CPU times are in `doc/cpu.rst`. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -52,12 +52,12 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `code_span`, 5 uS minus 2 uS | 43 to 49 | 45 | 45 | 46 |
 | `span_upper`, 50 uS minus 5 uS | 111 to 121 | 115 | 117 | 116 |
 | `code_span_offset`, vth 2.7 mV high (own row) | 43 or more | 46 | 45 | 44 |
-| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.987 to 2.011 | 1.982 to 1.997 | 1.973 to 1.994 |
-| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.987 | 1.981 | 1.995 |
+| `step` (`step` bench, three parts of the range) | 1.94 to 2.06 % | 1.987 to 2.011 | 1.982 to 2.000 | 1.971 to 1.994 |
+| `step_high` (`sas_core.toml`, above 200 mV) | 1.94 to 2.06 % | 1.988 | 1.981 | 1.995 |
 | V* of the cell, whole ramp (design budget 0.2 mV) | | **-0.32** mV | **-0.35** mV | **+0.35** mV |
-| V* below 50 mV (`vstar_low_mv`) | | **-0.32** mV | -0.12 mV | -0.09 mV |
-| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.662 | | |
-| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.84 to 2.36 |
+| V* below 50 mV (`vstar_low_mv`) | | **-0.28** mV | -0.06 mV | -0.12 mV |
+| `comparator_offset`, sigma of 30 samples | 1.5 mV or less | 0.516 | | |
+| `comparator_offset_3sigma`, mean and 3 sigma (own row) | within 2.5 mV | | | -1.35 to 1.88 |
 | `comparator_noise` (stretch, `.noise` estimate with the core's vth filter) | 150 uV or less | 89.8 | 74.0 | 106.1 |
 | `ripple`, code moved, edges on rising clock edges | 1 or less | 0 | 1 | 1 |
 | `ripple_falling` (own row), edges on falling clock edges, 2 uS | 1 or less | 1 | 0 | 1 |
@@ -66,14 +66,14 @@ The figures below were made by the `signoff run` of `signoff/sasskinlog.toml` an
 | `ripple_window_falling` (own row), the same with a falling edge | 1 or less | 0 | 0 | 1 |
 | `phase_margin`, worst of 2 and 50 uS | 55 deg or more | 81.3 | 84.3 | 71.9 |
 | `preamp_cm_margin` | 55 deg or more | 73.3 | 75.1 | 71.5 |
-| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.1 | | |
+| `supply_current`, at 5 uS, sensor excluded | 130 uA or less, tt | 91.6 | | |
 | `over_range` (own row), vth below vcm | exactly 255 | 255 | | |
-| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.34 | 0.64 | 0.48 |
-| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 0 | 1 |
+| `conformance`, model at 2 to 50 uS | 3 codes or less (stretch 2) | 0.34 | 0.64 | 0.10 |
+| `model_agreement`, model against transistors at 2 and 5 uS | 1 code or less | 0 | 0 | 0 |
 | `logic_bench` failures and `logic_reset` unknown outputs (Icarus) | 0 | 0, 0 | | |
 | `flow_violations`, `setup_slack`, `hold_slack` (`flow/run.sh`) | 0, 0 ns or more | 0, 17.215, 0.2395 | | |
 
-The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (85.5 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout and dosing-unit faults are caught. The whole channel also converts on the extracted core at the four crossings of the specification's ranges (`make crossings`), where the spans and the step meet their rows; at ss, 1.62 V, -20 C with the resistors and capacitors low the 2 uS code reads 0, which is listed. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
+The supply current adds the channel's current over a conversion at 5 uS, with the logic in `d_cosim`, to the charge that the synthesised logic draws as the kit's transistor-level cells in a short run of its own (86.1 and 5.6 uA at tt). The drawn core passes DRC in both decks and LVS, and its planted layout and dosing-unit faults are caught. The whole channel also converts on the extracted core at the four crossings of the specification's ranges (`make crossings`), where the spans and the step meet their rows; at ss, 1.62 V, -20 C with the resistors and capacitors low the 2 uS code reads 0, which is listed. Design failures and their fixes are in `doc/failures.rst`, the missed rows' attempts in `doc/attempts/`, the design benches in `doc/design_benches.rst`, the crossings in `doc/crossings.rst`, the mismatch runs in `doc/mismatch.rst`, the extracted parasitics in `doc/extraction.rst`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source and run, the usable ceiling, the conversion time, power-up, repeated conversions and the rows still missed.
 
