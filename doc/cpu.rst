@@ -258,3 +258,5 @@ The ``.ci/run`` of a clean clone of commit 52c197c with an empty HOME (the two r
      - 10
 
 The 30 ``offset`` samples at tt sum to 10.3 minutes and those at ff_hot to 8.0 minutes. Every command bench's limit is at least twice its time here. The wall time is 0.7 minutes over the 30 minutes that CI aims at, and the CPU time is 233 minutes against the 120 minutes aimed at, so a machine with 2 cores would take about 117 minutes or more against CI's 120-minute limit. The five ripple benches take 113 of the minutes above, the two window benches 62 of them, ``conversion`` and ``step`` 51 and ``model`` 28.
+
+A second ``.ci/run`` of a clean clone, of commit ee322fb (documents only on top of 52c197c), ended with rc 0 and the same figures in 36.9 minutes of wall time and 277 minutes of user CPU (rows 2151 s, faults 52 s; the core's rows 216 s and faults 272 s), on the same machine with nothing else running. The CPU time of one run is therefore known only to within about a fifth, and at 277 minutes a 2-core machine would pass CI's 120-minute limit.

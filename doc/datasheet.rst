@@ -143,7 +143,7 @@ The usable ceiling is set by the amplifier, which must source G x 0.4 V at an ou
 Power-up
 --------
 
-The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us, leaves the skin capacitance out, and starts a conversion at 5 uS 2.05, 4.05 and 21.05 us after the ramp ends, each against a start from a settled operating point. On the extracted core (``signoff sim signoff/sasskinlog.toml powerup --corner C``, commit 30ec098) a start 2.05 us after the ramp ends reads 59 against 58 at tt, 62 against 62 at ss_cold and 53 against 52 at ff_hot, one 4.05 us after reads 58, 63 and 52, and one 21.05 us after reads 58, 62 and 52. So a start 4.05 us after the ramp ends reads the settled code at tt and ff_hot and one code high at ss_cold, where the follower cascodes' gate filter (about 13 us) is still settling, and a start 21.05 us after reads it at every corner. A start 1 us after the ramp ends reads 63 at ss_cold, one code high (a hand run of the bench's deck with ``start_delay`` -0.05 on the same design). The preamplifier's tail, held by 49 pF for the supply ripple, is charged from vdd by a start-up device while the gain pair carries no current, since at ss_cold the amplifier's bias reaches the core only as the ramp ends. The electrode model's 47 nF starts uncharged, and at 5 uS the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``, amplifier schematic), so with a real electrode attached no conversion is valid for about 1.2 ms after power-up.
+The ``powerup`` design bench ramps the supply, references and bias from 0 V over 10 us, leaves the skin capacitance out, and starts a conversion at 5 uS 2.05, 4.05 and 21.05 us after the ramp ends, each against a start from a settled operating point. On the extracted core (``signoff sim signoff/sasskinlog.toml powerup --corner C``, commit 30ec098) a start 2.05 us after the ramp ends reads 59 against 58 at tt, 62 against 62 at ss_cold and 53 against 52 at ff_hot, one 4.05 us after reads 58, 63 and 52, and one 21.05 us after reads 58, 62 and 52. So a start 4.05 us after the ramp ends reads the settled code at tt and ff_hot and one code high at ss_cold, where the follower cascodes' filtered gate supply ``vdd_filt`` is still 80 mV below its final value in a hand run (whether that moves the code was not run apart), and a start 21.05 us after reads it at every corner. A start 1 us after the ramp ends reads 63 at ss_cold, one code high (a hand run of the bench's deck with ``start_delay`` -0.05 on the same design). The preamplifier's tail, held by 49 pF for the supply ripple, is charged from vdd by a start-up device while the gain pair carries no current, since at ss_cold the amplifier's bias reaches the core only as the ramp ends. The electrode model's 47 nF starts uncharged, and at 5 uS the amplifier needs 1.11 ms at ss_cold and 1.01 ms at ff_hot to bring V0 within 0.1 % (``powerup_tia``, amplifier schematic), so with a real electrode attached no conversion is valid for about 1.2 ms after power-up.
 
 Results
 -------

@@ -244,4 +244,4 @@ Attempt 11
 
 Design: a start-up for the tail in ``sas_preamp`` (M22 to M24), drawn below the latch. M22 (nfet_01v8, 2/0.5 um) senses the gain stage's common-mode node ``out_cm``, which sits near vss while the gain pair carries no current; M23 (pfet_01v8, 0.42/20 um; 0.54, 0.31 and 0.86 uA at tt, ss_cold and ff_hot in an operating point of the device alone) pulls ``startup`` up against it; M24 (nfet_01v8, 4/0.5 um) charges the tail from vdd while ``startup`` is high. In use ``out_cm`` is at 0.66 to 0.70 V and ``startup`` within 15 mV of vss at every corner (hand runs of the extracted netlist with the three devices added by hand before they were drawn, nodes saved), and M24's source sits at the tail, 1.33 to 1.40 V, so it is off. DRC, LVS and extraction pass. Runs: ``signoff sim signoff/sasskinlog.toml powerup --corner C`` at each corner, a hand run of a falling edge 30 ns ahead of ``out`` at ff_hot, and ``.ci/run`` on the commit.
 
-With the start-up the tail reaches 0.74 V as the ramp ends and 1.38 V 4 us after it at ss_cold, against 1.30 V 6 us after it without (the same hand runs). The ``powerup`` bench reads 59, 58 and 58 at tt, 62, 63 and 62 at ss_cold and 53, 52 and 52 at ff_hot for starts 2.05, 4.05 and 21.05 us after the ramp ends, against settled codes of 58, 62 and 52: a start 4.05 us after reads the settled code at tt and ff_hot and one code high at ss_cold, where the follower cascodes' gate filter ``vdd_filt`` (about 13 us) is still settling; before the gates, the same starts read 59, 58, 58 against 58 and 61, 63, 62 against 63. The held voltage of the edge 30 ns ahead of ``out`` is 0.18 mV off its quiet value at ff_hot, as without the start-up. In the ``.ci/run`` of a clean clone of commit 52c197c every row passed at every corner: the window benches move the 2 uS code by 0, 0 and 1 at tt, ss_cold and ff_hot with the held voltage at most 0.47, 0.50 and 0.55 codes off, ``ripple`` by 0, 1 and 1, ``ripple_falling`` and ``ripple_early`` by 1, 0 and 1; the comparator offset is 0.516 mV sigma at tt and -1.35 to 1.88 mV at 3 sigma at ff_hot, the common-mode loop keeps 71.5 to 75.1 degrees and the supply current is 91.6 uA.
+With the start-up the tail reaches 0.74 V as the ramp ends and 1.38 V 4 us after it at ss_cold, against 1.30 V 6 us after it without (the same hand runs). The ``powerup`` bench reads 59, 58 and 58 at tt, 62, 63 and 62 at ss_cold and 53, 52 and 52 at ff_hot for starts 2.05, 4.05 and 21.05 us after the ramp ends, against settled codes of 58, 62 and 52: a start 4.05 us after reads the settled code at tt and ff_hot and one code high at ss_cold, where the follower cascodes' filtered gate supply ``vdd_filt`` is still 80 mV low in the hand run (not run apart); before the gates, the same starts read 59, 58, 58 against 58 and 61, 63, 62 against 63. The held voltage of the edge 30 ns ahead of ``out`` is 0.18 mV off its quiet value at ff_hot, as without the start-up. In the ``.ci/run`` of a clean clone of commit 52c197c every row passed at every corner: the window benches move the 2 uS code by 0, 0 and 1 at tt, ss_cold and ff_hot with the held voltage at most 0.47, 0.50 and 0.55 codes off, ``ripple`` by 0, 1 and 1, ``ripple_falling`` and ``ripple_early`` by 1, 0 and 1; the comparator offset is 0.516 mV sigma at tt and -1.35 to 1.88 mV at 3 sigma at ff_hot, the common-mode loop keeps 71.5 to 75.1 degrees and the supply current is 91.6 uA.
