@@ -351,7 +351,7 @@ Supply ripple
 
 A 50 mVpp, 1 MHz square on the supply, at any fixed phase to the clock, moves the code by at most one at every corner (extracted core, CI 52c197c). Five benches convert at 2 uS and compare each conversion with the same conversion on a quiet supply. ``ripple`` puts the square's edges on each of the ten rising clock edges of its period, ``ripple_falling`` on each of the ten falling clock edges, where ``in``, ``out`` and the strobe switch, and ``ripple_early`` 5 ns before each falling edge. ``ripple_window_rising`` and ``ripple_window_falling`` put one edge of either polarity at each 10 ns step from 110 ns before ``out`` opens, 10 ns before ``in`` opens, to 150 ns after it, when ``ref`` closes, and print beside the code how far the held voltage 3 ns before the first strobe lies from its quiet value, in codes: at most 0.47, 0.50 and 0.55 codes at tt, ss_cold and ff_hot (CI 52c197c). At 5 uS ``ripple`` converts with an edge of either polarity 50 ns before ``in`` opens and ``ripple_early`` with an edge 5 ns before ``in`` and ``out`` open.
 
-Two parts of the core keep supply edges off the held voltage. The cell's switches keep their wells and gate drives on two filtered copies of vdd, so that ``stor`` couples at most 1.6 fF and the floating ``bot`` at most 2.3 fF to vdd (``doc/design_benches.rst``). The preamplifier's gain-stage tail has 12 pF of MIM and 37 pF of nfet gates to vss. A supply edge reaches the tail through its current source's drain junction and overlap and through the source's bias, which settles over about 150 ns, and the gain pair's gate capacitance carries the tail's movement onto the input followers. With 49 pF the follower on ``stor`` is 0.33 mV low 1 ns before ``out`` opens after a falling edge 30 ns ahead at ff_hot, against 0.70 mV with the MIM alone, and ``stor`` floats with what is left (``doc/attempts/ripple.rst``, attempts 9 and 10).
+Two parts of the core keep supply edges off the held voltage. The cell's switches keep their wells and gate drives on two filtered copies of vdd, so that ``stor`` couples at most 1.6 fF and the floating ``bot`` at most 2.3 fF to vdd (``doc/design_benches.rst``). The preamplifier's gain-stage tail has 12 pF of MIM and 37 pF of nfet gates to vss. A supply edge reaches the tail through its current source's drain junction and overlap and through the source's bias, which settles over about 150 ns, and the gain pair's gate capacitance carries the tail's movement onto the input followers. With 49 pF the follower on ``stor`` is 0.33 mV low 1 ns before ``out`` opens after a falling edge 30 ns ahead at ff_hot, against 0.70 mV with the MIM alone, and ``stor`` floats with what is left (hand runs on the extracted core, ``doc/attempts/ripple.rst``, attempts 9 and 10).
 
 The picture is the model's ripple sweep from the records run of commit 4610f32. It moves the 2 uS code by one at most at every corner and the 5 uS code by one at most (``doc/model.rst``).
 

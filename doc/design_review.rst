@@ -173,7 +173,7 @@ The plan of the channel was reviewed three times by reading and calculation befo
      - 12 pF of MIM holds the preamplifier's gain-stage tail to vss.
      - ``ripple_falling`` and ``ripple_early`` benches.
    * - 33
-     - The datasheet said a start 2.05 us after the supply ramp ends reads the settled code; the extracted core of commit 001ca68 read 59 for 58 (tt) and 61 for 63 (ss_cold).
+     - The datasheet said a start 1 us after the supply ramp, in truth 2.05 us after it ends, reads the settled code; the extracted core of commit 001ca68 read 59 for 58 (tt) and 61 for 63 (ss_cold).
      - moderate
      - Claim withdrawn, codes given.
      - ``powerup`` bench, tt and ss_cold.

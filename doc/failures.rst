@@ -148,7 +148,7 @@ A first version of the bench combined the two injections with the current ratio'
 Power-up with the electrode attached
 ------------------------------------
 
-The first power-up run ramped the supply, references and far electrode from 0 V and started a conversion 2.05, 4.05 and 21.05 us after the ramp ended. The codes came back as 201, and the run started 20 us late did not finish. The skin capacitance of the electrode model (47 nF) starts uncharged and must reach 0.4 V through the 1 kOhm series resistance, which asks 400 uA of the amplifier. Its output current limit then keeps V0 at the rail for about a millisecond. This is the electrode's settling, not the channel's, so ``powerup_tia`` now measures it on the amplifier alone (V0 within 0.1 % after 1.11 ms at ss_cold), and the whole-channel ``powerup`` bench leaves the skin capacitance out to show the channel's own start-up.
+The first power-up run ramped the supply, references and far electrode from 0 V and started a conversion 2.05, 4.05 and 21.05 us after the ramp ended. The codes came back as 201, and the run started 21.05 us after the ramp ended did not finish. The skin capacitance of the electrode model (47 nF) starts uncharged and must reach 0.4 V through the 1 kOhm series resistance, which asks 400 uA of the amplifier. Its output current limit then keeps V0 at the rail for about a millisecond. This is the electrode's settling, not the channel's, so ``powerup_tia`` now measures it on the amplifier alone (V0 within 0.1 % after 1.11 ms at ss_cold), and the whole-channel ``powerup`` bench leaves the skin capacitance out to show the channel's own start-up.
 
 Comparator offset at ff_hot after the switch change
 ---------------------------------------------------
@@ -275,8 +275,14 @@ The tail got 12 pF of MIM to vss, drawn right of the latch. A supply edge then m
 Supply edge tens of ns before out opens
 ---------------------------------------
 
-With 12 pF on the gain stage's tail, a supply edge 20 to 80 ns before ``out`` opens still moved the 2 uS code by 2 at ff_hot: a rising edge 20 ns ahead read 4 against a quiet 6, and the held voltage at the first strobe was up to 1.22 codes off (``ripple_window_rising`` on the extracted core of commit 2e90a25). No bench had put an edge there: ``ripple`` has its edges 50 ns ahead of ``out``, where the error of 1.05 codes read as one code, and ``ripple_early`` and ``ripple_falling`` 5 ns ahead and on the opening. The capacitor had made the tail's jump smaller but slower. The tail source's drain junction and overlap carry the edge onto the tail, and its bias ``pbias`` follows the edge only to within 1.1 mV and settles over about 150 ns, so the source gives less current all that time. The tail and, through the gain pair's 3.6 pF of gate capacitance, the follower outputs were still off when ``out`` opened: ``follow_p`` 0.70 mV low against a held ``stor``. Once ``stor`` floats, the follower's source recovers and carries ``stor`` with it through the follower's gate capacitance, which is near the storage capacitance.
+With 12 pF on the gain stage's tail, a supply edge 20 to 80 ns before ``out`` opens still moved the 2 uS code by 2 at ff_hot: a rising edge 20 ns ahead read 4 against a quiet 6, and the held voltage was up to 1.22 codes off as the first strobe crossed half the supply (``ripple_window_rising`` on the extracted core of commit 2e90a25). No bench had put an edge there: ``ripple`` has its edges 50 ns ahead of ``out``, where the window benches' error of 1.03 codes read as one code, and ``ripple_early`` and ``ripple_falling`` 5 ns ahead and on the opening. The capacitor had made the tail's jump smaller but slower. The tail source's drain junction and overlap carry the edge onto the tail, and its bias ``pbias`` follows the edge only to within 1.1 mV and settles over about 150 ns, so the source gives less current all that time. The tail and, through the gain pair's gate capacitance, the follower outputs were still off when ``out`` opened: ``follow_p`` 0.70 mV low against a held ``stor``. Once ``stor`` floats, the follower's source recovers and carries ``stor`` with it through the follower's gate capacitance, which is near the storage capacitance.
 
 Twelve nfet_01v8 gates of 20 x 20 um now sit under the twelve MIM units, from the tail to vss, which adds about 37 pF in inversion to the 12 pF of MIM (``doc/attempts/ripple.rst``, attempts 9 and 10). The ``ripple_window_rising`` and ``ripple_window_falling`` benches put one edge of each polarity at every 10 ns step from before ``in`` opens until ``ref`` closes and print the held voltage's error in codes beside the code.
 
 The capacitance slowed power-up: the tail charged from its 12 uA source, and at ss_cold, where the amplifier's bias reaches the core only as the supply ramp ends, it took about 8 us, so a start 4.05 us after a 10 us ramp read one code low at tt and ss_cold. A start-up for the tail now charges it from vdd while the gain pair carries no current, sensed on the pair's common-mode node, and turns off once the pair conducts (``doc/attempts/ripple.rst``, attempt 11).
+
+Held voltage read on the strobe's edge
+--------------------------------------
+
+The window benches first read the held voltage as the strobe crossed half the supply. For an edge on the opening of ``in`` the square's next edge falls on the strobe's clock edge, and it had moved ``stor`` by 0.6 mV by that instant, so the bench printed an error of 1.00 code at ss_cold where the held voltage itself was 0.07 mV off and the code did not move (hand run of the same deck with ``stor`` saved). ``benches/channel.sp`` now reads ``stor`` and vcm 3 ns before the strobe rises, before any supply edge on that clock edge reaches them.
+

@@ -132,7 +132,7 @@ def figures(bench, codes):
 
 
 def window_figures(codes, held):
-    """Worst code moved, and the held voltage's error at the first strobe in codes of the quiet run.
+    """Worst code moved, and the held voltage's error 3 ns before the first strobe in codes of the quiet run.
 
     One code is a step of ln(51/50) in the logarithm of the held voltage, so an error e on a held voltage
     V reads e / (V ln(51/50)) codes.
